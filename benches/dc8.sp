@@ -1,0 +1,72 @@
+dc8: eight DC inputs across full scale at the typical corner
+.include ../circuit/adc.spice
+.include controller.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* REFERENCES
+vrefp_source vrefp_ext 0 {vrefp}
+rrefp vrefp_ext vrefp 50
+vrefn_source vrefn_ext 0 {vrefn}
+rrefn vrefn_ext vrefn 50
+vcom_source vcom_ext 0 {vcom}
+rcom vcom_ext vcom 50
+
+* CLOCK AND RESET
+vclock clock_ext 0 pulse(0 {vddd} 15.625n 0.3n 0.3n 15.325n 31.25n)
+rclock clock_ext clk 50
+vreset reset_ext 0 pwl(0 0 100n 0 101n {vddd})
+rreset reset_ext rst_n 1k
+
+* INPUT
+* Each input changes in the refinement cycles ahead of the conversion that samples it.
+vinp_source sinp 0 pwl(0n 0.07535 2062.5n 0.07535 2063.5n 0.22720 2562.5n 0.22720 2563.5n 0.37940
++ 3062.5n 0.37940 3063.5n 0.53115 3562.5n 0.53115 3563.5n 0.68260 4062.5n 0.68260 4063.5n 0.83445
++ 4562.5n 0.83445 4563.5n 0.98590 5062.5n 0.98590 5063.5n 1.12435)
+vinn_source sinn 0 pwl(0n 1.12465 2062.5n 1.12465 2063.5n 0.97280 2562.5n 0.97280 2563.5n 0.82060
++ 3062.5n 0.82060 3063.5n 0.66885 3562.5n 0.66885 3563.5n 0.51740 4062.5n 0.51740 4063.5n 0.36555
++ 4562.5n 0.36555 4563.5n 0.21410 5062.5n 0.21410 5063.5n 0.07565)
+rinp sinp vinp 2k
+rinn sinn vinn 2k
+
+* CONTROLLER
+xcontroller clk rst_n dec clk_cmp samp rst_top purge refine hold_rst
++ dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
++ dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready vddd 0 controller
+
+* CONVERTER
+xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine hold_rst
++ dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
++ dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
++ dec vdda 0 adc
+
+* ANALOG CURRENT WHILE CONVERTING
+.meas tran ivdda avg i(vdda) from=1609.375n to=5609.375n
+.meas tran ivrefp avg i(vrefp_source) from=1609.375n to=5609.375n
+.meas tran ivrefn avg i(vrefn_source) from=1609.375n to=5609.375n
+.meas tran ivcom avg i(vcom_source) from=1609.375n to=5609.375n
+.meas tran analog_current_ua param='1e6*(abs(ivdda)+abs(ivrefp)+abs(ivrefn)+abs(ivcom))'
+
+.save v(sinp) v(sinn) v(valid) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
++ v(code3) v(code2) v(code1) v(code0) v(clk) v(dec) v(clk_cmp) i(vdda) i(vrefp_source) i(vrefn_source) i(vcom_source)
+* KLU factors this matrix about three times faster than the default solver.
+.options klu
+.tran 0.1n 5650n
+
+.control
+* The XSPICE bridges would cut trtol to 1 for the whole circuit. The usual
+* truncation-error control at 7 holds the analog accuracy and saves a quarter
+* of the time points.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+run
+let vin = v(sinp) - v(sinn)
+wrdata codes.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+.end

@@ -1,0 +1,39 @@
+* BaudlineSar top level
+.include sampler.spice
+.include cdac.spice
+.include comparator_core.spice
+
+.subckt adc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine hold_rst
++ dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
++ dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
++ dec vdda vssa
+
+* FRONT END
+xsampler vinp vinn topp topn vcom samp rst_top vdda vssa sampler
+
+xdacp topp vrefp vrefn vcom purge
++ dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
++ dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 vdda vssa cdac
+xdacn topn vrefp vrefn vcom purge
++ dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
++ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 vdda vssa cdac
+
+* COMPARATOR
+xcomparator topp topn vcom clk_cmp refine hold_rst dec vdda vssa comparator_core
+
+* WIRE ESTIMATES
+* top plates run about 150 um from the arrays to the comparator on metal 4
+cwire_topp topp vssa 6f
+cwire_topn topn vssa 6f
+* reference rails run along both arrays
+cwire_vrefp vrefp vssa 60f
+cwire_vrefn vrefn vssa 60f
+cwire_vcom vcom vssa 80f
+* control rails span both arrays
+cwire_samp samp vssa 20f
+cwire_rst_top rst_top vssa 20f
+cwire_purge purge vssa 20f
+cwire_clk_cmp clk_cmp vssa 10f
+cwire_dec dec vssa 5f
+.ends adc

@@ -1,0 +1,41 @@
+Design notes
+============
+
+Each entry is a failure met while building the converter, with its cause and its fix. The run that showed it is named with the bench and corner.
+
+Whole converter
+---------------
+
+- **The whole-converter transient was too slow for CI.** The first dc8 run at tt had not finished after 21 minutes. A 600 ns slice of it took 18,100 Newton iterations at about 15 ms each, because the converter held about 1,200 MOS devices and 800 of them were in the two arrays, 44 in each bottom-plate switch interlock. Fix: a leaner break-before-make switch of 25 devices (a delayed copy of the enable gates the reference and Vcom switches, and the Vcom switch is a single low-threshold NMOS). cdac_steps gives the same step weights at tt after the change.
+- **The converter clipped at 1.02 V of input.** A short run of the whole converter at tt read code 0 for -1.049 V, and 595 for +0.165 V where 587 was expected. The top plates carried about 143 fF besides the 801 fF array (the comparator input pair about 80 fF, the sampling gates 46 fF, wiring 17 fF), so the array steps were 0.849 of their ideal size and the input range shrank to 1.02 V. A quarter-size input pair (10/0.25 um) gave a range of 1.08 V but no decision at all at ss_cold in comparator_decision, and halving the degeneration did not bring it back. Fix: the unit capacitor grows from 25 fF to 40 fF, so the same parasitics are about 11 % of the array.
+- **XSPICE cuts the truncation-error tolerance for the whole circuit.** With the controller bridges in the deck ngspice reduces trtol to 1, and a 1.3 us slice of the converter took 18,500 time points. Fix: the DC decks set xtrtol to 7 (14,300 time points) and use KLU (matrix factoring 27 s against 83 s on the same slice).
+
+Controller and co-simulation
+----------------------------
+
+- **No controller output reached ngspice through a single 45-bit port.** Every output stayed at 0 in controller_smoke at tt. The Icarus interface of d_cosim handles only the first 32 bits of a port. Fix: the wrapper has three output ports (result, dac and control), each under 32 bits, and the node list names every bit.
+- **Timestep too small at a clock edge.** controller_smoke at tt stopped with "trouble with node vclk#branch" at the start of an edge. The 50 Ohm clock source drove only the bare gate of the and2b cell, a pole near 0.1 ps. Fix: the harness carries estimated input loads of the logic (120 fF on the clock and on rst_n for 64 flip-flop pins, 20 fF on dec).
+
+Sampler and array
+-----------------
+
+- **The kit's well diodes stall the transient.** With the parasitic well diodes (p-well to deep n-well, deep n-well to substrate) in the sampler, sampler_switch at ss_cold had not finished 115 ns after 19 minutes. Fix: the junctions are fixed capacitors at the kit's zero-bias densities, so their voltage dependence is not simulated.
+- **A MIM with mult alone keeps the unit value.** In the kit's models mult scales only the mismatch draw. A multi-unit capacitor is written with mult=N and m=N (25, 25 and 100 fF for none, mult=4 and mult=4 m=4 at tt, from a scratch run).
+- **Timestep too small in cdac_steps at tt.** A printing step of 0.02 ns does not divide the 31.25 ns clock edges, and the run aborted at 93.75 ns. Fix: a step of 0.025 ns.
+- **The operating point took each source's dc value, not its waveform's start.** In sampler_switch the sampling gate was on and the reset off at the start of the transient. Fix: the deck sets the dc values to the waveform start before each transient.
+
+Comparator core
+---------------
+
+- **The first V2T was too slow and spread widely over corners.** With a 4/0.5 um input pair and 8.9 kOhm of degeneration, t_d was 12.2 ns at tt and 14.4 ns at ss (scratch runs of the V2T alone). Fix: a 20/0.5 um low-threshold pair, about 3 kOhm, and a high-threshold PMOS detector. The spread over corners is still open, see below.
+- **A +1.2 mV decision right after a full-scale one read wrong.** comparator_decision at tt stepped the inputs only 10 ns before the evaluation, through 2 kOhm into the array, and 3 mV of the step was still unsettled. Fix: the bench steps the inputs at the start of the precharge, 14.5 ns ahead, through 1 kOhm.
+- **The noise estimate read 1130 mV.** In comparator_noise at tt the floating detector node settled high at the operating point and turned the discharge off. Fix: the node is held low through an inductor, and the output density is weighted by the sampling of the discharge and referred to the input with the gain at 100 MHz.
+
+- **The pump switches conducted after refinement.** When refine fell, the gate swing of the bias mirrors kicked the floating source drains past the rails (2.5 V on a 1.98 V supply at ff_hot), and the off switches conducted for about 15 ns. The hold voltages gained 35 mV of common mode and 3.5 mV of difference (a scratch copy of comparator_offset at ff_hot, sample 1). Fix: minimum clamps tie the current-source drains to their rails while refine is low.
+- **Default tolerances blurred the skew between the two detector edges.** With the default reltol the same input gave skews of 11.5 and 20.8 ps in one comparator_offset run. Fix: the offset, decision and hold benches run with reltol 1e-4 and trtol 1.
+- **A faster PFD reset broke the arbiter.** Plain inverters in the reset delay cut the residual at ff_hot, but in comparator_decision at ff_hot the decision latch closed before the arbiter resolved a 4 ps skew, and dec never set. The longer delay was kept.
+
+Open
+----
+
+- **The V2T discharge current spreads about 8.5 times between ss_cold and ff_hot.** With a 0.6 V gate on a low-threshold pair only 30 to 100 mV stands across the degeneration resistor, so the current follows the input-pair threshold. comparator_decision gives t_d of 9.99 ns at ss_cold (budget 9 ns) and a time gain of 3.4 ps/mV at ff_hot (budget 15 ps/mV). The decision rows hold at every corner. A fix needs another bias for the discharge current, which changes the architecture and will go through the design review first.

@@ -1,0 +1,97 @@
+"""Code error of the DC benches after a gain and offset fit."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE_V = 2.4
+CODES = 1024
+LSB_V = FULL_SCALE_V / CODES
+BITS = 10
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; the deck must write it with wrdata")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no samples")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed sample line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of other lengths")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a sample is not a number")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def conversions(waves):
+    """(input in volts, code) of each valid strobe, read at the middle of the strobe."""
+    wanted = ["time", "vin", "valid"] + [f"code{bit}" for bit in range(BITS)]
+    if missing := [name for name in wanted if name not in waves]:
+        raise MeasureError(f"the waveform file lacks {', '.join(missing)}")
+    time, valid = waves["time"], waves["valid"]
+    threshold = 0.5 * valid.max()
+    if threshold < 0.3:
+        raise MeasureError("valid never rises")
+    high = valid > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    found = []
+    for rise, fall in zip(edges[::2] + 1, edges[1::2] + 1):
+        if not high[rise]:
+            raise MeasureError("valid starts high, so the waveform began inside a strobe")
+        middle = np.searchsorted(time, 0.5 * (time[rise] + time[fall]))
+        bits = [waves[f"code{bit}"][middle] > threshold for bit in range(BITS)]
+        found.append((waves["vin"][middle], sum(int(bit) << index for index, bit in enumerate(bits))))
+    return found
+
+
+def fit_error(inputs, codes):
+    """Worst code error in LSB after a least-squares gain and offset fit, and the fitted gain in codes per LSB."""
+    inputs, codes = np.asarray(inputs, float), np.asarray(codes, float)
+    if len(inputs) < 3:
+        raise MeasureError(f"{len(inputs)} conversions are too few for a gain and offset fit")
+    gain, offset = np.polyfit(inputs / LSB_V, codes, 1)
+    errors = codes - (gain * inputs / LSB_V + offset)
+    worst = int(np.argmax(np.abs(errors)))
+    return abs(errors[worst]), gain, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt"))
+    parser.add_argument("--conversions", type=int, required=True, help="conversions that the deck makes")
+    args = parser.parse_args(argv)
+    try:
+        found = conversions(read_waves(args.waves))
+        if len(found) != args.conversions:
+            raise MeasureError(f"{len(found)} conversions were read, {args.conversions} expected")
+        inputs, codes = zip(*found)
+        worst, gain, errors = fit_error(inputs, codes)
+        # A gain far from one means a broken array or a swapped polarity, which the fit must not hide.
+        if not 0.8 < gain < 1.2:
+            raise MeasureError(f"the fitted gain is {gain:.3f} codes per LSB, so the transfer is broken")
+    except MeasureError as error:
+        print(f"dc_error: {error}", file=sys.stderr)
+        return 1
+    for number, (volts, code, error) in enumerate(zip(inputs, codes, errors), 1):
+        print(f"conversion {number}: input {volts * 1e3:9.2f} mV  code {code:4d}  error {error:+.2f} LSB")
+    print(f"gain_codes_per_lsb = {gain:.4f}")
+    print(f"code_error_lsb = {worst:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from measure import dc_error
+from measure.dc_error import LSB_V, MeasureError
+
+
+def write_waves(path, samples):
+    names = ["time", "vin", "valid"] + [f"code{bit}" for bit in range(10)]
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in samples]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def strobes(pairs, level=1.8):
+    """Waveform rows with one valid strobe per (input, code) pair."""
+    rows, time = [], 0.0
+    for volts, code in pairs:
+        bits = [level * ((code >> bit) & 1) for bit in range(10)]
+        for valid in (0.0, level, level, level, 0.0):
+            rows.append([time, volts, valid, *bits])
+            time += 1e-9
+    return rows
+
+
+# KNOWN ANSWERS
+def test_perfect_line_has_no_error():
+    inputs = np.array([-1.0, -0.3, 0.2, 0.9])
+    codes = 512 + 0.93 * inputs / LSB_V + 3
+    worst, gain, _ = dc_error.fit_error(inputs, codes)
+    assert worst == pytest.approx(0, abs=1e-9)
+    assert gain == pytest.approx(0.93)
+
+
+def test_one_code_off_by_four():
+    # inputs -3, -1, 1, 3 LSB with +4 on the second: residuals -1.6, 2.8, -0.8, -0.4 by hand
+    inputs = np.array([-3, -1, 1, 3]) * LSB_V
+    codes = 512 + np.array([-3, -1, 1, 3]) + np.array([0, 4, 0, 0])
+    worst, _, errors = dc_error.fit_error(inputs, codes)
+    assert worst == pytest.approx(2.8)
+    assert errors == pytest.approx([-1.6, 2.8, -0.8, -0.4])
+
+
+def test_worst_is_largest_magnitude_in_either_order():
+    inputs = np.array([-3, -1, 1, 3]) * LSB_V
+    line = 512 + np.array([-3, -1, 1, 3])
+    early_negative = line + np.array([0, -4, 0, 0])
+    late_negative = line + np.array([0, 0, -4, 0])
+    assert dc_error.fit_error(inputs, early_negative)[0] == pytest.approx(2.8)
+    assert dc_error.fit_error(inputs, late_negative)[0] == pytest.approx(2.8)
+    # residuals 0, 1.5, -3.0, 1.5 and 1.5, -3.0, 1.5, 0 by hand
+    small_then_large = line + np.array([0, 1, -4, 0])
+    large_then_small = line + np.array([0, -4, 1, 0])
+    assert dc_error.fit_error(inputs, small_then_large)[0] == pytest.approx(3.0)
+    assert dc_error.fit_error(inputs, large_then_small)[0] == pytest.approx(3.0)
+
+
+# WAVEFORM READING
+def test_codes_read_from_strobes(tmp_path, capsys):
+    pairs = [(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]
+    write_waves(tmp_path / "codes.txt", strobes(pairs))
+    assert dc_error.conversions(dc_error.read_waves(tmp_path / "codes.txt")) == pairs
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 0
+    assert "code_error_lsb = " in capsys.readouterr().out
+
+
+def test_swapped_polarity_fails(tmp_path, capsys):
+    pairs = [(-1.0, 939), (-0.25, 619), (0.25, 405), (1.0, 85)]
+    write_waves(tmp_path / "codes.txt", strobes(pairs))
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+    assert "gain" in capsys.readouterr().err
+
+
+def test_half_gain_fails(tmp_path):
+    pairs = [(volts, int(512 + 0.5 * volts / LSB_V)) for volts in (-1.0, -0.25, 0.25, 1.0)]
+    write_waves(tmp_path / "codes.txt", strobes(pairs))
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+
+
+# BAD INPUT
+def test_missing_file_fails(tmp_path, capsys):
+    assert dc_error.main(["--waves", str(tmp_path / "absent.txt"), "--conversions", "4"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    (tmp_path / "codes.txt").write_text("time vin valid\n0.0 0.1 zz\n")
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+    assert "unparsed" in capsys.readouterr().err
+
+
+def test_missing_conversion_fails(tmp_path, capsys):
+    write_waves(tmp_path / "codes.txt", strobes([(-1.0, 85), (0.0, 512), (1.0, 939)]))
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+    assert "3 conversions were read, 4 expected" in capsys.readouterr().err
+
+
+def test_missing_vector_fails(tmp_path):
+    (tmp_path / "codes.txt").write_text("time vin\n0 0\n1 0\n")
+    with pytest.raises(MeasureError, match="lacks valid"):
+        dc_error.conversions(dc_error.read_waves(tmp_path / "codes.txt"))
