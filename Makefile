@@ -2,7 +2,7 @@ CONFIG := signoff/baudlinesar.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rtl dc8 test pytest signoff clean
+.PHONY: all rtl rtl-test dc8 test pytest signoff clean
 
 all: dc8
 
@@ -12,12 +12,19 @@ build/rtl/sar_controller.vvp: rtl/sar_controller_cosim.sv rtl/sar_controller.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+build/rtl/tb_sar_controller.vvp: rtl/tb_sar_controller.sv rtl/sar_controller.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl-test: build/rtl/tb_sar_controller.vvp
+	vvp -n $<
+
 # MAIN JOB
 dc8: rtl
 	signoff sim $(CONFIG) dc8 --corner $(CORNER)
 
 # CI
-test: rtl pytest signoff
+test: rtl rtl-test pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

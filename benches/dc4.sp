@@ -43,13 +43,6 @@ xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine hold_rst
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + dec vdda 0 adc
 
-* ANALOG CURRENT WHILE CONVERTING
-.meas tran ivdda avg i(vdda) from=1609.375n to=3609.375n
-.meas tran ivrefp avg i(vrefp_source) from=1609.375n to=3609.375n
-.meas tran ivrefn avg i(vrefn_source) from=1609.375n to=3609.375n
-.meas tran ivcom avg i(vcom_source) from=1609.375n to=3609.375n
-.meas tran analog_current_ua param='1e6*(abs(ivdda)+abs(ivrefp)+abs(ivrefn)+abs(ivcom))'
-
 .save v(sinp) v(sinn) v(valid) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0) v(clk) v(dec) v(clk_cmp) i(vdda) i(vrefp_source) i(vrefn_source) i(vcom_source)
 * KLU factors this matrix about three times faster than the default solver.
@@ -65,6 +58,15 @@ set wr_singlescale
 set wr_vecnames
 run
 let vin = v(sinp) - v(sinn)
+* ANALOG CURRENT WHILE CONVERTING
+* Measures stay in this block, because a .meas card makes batch ngspice run the
+* transient twice and the co-simulation cannot start again.
+meas tran ivdda avg i(vdda) from=1609.375n to=3609.375n
+meas tran ivrefp avg i(vrefp_source) from=1609.375n to=3609.375n
+meas tran ivrefn avg i(vrefn_source) from=1609.375n to=3609.375n
+meas tran ivcom avg i(vcom_source) from=1609.375n to=3609.375n
+let analog_current_ua = 1e6*(abs(ivdda)+abs(ivrefp)+abs(ivrefn)+abs(ivcom))
+print analog_current_ua
 wrdata codes.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 .endc
 .end

@@ -1,4 +1,3 @@
-* BaudlineSar top level
 .include sampler.spice
 .include cdac.spice
 .include comparator_core.spice

@@ -1,5 +1,3 @@
-* One side of the split capacitor array with merged switching
-
 * Bottom-plate switch with break-before-make logic. The reference switches
 * close only while en and its delayed copy are both high, and the vcom switch
 * only while both are low, so each side opens one delay before the other closes.

@@ -1,4 +1,3 @@
-
 .subckt cmp_tgate a b on on_n vdd vss
 xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ minimum, low injection
 xp a on_n b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum, low injection

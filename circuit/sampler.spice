@@ -1,5 +1,3 @@
-* Top-plate sampling gates with switched bodies, dummies and reset
-
 * Each gate sits in its own n-well ring over a deep n-well. The ring is the PMOS
 * body (well) and isolates the NMOS p-well (pwell), so both bodies follow the
 * input while tracking and go to their rails in hold.

@@ -13,6 +13,7 @@ Whole converter
 Controller and co-simulation
 ----------------------------
 
+- **dc8 and dc4 hung after their transient.** Each run finished its transient, printed its measures and then stopped for good with every thread waiting (dc8 at tt and dc4 at all three corners). A .meas card in a deck that also has a control block makes batch ngspice run the transient a second time, and the Icarus co-simulation cannot start again ("This VVP simulation has already run and can not be reused"), so ngspice waits on it. Fix: the DC decks measure the current inside the control block, after the single run.
 - **No controller output reached ngspice through a single 45-bit port.** Every output stayed at 0 in controller_smoke at tt. The Icarus interface of d_cosim handles only the first 32 bits of a port. Fix: the wrapper has three output ports (result, dac and control), each under 32 bits, and the node list names every bit.
 - **Timestep too small at a clock edge.** controller_smoke at tt stopped with "trouble with node vclk#branch" at the start of an edge. The 50 Ohm clock source drove only the bare gate of the and2b cell, a pole near 0.1 ps. Fix: the harness carries estimated input loads of the logic (120 fF on the clock and on rst_n for 64 flip-flop pins, 20 fF on dec).
 
@@ -39,3 +40,4 @@ Open
 ----
 
 - **The V2T discharge current spreads about 8.5 times between ss_cold and ff_hot.** With a 0.6 V gate on a low-threshold pair only 30 to 100 mV stands across the degeneration resistor, so the current follows the input-pair threshold. comparator_decision gives t_d of 9.99 ns at ss_cold (budget 9 ns) and a time gain of 3.4 ps/mV at ff_hot (budget 15 ps/mV). The decision rows hold at every corner. A fix needs another bias for the discharge current, which changes the architecture and will go through the design review first.
+- **A native input pair fixes the spread but not the time gain.** A scratch variant of the V2T with sky130_fd_pr__nfet_03v3_nvt input and compensation devices (4/0.5 and 1/0.5 um), about 40 kOhm of degeneration and a footed inverter detector, was run through comparator_decision and comparator_offset (--samples 2) at ss_cold and ff_hot. The spread of t_d fell from 8.2 to 2.0 and the gate load on each top plate from about 71 fF to 7 fF, but the time gain at ff_hot stayed at 2.6 ps/mV, the residual offset reached 3 to 11 mV on mismatch samples, and the noise estimate rose to 0.98 mV at ff_hot. Any discharge current set by a voltage across a resistor needs that voltage well above the 0.13 to 0.19 V spread of the threshold, so the time gain at ff_hot cannot reach 15 ps/mV this way. The next step is a discharge current from a bias with a high gm/I input pair, which changes the architecture and goes through the design review. The variant is not committed.

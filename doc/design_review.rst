@@ -40,8 +40,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R6
      - Gate, comparator pair, reset switches and wiring give 9 to 16 % top-plate parasitic, so the input range falls below a -1 dBFS sine.
      - Medium
-     - Budget of 7 % with the switched-body gate, and a model that carries the measured gain and clips.
-     - cdac_steps (step weights with the top-plate load). Not yet: model_sine and the transistor sine at ss_cold.
+     - Budget of 7 % with the switched-body gate, and a model that carries the measured gain and clips. In the first circuit the comparator input pair alone loads each top plate with about 70 fF, so the unit capacitor was raised to 40 fF and the parasitic is still about 11 % (an input range of 1.08 V at tt, from the fitted gain of dc8).
+     - dc8 and dc4 (fitted gain, printed as gain_codes_per_lsb). Not yet: model_sine and the transistor sine at ss_cold.
    * - R7
      - The bridge node has no DC path, and 0.5 Cu of parasitic on it overruns the DAC error budget.
      - Medium
@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - S1
      - Nothing holds the common mode of the two hold capacitors. With source and sink pump currents 5 % apart, each refinement moves both hold voltages about 1.2 mV the same way, so continuous conversion walks them out of range and the raw offset returns.
      - High
-     - Common-mode control in the charge pump holds the mean hold voltage at Vcom without bleeding the difference.
+     - A switched-capacitor common-mode correction in the charge pump, clocked in refinement only, moves both hold voltages toward Vcom by the same step and leaves their difference untouched.
      - comparator_hold_cm at every corner (both hold capacitors started 150 mV high and 150 mV low), with its residual held to the 2 mV limit of the residual-offset row. The hold mean settles at one level from both starts, 9 mV below Vcom at ff_hot and 101 mV below at ss_cold, inside the 150 mV range.
    * - S2
      - Each refinement also integrates that evaluation's comparator noise onto the hold capacitors, so the offset varies from conversion to conversion with a variance of G/(2-G) times the comparator noise variance. A model with a static offset reports 9.08 bit where the converter reaches 8.96 bit.

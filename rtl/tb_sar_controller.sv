@@ -139,6 +139,7 @@ module tb_sar_controller;
     check(code == 10'd589, "code held after the strobe");
 
     $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "controller sequence check failed");
     $finish;
   end
 

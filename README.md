@@ -25,16 +25,34 @@ Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 
 | Block | Source | Content |
 |---|---|---|
 | sampler | circuit/sampler.spice | Transmission gates with switched bodies and half-size dummies, top-plate reset to Vcom, local drivers |
-| cdac | circuit/cdac.spice | One side of the 5+5 split array (Cu = 25 fF), bridge capacitor and its purge switch, break-before-make bottom-plate switches |
+| cdac | circuit/cdac.spice | One side of the 5+5 split array (Cu = 40 fF), bridge capacitor and its purge switch, break-before-make bottom-plate switches |
 | comparator_core | circuit/comparator_core.spice | V2T (circuit/v2t.spice), PFD and decision latch (circuit/pfd.spice), charge pump with hold common-mode control (circuit/charge_pump.spice), two 1 pF hold capacitors |
 | adc | circuit/adc.spice | Top level: sampler, two cdac and the comparator core with estimated wire loads |
 | sar_controller | rtl/sar_controller.sv | Sequencer, successive-approximation register, power-up refinement |
 
 ## Results
 
-RESULTS_TABLE
+Each figure is from the schematic with estimated wire loads, from the command named beside it (`signoff sim signoff/baudlinesar.toml BENCH --corner C`, with `--samples 2` for the mismatch rows). CI reruns every row with `signoff run`, and the full ten-sample mismatch figures come from that run.
 
-Every figure above is from the schematic with estimated wire loads. The comparator core is not drawn yet, so the rows that the specification holds after extraction are judged on the schematic for now.
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| dc_typical, code error after a gain and offset fit | 2 LSB | 1.42 LSB | | | dc8 | met |
+| analog_current, VDDA and references while converting | 80 uA | 26.4 uA | | | dc8 | met |
+| dc_corners, code error after a gain and offset fit | 4 LSB | 1.03 LSB | 0.52 LSB | 4.92 LSB | dc4 | open at ff_hot |
+| decision_time, 1.2 mV of either sign | 12 ns | 3.96 ns | 10.8 ns | 1.63 ns | comparator_decision | met |
+| decision_errors, 1.2 mV of either sign | 0 | 0 | 0 | 0 | comparator_decision | met |
+| offset_residual, after 48 refinement cycles (samples 1 and 2) | 2 mV | | 0.80, 0.24 mV | 4.06, 0.06 mV | comparator_offset | open at ff_hot |
+| offset_raw, cancellation held off (samples 1 and 2) | reported | | 2.52, 5.17 mV | 6.41, 7.19 mV | comparator_offset | reported |
+| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.34 mV | 0.20 mV | 0.58 mV | comparator_noise | printed |
+| residual with both holds started 150 mV high, low | 2 mV | 0.010, 0.011 mV | 0.003, 0.004 mV | 0.013, 0.015 mV | comparator_hold_cm | met |
+| enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, model_dc | not built |
+| logic rows (bench, reset, slack, routing) | | | | | logic_bench, logic_flow | not built |
+
+Other figures of the same runs: the V2T discharge time t_d is 3.5, 10.2 and 1.24 ns and its time gain k_t is 17, 98 and 3.2 ps/mV at tt, ss_cold and ff_hot (comparator_decision), against plan budgets of 9 ns at ss_cold and 15 ps/mV at ff_hot. The comparator core draws 21 uA at tt (core_current_ua of comparator_decision). The sampling gate peaks at 257, 458 and 214 Ohm over 0 to 1.2 V (sampler_switch, `--samples 0`). A whole dc8 run takes about 19 minutes of one core.
+
+The open items and their reasons are listed in signoff/pending, which CI prints.
+
+The comparator core is not drawn yet, so the rows that the specification holds after extraction are judged on the schematic for now.
 
 ## Running it
 
