@@ -32,7 +32,7 @@ Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 
 
 ## Results
 
-Each figure is from the schematic with estimated wire loads, from the command named beside it (`signoff sim signoff/baudlinesar.toml BENCH --corner C`, with `--samples 2` for the mismatch rows). CI reruns every row with `signoff run`, and the full ten-sample mismatch figures come from that run.
+Each figure is from the schematic with estimated wire loads, from `signoff sim signoff/baudlinesar.toml BENCH --corner C`, except the ten-sample offset figures, which come from `signoff run signoff/baudlinesar.toml` as CI runs it (seeds 1 to 10).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Each figure is from the schematic with estimated wire loads, from the command na
 | dc_corners, code error after a gain and offset fit | 4 LSB | 1.03 LSB | 0.52 LSB | 4.92 LSB | dc4 | open at ff_hot |
 | decision_time, 1.2 mV of either sign | 12 ns | 3.96 ns | 10.8 ns | 1.63 ns | comparator_decision | met |
 | decision_errors, 1.2 mV of either sign | 0 | 0 | 0 | 0 | comparator_decision | met |
-| offset_residual, after 48 refinement cycles (samples 1 and 2) | 2 mV | | 0.80, 0.24 mV | 4.06, 0.06 mV | comparator_offset | open at ff_hot |
-| offset_raw, cancellation held off (samples 1 and 2) | reported | | 2.52, 5.17 mV | 6.41, 7.19 mV | comparator_offset | reported |
+| offset_residual, after 48 refinement cycles, worst of ten samples | 2 mV | 3.77 mV | 1.03 mV | 4.06 mV, and two samples beyond the 3 mV staircase | comparator_offset | open at tt and ff_hot |
+| offset_raw, cancellation held off, range of ten samples | reported | 0.12 to 7.9 mV | 1.0 to 7.0 mV | 1.3 to 8.7 mV | comparator_offset | reported |
 | comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.34 mV | 0.20 mV | 0.58 mV | comparator_noise | printed |
 | residual with both holds started 150 mV high, low | 2 mV | 0.010, 0.011 mV | 0.003, 0.004 mV | 0.013, 0.015 mV | comparator_hold_cm | met |
 | enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, model_dc | not built |
