@@ -41,3 +41,5 @@ Open
 
 - **The V2T discharge current spreads about 8.5 times between ss_cold and ff_hot.** With a 0.6 V gate on a low-threshold pair only 30 to 100 mV stands across the degeneration resistor, so the current follows the input-pair threshold. comparator_decision gives t_d of 9.99 ns at ss_cold (budget 9 ns) and a time gain of 3.4 ps/mV at ff_hot (budget 15 ps/mV). The decision rows hold at every corner. A fix needs another bias for the discharge current, which changes the architecture and will go through the design review first.
 - **A native input pair fixes the spread but not the time gain.** A scratch variant of the V2T with sky130_fd_pr__nfet_03v3_nvt input and compensation devices (4/0.5 and 1/0.5 um), about 40 kOhm of degeneration and a footed inverter detector, was run through comparator_decision and comparator_offset (--samples 2) at ss_cold and ff_hot. The spread of t_d fell from 8.2 to 2.0 and the gate load on each top plate from about 71 fF to 7 fF, but the time gain at ff_hot stayed at 2.6 ps/mV, the residual offset reached 3 to 11 mV on mismatch samples, and the noise estimate rose to 0.98 mV at ff_hot. Any discharge current set by a voltage across a resistor needs that voltage well above the 0.13 to 0.19 V spread of the threshold, so the time gain at ff_hot cannot reach 15 ps/mV this way. The next step is a discharge current from a bias with a high gm/I input pair, which changes the architecture and goes through the design review. The variant is not committed.
+- **The offset loop settles on pump balance, not on zero skew.** In the ten-sample comparator_offset rows of `signoff run signoff/baudlinesar.toml`, the residual reaches 3.77 mV at tt and 4.06 mV at ff_hot, and two ff_hot samples end beyond the bench's 3 mV staircase; ss_cold stays within 1.03 mV. Some samples leave refinement with a larger offset than they had before it (tt sample 8 goes from 0.5 to 3.8 mV). The loop stops where the charge of the up and down pulses balances, so a few percent of mismatch between the source and sink currents, times the 0.5 ns overlap that the delayed PFD reset gives both pulses, leaves a skew of tens of ps. The V2T turns that into millivolts, most at ff_hot where its time gain is 3.2 ps/mV. A pump that steers one current source to either hold capacitor would carry no differential charge in the overlap. It is the next step, together with a higher time gain.
+- **dc4 misses 4 LSB at ff_hot.** dc4 at ff_hot reads 4.92 LSB after the fit, with errors of -2.5, +1.2, +4.9 and -3.6 LSB that bow the transfer, against 1.03 LSB at tt and 0.52 LSB at ss_cold. The likely cause is top-plate capacitance that changes with the top-plate voltage, because the channels of the comparator input pair and of the sampling dummies form and vanish as a top plate swings from 0.1 to 1.1 V. A run that holds the top-plate load fixed would confirm it, and has not been made.
