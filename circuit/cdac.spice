@@ -46,8 +46,9 @@ xswc plate com vcom vssa sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} 
 
 * TOP SUBARRAY
 * Unit is 4.27 um square (40 fF), so the comparator pair and the sampling
-* gates stay near a tenth of the array and the input range above 1.08 V. A multi-unit capacitor is one instance with
-* mult, which scales the mismatch draw, and m, which scales the value.
+* gates stay near a tenth of the array and the input range above 1.08 V.
+* A multi-unit capacitor is one instance with mult, which scales the
+* mismatch draw, and m, which scales the value.
 xc8 top b8 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 mult=16 m=16   $ 16 Cu
 xc7 top b7 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 mult=8 m=8   $ 8 Cu
 xc6 top b6 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 mult=4 m=4   $ 4 Cu
@@ -55,7 +56,7 @@ xc5 top b5 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 mult=2 m=2   $ 2 Cu
 xc4 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27   $ 1 Cu
 
 * BRIDGE
-* Top plate on the bridge node, so the 3 fF of bottom plate lands on the top plate.
+* Top plate on the bridge node, so the bottom-plate parasitic (ccb) lands on the array top plate.
 xcb bridge top sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27   $ unity bridge
 xpurge bridge pg vcom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, bridge parasitic
 xpg_n pgb purge vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum

@@ -6,9 +6,9 @@ Each entry is a failure met while building the converter, with its cause and its
 Whole converter
 ---------------
 
-- **The whole-converter transient was too slow for CI.** The first dc8 run at tt had not finished after 21 minutes. A 600 ns slice of it took 18,100 Newton iterations at about 15 ms each, because the converter held about 1,200 MOS devices and 800 of them were in the two arrays, 44 in each bottom-plate switch interlock. Fix: a leaner break-before-make switch of 25 devices (a delayed copy of the enable gates the reference and Vcom switches, and the Vcom switch is a single low-threshold NMOS). cdac_steps gives the same step weights at tt after the change.
-- **The converter clipped at 1.02 V of input.** A short run of the whole converter at tt read code 0 for -1.049 V, and 595 for +0.165 V where 587 was expected. The top plates carried about 143 fF besides the 801 fF array (the comparator input pair about 80 fF, the sampling gates 46 fF, wiring 17 fF), so the array steps were 0.849 of their ideal size and the input range shrank to 1.02 V. A quarter-size input pair (10/0.25 um) gave a range of 1.08 V but no decision at all at ss_cold in comparator_decision, and halving the degeneration did not bring it back. Fix: the unit capacitor grows from 25 fF to 40 fF, so the same parasitics are about 11 % of the array.
-- **XSPICE cuts the truncation-error tolerance for the whole circuit.** With the controller bridges in the deck ngspice reduces trtol to 1, and a 1.3 us slice of the converter took 18,500 time points. Fix: the DC decks set xtrtol to 7 (14,300 time points) and use KLU (matrix factoring 27 s against 83 s on the same slice).
+- **The whole-converter transient was too slow for CI.** The first dc8 run at tt had not finished after 21 minutes. A 600 ns slice of it (a scratch copy of the deck) took 18,100 Newton iterations at about 15 ms each, because the converter held about 1,200 MOS devices and 800 of them were in the two arrays, 44 in each bottom-plate switch interlock. Fix: a leaner break-before-make switch of 25 devices (a delayed copy of the enable gates the reference and Vcom switches, and the Vcom switch is a single low-threshold NMOS). cdac_steps gives the same step weights at tt after the change.
+- **The converter clipped at 1.02 V of input.** Scratch copies of dc8 at tt with a 4-cycle warm-up (not committed) read code 0 for -1.049 V, and 595 for +0.165 V where 587 was expected. The array steps were 0.849 of their ideal size, so the top plates carried about 143 fF besides the 801 fF array (46 fF of sampling gates from sampler_switch, 17 fF of wiring estimates, and the rest, about 80 fF, on the comparator input pair) and the input range shrank to 1.02 V. A quarter-size input pair (10/0.25 um) gave a range of 1.08 V but no decision at all at ss_cold in comparator_decision, and halving the degeneration did not bring it back. Fix: the unit capacitor grows from 25 fF to 40 fF, so the same parasitics are about 11 % of the array.
+- **XSPICE cuts the truncation-error tolerance for the whole circuit.** With the controller bridges in the deck ngspice reduces trtol to 1, and a 1.3 us slice of the converter (a scratch copy of dc8 at tt with a 4-cycle warm-up) took 18,500 time points. Fix: the DC decks set xtrtol to 7 (14,300 time points) and use KLU (matrix factoring 27 s against 83 s on the same slice).
 
 Controller and co-simulation
 ----------------------------

@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The bridge node has no DC path, and 0.5 Cu of parasitic on it overruns the DAC error budget.
      - Medium
      - At most 0.2 Cu on the bridge node, and a minimum switch to Vcom on a purge control that closes in cycle 0 and in reset only.
-     - cdac_steps (bridged weights), the operating point of dc8 and dc4.
+     - cdac_steps (bridge parasitic 0.06 to 0.08 Cu over the three corners with 40 fF units), the operating point of dc8 and dc4.
    * - R8
      - Planted faults aimed at the whole converter would rerun the longest benches and push CI past 30 minutes.
      - Medium
