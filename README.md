@@ -48,7 +48,7 @@ Each figure is from the schematic with estimated wire loads, from `signoff sim s
 | enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, model_dc | not built |
 | logic rows (bench, reset, slack, routing) | | | | | logic_bench, logic_flow | not built |
 
-Other figures of the same runs: the V2T discharge time t_d is 3.5, 10.2 and 1.24 ns and its time gain k_t is 17, 98 and 3.2 ps/mV at tt, ss_cold and ff_hot (comparator_decision), against plan budgets of 9 ns at ss_cold and 15 ps/mV at ff_hot. The comparator core draws 21 uA at tt (core_current_ua of comparator_decision). The sampling gate peaks at 257, 458 and 214 Ohm over 0 to 1.2 V (sampler_switch, `--samples 0`). With 40 fF units the array settles to 0.25 LSB in 4.8, 8.8 and 3.1 ns, its step weights are within 0.02 LSB after the common gain, and the bridge node carries 0.07, 0.06 and 0.08 Cu (cdac_steps, `--samples 0`). A whole dc8 run takes about 19 minutes of one core, and `bash .ci/run` on a clean clone with an empty HOME took 31 minutes on 8 cores, ending in `SIGNOFF OPEN` with every failing item in signoff/pending.
+Other figures of the same runs: the V2T discharge time t_d is 3.5, 10.2 and 1.24 ns and its time gain k_t is 17, 98 and 3.2 ps/mV at tt, ss_cold and ff_hot (comparator_decision), against plan budgets of 9 ns at ss_cold and 15 ps/mV at ff_hot. The comparator core draws 21 uA at tt (core_current_ua of comparator_decision). The sampling gate peaks at 257, 458 and 214 Ohm over 0 to 1.2 V (sampler_switch, `--samples 0`). With 40 fF units the array settles to 0.25 LSB in 4.8, 8.8 and 3.1 ns, its step weights are within 0.02 LSB after the common gain, and the bridge node carries 0.07, 0.06 and 0.08 Cu (cdac_steps, `--samples 0`). A whole dc8 run takes about 19 minutes of one core, and `bash .ci/run` on a clean clone with an empty HOME took 31 and 37 minutes on 8 cores in two runs, ending in `SIGNOFF OPEN` with every failing item in signoff/pending.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
