@@ -101,8 +101,8 @@ carrn inn 0 0.85p                                                  $ array estim
 * DEVICES UNDER TEST
 * Two copies on the same inputs, one with both holds started 150 mV above vcom
 * and one 150 mV below.
-xhigh inp inn vcom clk_cmp refine hold_rst dech vdda 0 comparator_core
-xlow inp inn vcom clk_cmp refine hold_rst decl vdda 0 comparator_core
+xhigh inp inn vcom clk_cmp refine coarse hold_rst dech vdda 0 comparator_core
+xlow inp inn vcom clk_cmp refine coarse hold_rst decl vdda 0 comparator_core
 cdech dech 0 10f                                                   $ controller input and wire estimate
 cdecl decl 0 10f                                                   $ controller input and wire estimate
 .ic v(xhigh.holdp)={vcom+0.15} v(xhigh.holdn)={vcom+0.15} v(xlow.holdp)={vcom-0.15} v(xlow.holdn)={vcom-0.15}

@@ -26,7 +26,7 @@ carrp inp 0 0.85p                                                  $ array estim
 carrn inn 0 0.85p                                                  $ array estimate
 
 * DEVICE UNDER TEST
-xdut inp inn vcom clk_cmp refine hold_rst dec vdda 0 comparator_core
+xdut inp inn vcom clk_cmp refine coarse hold_rst dec vdda 0 comparator_core
 cdec dec 0 10f                                                     $ controller input and wire estimate
 
 * DISCHARGE OPERATING POINT

@@ -58,7 +58,7 @@ xarrp inp 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6                   $ array t
 xarrn inn 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 
 * DEVICE UNDER TEST
-xdut inp inn vcom clk_cmp refine hold_rst dec vdda 0 comparator_core
+xdut inp inn vcom clk_cmp refine coarse hold_rst dec vdda 0 comparator_core
 cdec dec 0 10f                                                     $ controller input and wire estimate
 
 .control

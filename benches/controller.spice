@@ -1,4 +1,4 @@
-.subckt controller clk rst_n dec clk_cmp samp rst_top purge refine hold_rst dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready vddd vssd
+.subckt controller clk rst_n dec clk_cmp samp rst_top purge refine coarse hold_rst dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready vddd vssd
 
 * INPUT BRIDGES
 * Bridges refer to node 0, so vssd must be the ground of the deck.
@@ -6,13 +6,13 @@ abridge_in [dec rst_n clk] [dec_bit rst_n_bit clk_bit] controller_in
 .model controller_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p)
 
 * LOGIC IN ICARUS
-* Node order is the wrapper's outs[44] (ready) down to outs[0] (cmp_en).
+* Node order is the wrapper's outs[45] (ready) down to outs[0] (cmp_en).
 acore [dec_bit rst_n_bit clk_bit]
 + [ready_bit valid_bit code9_bit code8_bit code7_bit code6_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit
 + dac_n8_bit dac_n7_bit dac_n6_bit dac_n5_bit dac_n4_bit dac_n3_bit dac_n2_bit dac_n1_bit dac_n0_bit
 + dac_p8_bit dac_p7_bit dac_p6_bit dac_p5_bit dac_p4_bit dac_p3_bit dac_p2_bit dac_p1_bit dac_p0_bit
 + dac_en8_bit dac_en7_bit dac_en6_bit dac_en5_bit dac_en4_bit dac_en3_bit dac_en2_bit dac_en1_bit dac_en0_bit
-+ hold_rst_bit refine_bit purge_bit rst_top_bit samp_bit cmp_en_bit] controller_core
++ coarse_bit hold_rst_bit refine_bit purge_bit rst_top_bit samp_bit cmp_en_bit] controller_core
 .model controller_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=100p
 
 * OUTPUT BRIDGES
@@ -26,8 +26,8 @@ abridge_dac [dac_n8_bit dac_n7_bit dac_n6_bit dac_n5_bit dac_n4_bit dac_n3_bit d
 + [dac_n8_raw dac_n7_raw dac_n6_raw dac_n5_raw dac_n4_raw dac_n3_raw dac_n2_raw dac_n1_raw dac_n0_raw
 + dac_p8_raw dac_p7_raw dac_p6_raw dac_p5_raw dac_p4_raw dac_p3_raw dac_p2_raw dac_p1_raw dac_p0_raw
 + dac_en8_raw dac_en7_raw dac_en6_raw dac_en5_raw dac_en4_raw dac_en3_raw dac_en2_raw dac_en1_raw dac_en0_raw] controller_out
-abridge_control [hold_rst_bit refine_bit purge_bit rst_top_bit samp_bit cmp_en_bit]
-+ [hold_rst_raw refine_raw purge_raw rst_top_raw samp_raw cmp_en_raw] controller_out
+abridge_control [coarse_bit hold_rst_bit refine_bit purge_bit rst_top_bit samp_bit cmp_en_bit]
++ [coarse_raw hold_rst_raw refine_raw purge_raw rst_top_raw samp_raw cmp_en_raw] controller_out
 .model controller_out dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p)
 
 * COMPARATOR CLOCK
@@ -40,6 +40,7 @@ xbuf_samp samp_raw vssd vssd vddd vddd samp sky130_fd_sc_hd__buf_2 $ sampler dri
 xbuf_rst_top rst_top_raw vssd vssd vddd vddd rst_top sky130_fd_sc_hd__buf_2 $ top-plate reset drivers
 xbuf_purge purge_raw vssd vssd vddd vddd purge sky130_fd_sc_hd__buf_2 $ bridge switches of both arrays
 xbuf_refine refine_raw vssd vssd vddd vddd refine sky130_fd_sc_hd__buf_2 $ charge-pump enable
+xbuf_coarse coarse_raw vssd vssd vddd vddd coarse sky130_fd_sc_hd__buf_1 $ step selection in the comparator
 xbuf_hold_rst hold_rst_raw vssd vssd vddd vddd hold_rst sky130_fd_sc_hd__buf_2 $ hold preset switches
 
 * BOTTOM-PLATE CONTROLS
@@ -76,6 +77,7 @@ cwire_samp samp vssd 20f
 cwire_rst_top rst_top vssd 20f
 cwire_purge purge vssd 20f
 cwire_refine refine vssd 20f
+cwire_coarse coarse vssd 20f
 cwire_hold_rst hold_rst vssd 20f
 cwire_dac_en8 dac_en8 vssd 20f
 cwire_dac_en7 dac_en7 vssd 20f

@@ -16,7 +16,7 @@ rrst rst_source rst_n 1k
 vdec dec_source 0 pulse(0 {vddd} 92.975n 0.5n 0.5n 30.75n 93.75n)
 rdec dec_source dec 1k
 
-xcontroller clk rst_n dec clk_cmp samp rst_top purge refine hold_rst
+xcontroller clk rst_n dec clk_cmp samp rst_top purge refine coarse hold_rst
 + dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
 + dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
@@ -28,6 +28,7 @@ cload_samp samp 0 10f
 cload_rst_top rst_top 0 10f
 cload_purge purge 0 10f
 cload_refine refine 0 10f
+cload_coarse coarse 0 10f
 cload_hold_rst hold_rst 0 10f
 cload_dac_en8 dac_en8 0 10f
 cload_dac_en7 dac_en7 0 10f

@@ -30,14 +30,14 @@ rinp sinp vinp 2k
 rinn sinn vinn 2k
 
 * CONTROLLER
-xcontroller clk rst_n dec clk_cmp samp rst_top purge refine hold_rst
+xcontroller clk rst_n dec clk_cmp samp rst_top purge refine coarse hold_rst
 + dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
 + dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready vddd 0 controller
 
 * CONVERTER
-xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine hold_rst
+xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine coarse hold_rst
 + dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
 + dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0

@@ -2,7 +2,7 @@
 .include cdac.spice
 .include comparator_core.spice
 
-.subckt adc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine hold_rst
+.subckt adc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine coarse hold_rst
 + dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0
 + dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
@@ -19,7 +19,7 @@ xdacn topn vrefp vrefn vcom purge
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 vdda vssa cdac
 
 * COMPARATOR
-xcomparator topp topn vcom clk_cmp refine hold_rst dec vdda vssa comparator_core
+xcomparator topp topn vcom clk_cmp refine coarse hold_rst dec vdda vssa comparator_core
 
 * WIRE ESTIMATES
 * top plates run about 150 um from the arrays to the comparator on metal 4
@@ -34,5 +34,6 @@ cwire_samp samp vssa 20f
 cwire_rst_top rst_top vssa 20f
 cwire_purge purge vssa 20f
 cwire_clk_cmp clk_cmp vssa 10f
+cwire_coarse coarse vssa 5f
 cwire_dec dec vssa 5f
 .ends adc

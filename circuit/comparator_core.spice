@@ -2,7 +2,7 @@
 .include pfd.spice
 .include charge_pump.spice
 
-.subckt comparator_core inp inn vcom clk_cmp refine hold_rst dec vdda vssa
+.subckt comparator_core inp inn vcom clk_cmp refine coarse hold_rst dec vdda vssa
 
 xv2t inp inn holdp holdn clk_cmp tp tn vdda vssa v2t
 xpfd tp tn clk_cmp up dn dec vdda vssa pfd

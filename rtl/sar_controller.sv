@@ -8,6 +8,7 @@ module sar_controller (
     output logic       rst_top,
     output logic       purge,
     output logic       refine,
+    output logic       coarse,      // coarse refinement steps
     output logic       hold_rst,
     output logic [8:0] dac_en,
     output logic [8:0] dac_p,
@@ -19,6 +20,7 @@ module sar_controller (
 
   // SEQUENCE CONSTANTS
   localparam logic [5:0] WarmupCycles  = 6'd48;
+  localparam logic [5:0] CoarseCycles  = 6'd32;
   localparam logic [3:0] PurgeCycle    = 4'd0;
   localparam logic [3:0] FirstSample   = 4'd1;
   localparam logic [3:0] LastSample    = 4'd2;
@@ -51,6 +53,7 @@ module sar_controller (
       samp         <= 1'b0;
       cmp_en       <= 1'b0;
       refine       <= 1'b0;
+      coarse       <= 1'b1;
       dac_en       <= 9'd0;
       dac_p        <= 9'd0;
       dac_n        <= 9'd0;
@@ -64,9 +67,11 @@ module sar_controller (
       purge        <= 1'b0;
       cmp_en       <= 1'b1;
       refine       <= 1'b1;
+      coarse       <= warmup_count < CoarseCycles;
     end else begin
       ready    <= 1'b1;
       hold_rst <= 1'b0;
+      coarse   <= 1'b0;
       cycle    <= next_cycle;
       samp     <= next_cycle == FirstSample || next_cycle == LastSample;
       rst_top  <= next_cycle == PurgeCycle || next_cycle >= CodeCycle;

@@ -10,7 +10,7 @@ module tb_sar_controller;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       dec = 1'b0;
-  logic       cmp_en, samp, rst_top, purge, refine, hold_rst, valid, ready;
+  logic       cmp_en, samp, rst_top, purge, refine, coarse, hold_rst, valid, ready;
   logic [8:0] dac_en, dac_p, dac_n;
   logic [9:0] code;
 
@@ -50,7 +50,7 @@ module tb_sar_controller;
   // Icarus gives $isunknown of a wide concatenation as 1 even when every bit
   // is known, so a reduction XOR finds the unknown bits instead.
   task automatic check_known();
-    check((^{cmp_en, samp, rst_top, purge, refine, hold_rst, dac_en, dac_p, dac_n, code, valid, ready}) !== 1'bx,
+    check((^{cmp_en, samp, rst_top, purge, refine, coarse, hold_rst, dac_en, dac_p, dac_n, code, valid, ready}) !== 1'bx,
           "no unknown output");
   endtask
 
@@ -58,6 +58,7 @@ module tb_sar_controller;
     check_known();
     check({hold_rst, rst_top, purge} == 3'b111, "hold_rst, rst_top and purge in reset");
     check({samp, cmp_en, refine, valid, ready} == 5'b0, "other controls low in reset");
+    check(coarse == 1'b1, "coarse steps selected in reset");
     check(dac_en == 9'd0 && dac_p == 9'd0 && dac_n == 9'd0, "plates at Vcom in reset");
   endtask
 
@@ -67,6 +68,7 @@ module tb_sar_controller;
     check({rst_top, cmp_en, refine} == 3'b111, {where, " controls high"});
     check({samp, purge, hold_rst, valid, ready} == 5'b0, {where, " controls low"});
     check(dac_en == 9'd0, {where, " plates at Vcom"});
+    check(coarse == (index < 32), {where, " coarse step"});
   endtask
 
   // Expected phase controls and released pairs of one conversion cycle.
@@ -79,6 +81,7 @@ module tb_sar_controller;
     check_known();
     check({samp, rst_top, purge, cmp_en, refine} == expected, {where, " phase controls"});
     check(hold_rst == 1'b0, {where, " hold_rst low"});
+    check(coarse == 1'b0, {where, " fine steps"});
     check(ready == 1'b1, {where, " ready high"});
     check(valid == (cycle == 13), {where, " valid"});
     check(dac_en == released, {where, " released pairs"});
