@@ -49,32 +49,35 @@ V2T
 
 - Input pair: native NMOS (sky130_fd_pr__nfet_03v3_nvt, L = 0.5 um). Its source sits 0.63 V or more above ground at a 0.6 V gate at every corner, so a tail current source has headroom, and its thick-oxide gate loads each top plate with about a third of the first pair's 70 fF.
 - Degeneration: each source through res_high_po to a common tail node, with about 80 mV across it at the nominal current.
-- Tail: one NMOS current source (nfet_01v8, long channel) shared by both sides, switched by clk_cmp, mirrored from the bias below.
-- Bias: a threshold-referenced loop in which the source-gate voltage of a pfet_01v8 (the detector's type) stands across a res_high_po, with a start-up device. It draws a few uA from VDDA at all times. Its start-up is shown by a bench that ramps VDDA from 0 at every corner, kept as a row of the project's configuration.
+- Tail: one NMOS current source (nfet_01v8, long channel) shared by both sides, mirrored from the bias below. Its gate stays static and a switch in series with its drain is closed by clk_cmp, because recharging a 170 fF gate from the bias would take about 3 ns of every evaluation.
+- Bias: a threshold-referenced loop in which the source-gate voltage of a pfet_01v8 at L = 0.15 um and the detector's current density stands across a res_high_po, with a start-up device. The follower is a pfet_01v8_lvt and the mirror diode an nfet_01v8_lvt, because two standard-threshold drops and a saturation voltage need 1.63 to 1.76 V at ss_cold. It draws a few uA from VDDA at all times. Its start-up is shown by a bench that ramps VDDA from 0 at every corner and holds the settled current to a window, kept as a row of the project's configuration.
 - Detector: a pfet_01v8 common-source stage per side (the hvt detector would trip at 0.64 V at ss_cold, below the native source), reset low while clk_cmp is low, as before.
 - Both sides discharge until both detectors have fired, so that the side that fires first does not hand its tail current to the other and halve the skew.
-- Offset compensation: two native compensation pairs in parallel with the input pair, drains and sources shared. The coarse pair has A_c near 1/4 and the fine pair A_f = A_c / 7 by width at equal length, so the coarse-to-fine step ratio is a device ratio.
+- Offset compensation: two native compensation pairs in parallel with the input pair, drains and sources shared. Input, coarse and fine devices are built from one unit device with m = 28, 6 and 1 (and mult equal to m, so the mismatch sees the true area), so the coarse-to-fine step ratio is a device ratio near 6. The kit's native model has no width below 0.42 um, narrow devices carry less current per um, and mult alone does not scale the current.
 - Budgets: t_d at most 9 ns at ss_cold, spread t_d(ss_cold) / t_d(ff_hot) at most 3, k_t at least 10 ps/mV at ff_hot, noise estimate at most 0.45 mV at every corner, raw offset range plus or minus 30 mV covered.
 
 Offset loop
 -----------
 
-- Four MIM hold capacitors: a coarse pair on the coarse compensation pair and a fine pair on the fine one, each preset to Vcom by hold_rst.
-- Step: a switched capacitor per hold capacitor. Between steps its top plate sits at Vcom and its bottom plate at Vcom. In a step the top plate leaves Vcom for its hold capacitor (break before make), and then the bottom plate moves to Vrefp or Vrefn by the sign of dec, opposite on the two sides, so one hold gains the charge C_s times 0.6 V and the other loses it. The up and down steps use the same capacitor and the same 0.6 V, so their ratio does not depend on a current match. At the end of the window the top plate leaves the hold before the bottom plate returns.
-- Window: refine and clk_cmp high and the decision latch closed (the PFD's lock signal), so the step uses the decision of the same evaluation and ends when clk_cmp falls. No signal decision drives it, and the cycle-15 decision is not lost.
-- Selection: the controller's new output coarse (high in the first 32 of the 48 power-up cycles) steers the step to the coarse holds, otherwise to the fine holds. The coarse holds are not stepped after power-up, so their switches must leak less than the fine range over 10 ms at 85 C.
-- Budgets: fine step 0.1 to 0.25 mV and coarse step 1 to 2.5 mV at the input, coarse over fine 4 to 10, up over down within a factor 1.5, step charge at least five times the up/down imbalance of its own switches' charge.
-- The charge sharing of the switched capacitor at Vcom with its hold capacitor pulls both holds toward Vcom by C_s/C_h a step. That leak is common to up and down steps and shifts their ratio by less than 1.3 over the hold range. The common-mode correction of the first circuit stays, clocked in refinement.
+- Four MIM hold capacitors: a coarse pair on the coarse compensation pair and a fine pair on the fine one, each preset to Vcom by hold_rst. Every switch on a hold is a transmission gate, so the junction leakages of its NMOS and PMOS largely cancel.
+- Step: switched capacitors off Vcom and ground, so the core needs no reference port. Each side has an up capacitor, whose bottom plate rests at ground, and a down capacitor, whose bottom plate rests at Vcom, and both top plates rest at Vcom. In a step the top plates of one up and one down capacitor leave Vcom for the selected hold capacitors (break before make), and then their bottom plates swing by the 0.6 V of Vcom, so one hold gains the charge C_s times 0.6 V and the other loses it. The up and down steps use matched capacitors and the same 0.6 V, so their ratio does not depend on a current match. At the end of the window the top plate leaves the hold before the bottom plate returns. The same capacitors serve the coarse and the fine holds, so both are stepped by the same charge.
+- Window: refine and clk_cmp high and the arbiter resolved in this evaluation. The window and the sign come from the arbiter outputs, which are cleared with the PFD while clk_cmp is low, and not from dec, which still holds the previous decision for a few gate delays after clk_cmp rises. So the step uses the decision of the same evaluation and ends when clk_cmp falls. No signal decision drives it, and the cycle-15 decision is not lost.
+- Selection: the controller's new output coarse (high in the first 32 of the 48 power-up cycles) steers the step to the coarse holds, otherwise to the fine holds. The core registers coarse at the rising clk_cmp, because coarse falls at the clock edge that ends the last coarse step.
+- Refresh: the coarse holds are not stepped after power-up. With transmission-gate switches their differential leakage at ff_hot moves the offset by well under the fine range in 10 ms, and a hand estimate with plain NMOS switches uses up the fine range only after about 0.3 s. The converter therefore needs a reset (rst_n), which runs the power-up refinement again, at least every 100 ms, for example once per frame. The common-mode correction acts on all four holds.
+- Budgets: fine step 0.1 to 0.25 mV and coarse step 1 to 2.5 mV at the input, coarse over fine 4 to 10, up over down within a factor 1.5, step charge at least five times the up/down imbalance of its own switches' charge. The ratio and the coarse step are budgeted at the hold extremes as well as at the centre, because the native pair's A_c grows by up to 1.4 times with the holds 60 mV off Vcom.
+- The charge sharing of the switched capacitor at Vcom with its hold capacitor pulls each hold toward Vcom, so the up and down steps scale as 0.6 V less and plus the hold's distance d from Vcom. Their ratio is 1.21 at d = 55 mV, which a raw offset of 30 mV needs, and reaches the 1.5 budget at d = 0.12 V. The common-mode correction of the first circuit stays, clocked in refinement.
 
 Ports
 -----
 
 comparator_core and adc gain one input, coarse. The controller drives it from a flip-flop that falls at the rising edge that ends power-up cycle 32.
 
+The plan was read before it was built by one reviewer who had no part in it and got only the specification and the plan. The seven findings (C1 to C7 in the design review table) are folded into the text above.
+
 Benches
 -------
 
 - comparator_decision prints the tail headroom (tail node less the tail device's saturation voltage) at every corner besides t_d and k_t.
 - comparator_offset prints the raw offset, the residual after power-up (a staircase wide enough for 10 mV), the coarse and fine steps up and down at the input, and the wrong decisions of plus and minus 1.2 mV after refinement.
-- A history bench precedes each three-cycle refinement burst with a signal decision of one fixed sign, then of the other, and prints both residuals.
+- A history bench precedes each three-cycle refinement burst with a signal decision of one fixed sign, then of the other, and prints both residuals and the largest hold movement in the first 1 ns of an evaluation.
 - A start-up bench for the V2T bias.

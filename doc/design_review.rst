@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. That reviewer ran operating-point and DC runs on single kit devices, and the rest of its numbers are hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,78 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - High
      - The model updates the comparator offset by three noisy refinement steps per conversion, with G and the comparator noise of the same corner, and includes kT/C noise.
      - Not yet: model_sine (the model is not built).
+   * - R9
+     - The proportional offset loop settles where the up and down pump charges balance, 12 to 68 ps away from the decision threshold, which leaves 3.8 to 6.5 mV of residual offset (tt sample 8, ff_hot samples 1 and 3).
+     - High
+     - A decision-driven loop. Each refinement steps the hold difference by a fixed charge whose sign is that evaluation's decision.
+     - offset_residual (comparator_offset, ten samples at every corner).
+   * - R10
+     - The first pump's turn-on packets (about 30 fC, up to 1.5 fC of up/down imbalance) exceed a fine step of 0.4 to 1 fC, so up and down steps would differ by a factor of four or more.
+     - High
+     - Step charge at least five times the imbalance of its own switches, up and down steps within a factor 1.5, and a fine step through a second compensation pair stepped by the same charge.
+     - The step rows of comparator_offset at every corner and sample.
+   * - R11
+     - With the step in the precharge half cycle, the cycle-13 step acts on the signal's last decision and the cycle-15 decision is lost, so a DC input drives the null off with a sign that follows the code.
+     - Medium
+     - The step uses the decision of the same evaluation and completes inside it.
+     - comparator_history (residual after bursts preceded by signal decisions of either sign).
+   * - R12
+     - The ENOB budget took the front-end bow as cubic and left out the gate resistance that varies with the input; with every other item at its budget the worst corner reaches only 9.0 to 9.1 bit.
+     - High
+     - A front_end bench with a static transfer (0.5 LSB from a line) and the sampled values of a 0.95 MHz sine (at least 63 dB) at every corner, feeding the model.
+     - front_end at every corner. Not yet: model_sine.
+   * - R13
+     - A tail under the low-threshold V2T pair has no headroom at ss_cold, where the common source sits about 0.04 V above ground.
+     - Medium
+     - A native input pair with a shared tail (Comparator core, Revision 2).
+     - comparator_decision prints the tail headroom at every corner.
+   * - R14
+     - The plan's bench table sums to about 140 CPU minutes, and dc8 took 19 minutes against 6, so CI would pass its time cap with the model, the layout and the faults.
+     - High
+     - The model-agreement row reads dc4, dc8 under 10 minutes of one core, faults aimed at short benches, CI capped at 45 minutes on 8 cores and 240 CPU minutes.
+     - The README's table of CPU time per bench and the CI log.
+   * - R15
+     - The fitted gain of dc4 (1.157 codes per LSB at ff_hot) means an input range of 1.04 V, so a -1 dBFS sine clips at ff_hot.
+     - High
+     - Top-plate parasitics at most 9 % of the array at every corner, for an input range of at least 1.10 V.
+     - front_end (input range and parasitic rows) and the gain printed by dc4 at every corner. Not yet: model_sine.
+   * - R16
+     - The DC decks crossed each evaluation in 100 ps steps while the V2T gave 3.2 ps/mV at ff_hot, so dc4 read 4.92 LSB from wrong decisions at residues of a few mV.
+     - High
+     - Every deck in which the comparator decides limits its time step through each evaluation, and a half-step run per corner shows the codes unmoved. The time-gain budget at ff_hot rises to 10 ps/mV.
+     - dc8 and dc4 with their step limits, and the half-step runs in the note on DC deck time steps.
+   * - C1
+     - The threshold-referenced V2T bias with two standard-threshold drops and a saturation voltage needs 1.63 to 1.76 V at ss_cold against 1.62 V, so the bias current falls and t_d passes 9 ns.
+     - High
+     - A pfet_01v8_lvt follower and an nfet_01v8_lvt mirror diode (1.45 to 1.52 V), the reference PMOS at L = 0.15 um for tracking, and a start-up bench that holds the settled current to a window at every corner.
+     - v2t_bias_startup at every corner.
+   * - C2
+     - A coarse-to-fine ratio set by plain widths falls below the native model's 0.42 um minimum, moves with narrow-width effects (7.9 at ss_cold, 6.6 at ff_hot for 2 against 0.42 um), and with mult alone the coarse pair draws a seventh of its current. With the holds 55 mV off Vcom at a 30 mV raw offset the ratio reaches about 11.4.
+     - Medium
+     - Input, coarse and fine devices built from one unit with m = 28, 6 and 1 and mult equal to m, and the ratio budgeted at the hold extremes.
+     - The step rows of comparator_offset at every corner and sample.
+   * - C3
+     - The coarse holds are never refreshed after power-up, so junction leakage at ff_hot uses up the fine range after about 0.3 s of continuous conversion with plain NMOS switches.
+     - Medium
+     - Transmission-gate switches on every hold, the common-mode correction on all four holds, and a reset at least every 100 ms (once per frame) that runs the power-up refinement again.
+     - Not yet: a leakage bench at ff_hot. The reset interval is a condition of use in the README.
+   * - C4
+     - A step window opened by refine, clk_cmp and a latched decision starts for a few gate delays on the previous decision, which is a signal decision in cycle 13.
+     - Medium
+     - Window and sign from the arbiter outputs, which are cleared while clk_cmp is low.
+     - comparator_history (hold movement in the first 1 ns of an evaluation).
+   * - C5
+     - coarse falls at the clock edge that ends the last coarse step, inside the step's closing sequence, so a driver steered by it directly can undo part of the step.
+     - Low
+     - coarse registered in the core at the rising clk_cmp.
+     - comparator_offset (coarse and fine steps).
+   * - C6
+     - The up and down steps scale as 0.6 V less and plus the hold's distance from Vcom, so over the full 0.15 V hold range their ratio is 1.67, not under 1.3.
+     - Low
+     - The ratio stated over the hold range in use, 1.21 at 55 mV.
+     - The up and down step rows of comparator_offset.
+   * - C7
+     - A tail switched by its gate recharges about 170 fF from the bias in every evaluation, about 3 ns of the 9 ns budget.
+     - Low
+     - The tail gate stays static and a switch in series with its drain is closed by clk_cmp.
+     - comparator_decision (t_d at ss_cold).
