@@ -2,7 +2,7 @@ CONFIG := signoff/baudlinesar.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rtl rtl-test dc8 test pytest signoff clean
+.PHONY: all rtl rtl-test dc8 crossings test pytest signoff clean
 
 all: dc8
 
@@ -22,6 +22,19 @@ rtl-test: build/rtl/tb_sar_controller.vvp
 # MAIN JOB
 dc8: rtl
 	signoff sim $(CONFIG) dc8 --corner $(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench at the corners of benches/crossings.toml, outside CI.
+CROSSING_BENCHES := sampler_switch cdac_steps comparator_decision controller_smoke
+CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_low_rc ff_high_rc
+JOBS ?= 4
+
+crossings: rtl
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
+	    > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed, see build/crossings/$$0-$$1.log"'
+	@grep -h "^[a-z_0-9]* [a-z_0-9]*: " build/crossings/*.log
 
 # CI
 test: rtl rtl-test pytest signoff

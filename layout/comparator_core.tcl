@@ -1,0 +1,413 @@
+# Run from the build folder: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc comparator_core.tcl
+# Coordinates are in um, always with the um suffix, because the kit's via
+# procedures misread the box under `units microns`.
+units internal
+drc off
+snap internal
+
+# DEVICES
+# A generated device is saved once per parameter set. Its contacts are read
+# back from the saved file: diffusion contacts sorted by x, gate contacts by x.
+array set contacts {}
+
+proc device {type args} {
+    set name [magic::gencell_makecell sky130::$type {*}$args]
+    if {![info exists ::contacts($name,sd)]} {
+        set current [cellname list self]
+        load $name
+        save $name
+        if {$current ne "" && $current ne "(UNNAMED)"} { load $current }
+        set sd {}
+        set gate {}
+        set top {}
+        set bottom {}
+        set tap {}
+        set layer ""
+        set handle [open $name.mag]
+        foreach line [split [read $handle] "\n"] {
+            if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+            if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+            set box [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            switch -regexp -- $layer {
+                {^(mv)?[np]diffc$} { lappend sd $box }
+                {^polycont$} { lappend gate $box }
+                {^mimcapcontact$} { lappend top $box }
+                {^metal3$} { lappend bottom $box }
+                {^xpolycontact$} { lappend sd $box }
+                {^(mv)?[np]subdiffcont$} { lappend tap $box }
+            }
+        }
+        close $handle
+        set ::contacts($name,sd) [lsort -real -index 0 [lsort -real -index 1 $sd]]
+        set ::contacts($name,gate) [lsort -real -index 0 $gate]
+        set ::contacts($name,top) $top
+        set ::contacts($name,bottom) $bottom
+        set ::contacts($name,tap) [lsort -real -index 1 $tap]
+    }
+    return $name
+}
+
+# Place a device cell with its origin at (x, y) and record the centres of its
+# contacts as name.s0, name.s1 ... (diffusion, left to right) and name.g0 ...
+array set pin {}
+
+proc place {cell instance x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $instance
+    foreach kind {sd gate tap} prefix {s g t} {
+        set index 0
+        foreach box $::contacts($cell,$kind) {
+            lassign $box x1 y1 x2 y2
+            set ::pin($instance.$prefix$index) [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
+            incr index
+        }
+    }
+    set taps $::contacts($cell,tap)
+    if {[llength $taps]} {
+        foreach end {tb tt} box [list [lindex $taps 0] [lindex $taps end]] {
+            lassign $box x1 y1 x2 y2
+            set ::pin($instance.$end) [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
+        }
+    }
+}
+
+proc px {name} { return [lindex $::pin($name) 0] }
+proc py {name} { return [lindex $::pin($name) 1] }
+
+# WIRES
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Straight segment of the given width, centred on the line between two points
+# that share x or y.
+proc wire {layer width x1 y1 x2 y2} {
+    if {$x1 != $x2 && $y1 != $y2} { error "wire $x1 $y1 $x2 $y2 is not straight" }
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+    } else {
+        if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+    }
+}
+
+# Via centred on a point, with its landing pads.
+proc via {kind x y} {
+    set size [dict get {mcon 0.23 via1 0.26 via2 0.28 via3 0.32} $kind]
+    set half [expr {$size / 2.0}]
+    box [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+    sky130::${kind}_draw
+}
+
+proc label_pin {name layer x y {index ""}} {
+    box [expr {$x - 0.07}]um [expr {$y - 0.07}]um [expr {$x + 0.07}]um [expr {$y + 0.07}]um
+    paint $layer
+    label $name c $layer
+    if {$index ne ""} { port make $index }
+}
+
+proc tap_of {cell end} {
+    set taps $::contacts($cell,tap)
+    lassign [lindex $taps [expr {$end eq "tb" ? 0 : "end"}]] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# CELL ROWS
+# Devices keep their own guard rings, which double as the well and substrate
+# ties. Each ring is tied by a contact to the rail it overlaps, the ground rail
+# on y = 0 and the supply rail on y = height. A row of cells abuts on both
+# rails and on one n-well band.
+set row_height 5.6
+set pitch 2.1
+
+# Centre of device column i, the gap right of it, and a cell n columns wide.
+proc col {i} { return [expr {1.2 + $::pitch * $i}] }
+proc gap {i} { return [expr {1.2 + $::pitch * ($i + 0.5)}] }
+proc cell_width {n} { return [expr {2.4 + $::pitch * ($n - 1)}] }
+proc right_edge {n} { return [expr {[cell_width $n] - 0.35}] }
+
+proc rails {width} {
+    rect metal1 0 -0.24 $width 0.24
+    rect metal1 0 [expr {$::row_height - 0.24}] $width [expr {$::row_height + 0.24}]
+}
+
+proc tie {instance end} {
+    set x [px $instance.$end]
+    set y [py $instance.$end]
+    via mcon $x $y
+}
+
+# One NMOS below one PMOS, both centred on x, rings on the rails.
+proc pair {nmos pmos x} {
+    set yn [expr {-[tap_of $nmos tb]}]
+    set yp [expr {$::row_height - [tap_of $pmos tt]}]
+    place $nmos xn $x $yn
+    place $pmos xp $x $yp
+    tie xn tb
+    tie xp tt
+    return [list $yn $yp]
+}
+
+# Gate contact grown to the minimum metal 1 area.
+proc gate_pad {contact} {
+    set x [px $contact]
+    set y [py $contact]
+    rect metal1 [expr {$x - 0.24}] [expr {$y - 0.1}] [expr {$x + 0.24}] [expr {$y + 0.1}]
+}
+
+# Diffusion contact to a vertical strap beside the device, on metal 1.
+proc side_strap {contact xstrap ytop} {
+    wire metal1 0.23 [px $contact] [py $contact] $xstrap [py $contact]
+    wire metal1 0.17 $xstrap [py $contact] $xstrap $ytop
+}
+
+proc nmos_cell {w l} { return [device sky130_fd_pr__nfet_01v8 w $w l $l nf 1 m 1 topc 1 botc 0 guard 1] }
+proc pmos_cell {w l} { return [device sky130_fd_pr__pfet_01v8 w $w l $l nf 1 m 1 topc 0 botc 1 guard 1] }
+
+proc begin_cell {name width} {
+    load $name
+    select top cell
+    erase
+    rails $width
+    rect nwell 0 [expr {$::row_height / 2.0}] $width [expr {$::row_height + 0.3}]
+}
+
+proc end_cell {name} {
+    save $name
+}
+
+# TRANSMISSION GATE
+proc draw_tgate {} {
+    set width 2.4
+    set x 1.2
+    begin_cell cmp_tgate $width
+    pair [nmos_cell 0.42 0.15] [pmos_cell 0.42 0.15] $x
+    side_strap xn.s0 0.35 [py xp.s0]
+    side_strap xp.s0 0.35 [py xp.s0]
+    side_strap xn.s1 2.05 [py xp.s1]
+    side_strap xp.s1 2.05 [py xp.s1]
+    gate_pad xn.g0
+    gate_pad xp.g0
+    label_pin a metal1 0.35 2.8 1
+    label_pin b metal1 2.05 2.8 2
+    label_pin on metal1 [px xn.g0] [py xn.g0] 3
+    label_pin on_n metal1 [px xp.g0] [py xp.g0] 4
+    label_pin vdd metal1 0.3 $::row_height 5
+    label_pin vss metal1 0.3 0 6
+    end_cell cmp_tgate
+}
+
+# Place NMOS devices along the lower band and PMOS devices along the upper
+# band, one column each. Each entry is {instance w l}.
+proc bands {nlist plist} {
+    set index 0
+    foreach entry $nlist {
+        lassign $entry instance w l
+        set cell [nmos_cell $w $l]
+        place $cell $instance [col $index] [expr {-[tap_of $cell tb]}]
+        tie $instance tb
+        incr index
+    }
+    set index 0
+    foreach entry $plist {
+        lassign $entry instance w l
+        set cell [pmos_cell $w $l]
+        place $cell $instance [col $index] [expr {$::row_height - [tap_of $cell tt]}]
+        tie $instance tt
+        incr index
+    }
+}
+
+# Gate contacts of an NMOS and the PMOS above it, joined on metal 1.
+proc gate_strap {nmos pmos} {
+    gate_pad $nmos.g0
+    gate_pad $pmos.g0
+    wire metal1 0.17 [px $nmos.g0] [py $nmos.g0] [px $pmos.g0] [py $pmos.g0]
+}
+
+# Two diffusion contacts in one band, joined on metal 1 at the first one's height.
+proc band_strap {from to} {
+    wire metal1 0.23 [px $from] [py $from] [px $to] [py $from]
+}
+
+# Contact to a rail through a vertical strap at x.
+proc to_rail {contact x rail} {
+    set y [expr {$rail eq "vdd" ? $::row_height : 0}]
+    wire metal1 0.23 [px $contact] [py $contact] $x [py $contact]
+    wire metal1 0.17 $x [py $contact] $x $y
+}
+
+# Metal 2 jumper between two metal 1 points, up at the first x and across at y.
+proc jumper {x1 y1 x2 y2 ymid} {
+    via via1 $x1 $y1
+    via via1 $x2 $y2
+    wire metal2 0.14 $x1 $y1 $x1 $ymid
+    wire metal2 0.14 $x1 $ymid $x2 $ymid
+    wire metal2 0.14 $x2 $ymid $x2 $y2
+}
+
+proc ports {cell names} {
+    set index 1
+    foreach {name x y} $names {
+        label_pin $name metal1 $x $y $index
+        incr index
+    }
+    label_pin vdd metal1 0.3 $::row_height $index
+    label_pin vss metal1 0.3 0 [incr index]
+}
+
+# INVERTERS
+proc draw_inverter {name l} {
+    begin_cell $name 2.4
+    bands [list [list xn 0.42 $l]] [list [list xp 0.84 $l]]
+    gate_strap xn xp
+    to_rail xn.s0 0.35 vss
+    to_rail xp.s0 0.35 vdd
+    side_strap xn.s1 2.05 [py xp.s1]
+    side_strap xp.s1 2.05 [py xp.s1]
+    ports $name [list a [px xn.g0] 2.8 y 2.05 2.8]
+    end_cell $name
+}
+
+# ARBITER FILTER
+proc draw_mefilter {} {
+    begin_cell cmp_mefilter 2.4
+    bands {{xn 0.42 0.15}} {{xp 0.84 0.15}}
+    gate_strap xn xp
+    to_rail xn.s0 0.35 vss
+    side_strap xp.s0 0.35 2.8
+    side_strap xn.s1 2.05 [py xp.s1]
+    side_strap xp.s1 2.05 [py xp.s1]
+    ports cmp_mefilter [list g [px xn.g0] 2.8 other 0.35 2.8 w 2.05 2.8]
+    end_cell cmp_mefilter
+}
+
+# NAND AND NOR
+# The NMOS stack runs left to right from the output to ground.
+proc draw_nand2 {} {
+    begin_cell cmp_nand2 [cell_width 2]
+    bands {{xna 0.84 0.15} {xnb 0.84 0.15}} {{xpa 0.84 0.15} {xpb 0.84 0.15}}
+    gate_strap xna xpa
+    gate_strap xnb xpb
+    band_strap xna.s1 xnb.s0
+    to_rail xnb.s1 [right_edge 2] vss
+    to_rail xpa.s0 0.35 vdd
+    to_rail xpb.s1 [right_edge 2] vdd
+    band_strap xpa.s1 xpb.s0
+    side_strap xna.s0 0.35 [py xna.s0]
+    jumper 0.35 [py xna.s0] [gap 0] [py xpa.s1] 2.8
+    ports cmp_nand2 [list a [col 0] 2.2 b [col 1] 2.2 y [gap 0] [py xpa.s1]]
+    end_cell cmp_nand2
+}
+
+proc draw_nand3 {} {
+    begin_cell cmp_nand3 [cell_width 3]
+    bands {{xna 1.26 0.15} {xnb 1.26 0.15} {xnc 1.26 0.15}} {{xpa 0.84 0.15} {xpb 0.84 0.15} {xpc 0.84 0.15}}
+    gate_strap xna xpa
+    gate_strap xnb xpb
+    gate_strap xnc xpc
+    band_strap xna.s1 xnb.s0
+    band_strap xnb.s1 xnc.s0
+    to_rail xnc.s1 [right_edge 3] vss
+    to_rail xpa.s0 0.35 vdd
+    band_strap xpa.s1 xpb.s0
+    band_strap xpb.s1 xpc.s0
+    to_rail xpb.s1 [gap 1] vdd
+    side_strap xpc.s1 [right_edge 3] [py xpc.s1]
+    side_strap xna.s0 0.35 [py xna.s0]
+    jumper 0.35 [py xna.s0] [gap 0] [py xpa.s1] 2.8
+    jumper [gap 0] [py xpa.s1] [right_edge 3] [py xpc.s1] [expr {[py xpa.s1] + 0.55}]
+    ports cmp_nand3 [list a [col 0] 2.2 b [col 1] 2.2 c [col 2] 2.2 y [gap 0] [py xpa.s1]]
+    end_cell cmp_nand3
+}
+
+# The PMOS stack runs left to right from the supply to the output.
+proc draw_nor2 {} {
+    begin_cell cmp_nor2 [cell_width 2]
+    bands {{xna 0.42 0.15} {xnb 0.42 0.15}} {{xpa 1.68 0.15} {xpb 1.68 0.15}}
+    gate_strap xna xpa
+    gate_strap xnb xpb
+    to_rail xpa.s0 0.35 vdd
+    band_strap xpa.s1 xpb.s0
+    to_rail xna.s0 0.35 vss
+    to_rail xnb.s1 [right_edge 2] vss
+    band_strap xna.s1 xnb.s0
+    side_strap xpb.s1 [right_edge 2] [py xpb.s1]
+    jumper [gap 0] [py xna.s1] [right_edge 2] [py xpb.s1] 2.8
+    ports cmp_nor2 [list a [col 0] 2.2 b [col 1] 2.2 y [gap 0] [py xna.s1]]
+    end_cell cmp_nor2
+}
+
+# DYNAMIC FLIP-FLOP
+# Output inverter on the left, then the columns gated by a, c and r.
+proc draw_tspc {} {
+    set shift 2.4
+    begin_cell cmp_tspc [expr {$shift + [cell_width 3]}]
+    box 0 0 0 0
+    getcell cmp_inv child 0 0 parent 0um 0um
+    identify xout
+    foreach {instance w l band column} {xpre 0.84 0.15 p 0 xclk 0.84 0.15 p 1 xarm 0.84 0.15 p 2 xeva 0.84 0.15 n 0 xevc 0.84 0.15 n 1 xdis 0.42 0.15 n 2} {
+        set x [expr {$shift + [col $column]}]
+        if {$band eq "n"} {
+            set cell [nmos_cell $w $l]
+            place $cell $instance $x [expr {-[tap_of $cell tb]}]
+            tie $instance tb
+        } else {
+            set cell [pmos_cell $w $l]
+            place $cell $instance $x [expr {$::row_height - [tap_of $cell tt]}]
+            tie $instance tt
+        }
+    }
+    set right [expr {$shift + [right_edge 3]}]
+    set left [expr {$shift + 0.35}]
+    gate_strap xeva xpre
+    gate_strap xevc xclk
+    gate_strap xdis xarm
+
+    # supply and ground
+    to_rail xpre.s1 [px xpre.s1] vdd
+    to_rail xarm.s1 $right vdd
+    to_rail xeva.s0 $left vss
+    to_rail xdis.s1 $right vss
+
+    # m and k
+    band_strap xclk.s1 xarm.s0
+    band_strap xeva.s1 xevc.s0
+
+    # b: precharged node to the output inverter
+    side_strap xpre.s0 $left 2.4
+    via via1 [px xevc.s1] [py xevc.s1]
+    via via1 $left 2.4
+    via via1 1.2 2.4
+    wire metal2 0.14 [px xevc.s1] [py xevc.s1] [px xevc.s1] 2.4
+    wire metal2 0.14 1.2 2.4 [px xevc.s1] 2.4
+
+    # a: first stage to the gate of the second
+    set agap [expr {$shift + [gap 0]}]
+    side_strap xclk.s0 $agap 3.1
+    side_strap xdis.s0 [expr {$shift + [gap 1]}] 3.1
+    via via1 $agap 3.1
+    via via1 [expr {$shift + [gap 1]}] 3.1
+    via via1 [px xeva.g0] 3.1
+    wire metal2 0.14 [px xeva.g0] 3.1 [expr {$shift + [gap 1]}] 3.1
+
+    ports cmp_tspc [list c [px xevc.g0] 2.0 r [px xdis.g0] 2.0 q 2.05 2.8]
+    end_cell cmp_tspc
+}
+
+proc draw_cells {} {
+    draw_tgate
+    draw_inverter cmp_inv 0.15
+    draw_inverter cmp_inv_slow 0.5
+    draw_mefilter
+    draw_nand2
+    draw_nand3
+    draw_nor2
+    draw_tspc
+}
