@@ -99,13 +99,17 @@ proc wire {layer width x1 y1 x2 y2} {
 
 # Via centred on a point, with its landing pads.
 proc via {kind x y} {
-    set size [dict get {mcon 0.23 via1 0.26 via2 0.28 via3 0.32} $kind]
+    set size [dict get {mcon 0.23 via1 0.26 via2 0.32 via3 0.32} $kind]
     set half [expr {$size / 2.0}]
     box [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
     sky130::${kind}_draw
 }
 
+array set cellpin {}
+set current_cell ""
+
 proc label_pin {name layer x y {index ""}} {
+    set ::cellpin($::current_cell,$name) [list $x $y $layer]
     box [expr {$x - 0.07}]um [expr {$y - 0.07}]um [expr {$x + 0.07}]um [expr {$y + 0.07}]um
     paint $layer
     label $name c $layer
@@ -171,6 +175,8 @@ proc nmos_cell {w l} { return [device sky130_fd_pr__nfet_01v8 w $w l $l nf 1 m 1
 proc pmos_cell {w l} { return [device sky130_fd_pr__pfet_01v8 w $w l $l nf 1 m 1 topc 0 botc 1 guard 1] }
 
 proc begin_cell {name width} {
+    set ::current_cell $name
+    set ::cellwidth($name) $width
     load $name
     select top cell
     erase
@@ -410,4 +416,140 @@ proc draw_cells {} {
     draw_nand3
     draw_nor2
     draw_tspc
+    draw_dff
+}
+
+# COMPOSITE CELLS
+# Leaf cells abut in one row. Nets run on metal 4 tracks over the row, and each
+# pin rises to its track on a metal 3 stub, so the leaf cells keep metal 1 and
+# metal 2 to themselves.
+proc leaf {cell instance x {y 0}} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $instance
+    foreach key [array names ::cellpin $cell,*] {
+        set name [lindex [split $key ,] 1]
+        if {$name in {vdd vss}} continue
+        lassign $::cellpin($key) px py layer
+        set ::pin($instance.$name) [list [expr {$x + $px}] [expr {$y + $py}] $layer]
+    }
+}
+
+# Pins placed in a row from left to right, returning the x after the last.
+proc row {x items} {
+    foreach {cell instance} $items {
+        leaf $cell $instance $x
+        set x [expr {$x + $::cellwidth($cell)}]
+    }
+    return $x
+}
+
+array set stubs {}
+array set tracks {}
+
+# A net on one metal 4 track at height track, reaching each pin through a
+# metal 3 stub. Stubs and tracks of other nets may not come too close.
+proc net {name track pins} {
+    set xs {}
+    foreach pinname $pins {
+        lassign $::pin($pinname) x y
+        set low [expr {min($y, $track)}]
+        set high [expr {max($y, $track)}]
+        foreach key [array names ::stubs] {
+            lassign $::stubs($key) other sx slow shigh
+            if {$other ne $name && abs($sx - $x) < 0.65 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
+                error "net $name: stub of $pinname comes too close to the stub of $key ($other)"
+            }
+        }
+        set ::stubs($pinname) [list $name $x $low $high]
+        lappend xs $x
+    }
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
+    foreach key [array names ::tracks] {
+        lassign $::tracks($key) ty tleft tright
+        if {$key ne $name && abs($ty - $track) < 0.62 && $tleft < $right + 0.65 && $tright > $left - 0.65} {
+            error "net $name: track at $track comes too close to the track of $key"
+        }
+    }
+    set ::tracks($name) [list $track $left $right]
+    foreach pinname $pins {
+        lassign $::pin($pinname) x y layer
+        if {$layer eq "metal1"} {
+            via via1 $x $y
+            via via2 $x $y
+        }
+        set low [expr {min($y, $track)}]
+        set high [expr {max($y, $track, $low + 0.8)}]
+        wire metal3 0.42 $x $low $x $high
+        via via3 $x $track
+    }
+    wire metal4 0.34 $left $track $right $track
+}
+
+# Start a composite cell: clear the records of the last one.
+proc begin_block {name} {
+    array unset ::stubs
+    array unset ::tracks
+    array set ::stubs {}
+    array set ::tracks {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+}
+
+# A port of a composite cell: a metal 3 stub from one pin to the top or the
+# bottom edge, labelled there.
+proc block_port {name pinname edge index} {
+    lassign $::pin($pinname) x y layer
+    set end [expr {$edge eq "top" ? $::block_top : $::block_bottom}]
+    foreach key [array names ::stubs] {
+        lassign $::stubs($key) other sx slow shigh
+        if {$other ne $name && abs($sx - $x) < 0.65 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
+            error "port $name: stub of $pinname comes too close to the stub of $key ($other)"
+        }
+    }
+    set ::stubs(port.$name) [list $name $x [expr {min($y, $end)}] [expr {max($y, $end)}]]
+    if {$layer eq "metal1"} {
+        via via1 $x $y
+        via via2 $x $y
+    }
+    wire metal3 0.42 $x $y $x $end
+    box [expr {$x - 0.15}]um [expr {$end - 0.15}]um [expr {$x + 0.15}]um [expr {$end + 0.15}]um
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $x $end metal3]
+}
+
+proc supply_ports {width index} {
+    set ::current_cell_width $width
+    box 0um -0.24um 0.3um 0.24um
+    label vss c metal1
+    port make $index
+    box 0um [expr {$::row_height - 0.24}]um 0.3um [expr {$::row_height + 0.24}]um
+    label vdd c metal1
+    port make [incr index]
+}
+
+# TWO-PHASE FLIP-FLOP OF NAND GATES
+proc draw_dff {} {
+    set ::block_top 7.0
+    set ::block_bottom -1.4
+    begin_block cmp_dff
+    set width [row 0 {cmp_nand2 xs1 cmp_nand2 xs2 cmp_nand3 xr1 cmp_nand2 xr2 cmp_nand2 xq cmp_nand2 xqb}]
+    set ::cellwidth(cmp_dff) $width
+    net n1 3.0 {xs1.y xs2.a}
+    net n2 1.0 {xs1.b xs2.y xr1.a xq.a}
+    net n3 3.7 {xr1.y xr2.a xqb.b}
+    net n4 0.3 {xs1.a xr1.c xr2.y}
+    net c 1.7 {xs2.b xr1.b}
+    net q 5.9 {xq.y xqb.a}
+    net qb 5.2 {xq.b xqb.y}
+    block_port c xs2.b bottom 1
+    block_port d xr2.b bottom 2
+    block_port q xqb.a top 3
+    supply_ports $width 4
+    save cmp_dff
 }
