@@ -189,19 +189,19 @@ proc end_cell {name} {
 }
 
 # TRANSMISSION GATE
+# Cells with a pin on each side are 0.4 um wider, so that side pins of
+# neighbouring cells stay a stub's spacing apart.
 proc draw_tgate {} {
-    set width 2.4
-    set x 1.2
-    begin_cell cmp_tgate $width
-    pair [nmos_cell 0.42 0.15] [pmos_cell 0.42 0.15] $x
-    side_strap xn.s0 0.35 [py xp.s0]
-    side_strap xp.s0 0.35 [py xp.s0]
-    side_strap xn.s1 2.05 [py xp.s1]
-    side_strap xp.s1 2.05 [py xp.s1]
+    begin_cell cmp_tgate 2.8
+    bands {{xn 0.42 0.15}} {{xp 0.42 0.15}} 0.4
+    side_strap xn.s0 0.75 [py xp.s0]
+    side_strap xp.s0 0.75 [py xp.s0]
+    side_strap xn.s1 2.45 [py xp.s1]
+    side_strap xp.s1 2.45 [py xp.s1]
     gate_pad xn.g0
     gate_pad xp.g0
-    label_pin a metal1 0.35 2.8 1
-    label_pin b metal1 2.05 2.8 2
+    label_pin a metal1 0.75 2.8 1
+    label_pin b metal1 2.45 2.8 2
     label_pin on metal1 [px xn.g0] [py xn.g0] 3
     label_pin on_n metal1 [px xp.g0] [py xp.g0] 4
     label_pin vdd metal1 0.3 $::row_height 5
@@ -211,12 +211,12 @@ proc draw_tgate {} {
 
 # Place NMOS devices along the lower band and PMOS devices along the upper
 # band, one column each. Each entry is {instance w l}.
-proc bands {nlist plist} {
+proc bands {nlist plist {offset 0}} {
     set index 0
     foreach entry $nlist {
         lassign $entry instance w l
         set cell [nmos_cell $w $l]
-        place $cell $instance [col $index] [expr {-[tap_of $cell tb]}]
+        place $cell $instance [expr {[col $index] + $offset}] [expr {-[tap_of $cell tb]}]
         tie $instance tb
         incr index
     }
@@ -224,7 +224,7 @@ proc bands {nlist plist} {
     foreach entry $plist {
         lassign $entry instance w l
         set cell [pmos_cell $w $l]
-        place $cell $instance [col $index] [expr {$::row_height - [tap_of $cell tt]}]
+        place $cell $instance [expr {[col $index] + $offset}] [expr {$::row_height - [tap_of $cell tt]}]
         tie $instance tt
         incr index
     }
@@ -283,14 +283,14 @@ proc draw_inverter {name l} {
 
 # ARBITER FILTER
 proc draw_mefilter {} {
-    begin_cell cmp_mefilter 2.4
-    bands {{xn 0.42 0.15}} {{xp 0.84 0.15}}
+    begin_cell cmp_mefilter 2.8
+    bands {{xn 0.42 0.15}} {{xp 0.84 0.15}} 0.4
     gate_strap xn xp
-    to_rail xn.s0 0.35 vss
-    side_strap xp.s0 0.35 2.8
-    side_strap xn.s1 2.05 [py xp.s1]
-    side_strap xp.s1 2.05 [py xp.s1]
-    ports cmp_mefilter [list g [px xn.g0] 2.8 other 0.35 2.8 w 2.05 2.8]
+    to_rail xn.s0 0.75 vss
+    side_strap xp.s0 0.75 2.8
+    side_strap xn.s1 2.45 [py xp.s1]
+    side_strap xp.s1 2.45 [py xp.s1]
+    ports cmp_mefilter [list g [px xn.g0] 2.8 other 0.75 2.8 w 2.45 2.8]
     end_cell cmp_mefilter
 }
 
@@ -403,7 +403,7 @@ proc draw_tspc {} {
     via via1 [px xeva.g0] 3.1
     wire metal2 0.14 [px xeva.g0] 3.1 [expr {$shift + [gap 1]}] 3.1
 
-    ports cmp_tspc [list c [px xevc.g0] 2.0 r [px xdis.g0] 2.0 q 2.05 2.8]
+    ports cmp_tspc [list c [px xevc.g0] [expr {[py xclk.g0] - 0.15}] r [px xdis.g0] [expr {[py xarm.g0] - 0.15}] q 2.05 3.4]
     end_cell cmp_tspc
 }
 
@@ -417,6 +417,7 @@ proc draw_cells {} {
     draw_nor2
     draw_tspc
     draw_dff
+    draw_pfd
 }
 
 # COMPOSITE CELLS
@@ -457,7 +458,7 @@ proc net {name track pins} {
         set high [expr {max($y, $track)}]
         foreach key [array names ::stubs] {
             lassign $::stubs($key) other sx slow shigh
-            if {$other ne $name && abs($sx - $x) < 0.65 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
+            if {$other ne $name && abs($sx - $x) < 0.75 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
                 error "net $name: stub of $pinname comes too close to the stub of $key ($other)"
             }
         }
@@ -507,7 +508,7 @@ proc block_port {name pinname edge index} {
     set end [expr {$edge eq "top" ? $::block_top : $::block_bottom}]
     foreach key [array names ::stubs] {
         lassign $::stubs($key) other sx slow shigh
-        if {$other ne $name && abs($sx - $x) < 0.65 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
+        if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
             error "port $name: stub of $pinname comes too close to the stub of $key ($other)"
         }
     }
@@ -523,13 +524,12 @@ proc block_port {name pinname edge index} {
     set ::cellpin($::current_cell,$name) [list $x $end metal3]
 }
 
-proc supply_ports {width index} {
-    set ::current_cell_width $width
+proc supply_ports {index {vdd vdd} {vss vss}} {
     box 0um -0.24um 0.3um 0.24um
-    label vss c metal1
+    label $vss c metal1
     port make $index
     box 0um [expr {$::row_height - 0.24}]um 0.3um [expr {$::row_height + 0.24}]um
-    label vdd c metal1
+    label $vdd c metal1
     port make [incr index]
 }
 
@@ -550,6 +550,43 @@ proc draw_dff {} {
     block_port c xs2.b bottom 1
     block_port d xr2.b bottom 2
     block_port q xqb.a top 3
-    supply_ports $width 4
+    supply_ports 4
     save cmp_dff
+}
+
+# PHASE DETECTOR
+proc draw_pfd {} {
+    set ::block_top 7.0
+    set ::block_bottom -2.6
+    begin_block pfd
+    set width [row 0 {cmp_tspc xffp cmp_tspc xffn cmp_nand2 xboth cmp_inv_slow xdel1 cmp_inv_slow xdel2
+        cmp_nand2 xrst cmp_nand2 xmutp cmp_nand2 xmutn cmp_mefilter xfilp cmp_mefilter xfiln cmp_nand2 xsetp
+        cmp_nand2 xsetn cmp_nand2 xlatp cmp_nand2 xlatn cmp_inv xdecbuf cmp_nand2 xdoneset cmp_nand2 xdoneclr}]
+    set ::cellwidth(pfd) $width
+    net rst 0.3 {xffp.r xffn.r xrst.y}
+    net gn 0.3 {xmutn.y xmutp.b xfiln.g xfilp.other}
+    net set_n 0.3 {xsetp.y xlatp.a}
+    net decb 0.3 {xlatn.y xlatp.b xdecbuf.a}
+    net done_n 0.3 {xdoneset.b xdoneclr.y}
+    net up 1.0 {xffp.q xboth.a xmutp.a}
+    net winn 1.0 {xfiln.w xsetn.a}
+    net clr_n 1.0 {xsetn.y xlatn.a}
+    net done 1.0 {xdoneset.y xdoneclr.b}
+    net dn -0.4 {xffn.q xboth.b xmutn.a}
+    net winp -0.4 {xfilp.w xsetp.a}
+    net decq -0.4 {xlatp.y xlatn.b}
+    net both_n -1.1 {xboth.y xdel1.a}
+    net d1 -1.1 {xdel1.y xdel2.a}
+    net lock_n -1.1 {xdel2.y xrst.b xsetp.b xsetn.b xdoneset.a}
+    net clk -1.8 {xrst.a xdoneclr.a}
+    net gp 5.9 {xmutp.y xmutn.b xfilp.g xfiln.other}
+    block_port tp xffp.c top 1
+    block_port tn xffn.c top 2
+    block_port clk xrst.a bottom 3
+    block_port up xffp.q top 4
+    block_port dn xffn.q top 5
+    block_port dec xdecbuf.y top 6
+    block_port done xdoneclr.b top 7
+    supply_ports 8 vdda vssa
+    save pfd
 }
