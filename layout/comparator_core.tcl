@@ -174,14 +174,16 @@ proc side_strap {contact xstrap ytop} {
 proc nmos_cell {w l} { return [device sky130_fd_pr__nfet_01v8 w $w l $l nf 1 m 1 topc 1 botc 0 guard 1] }
 proc pmos_cell {w l} { return [device sky130_fd_pr__pfet_01v8 w $w l $l nf 1 m 1 topc 0 botc 1 guard 1] }
 
-proc begin_cell {name width} {
+proc begin_cell {name width {well 1}} {
     set ::current_cell $name
     set ::cellwidth($name) $width
     load $name
     select top cell
     erase
     rails $width
-    rect nwell 0 [expr {$::row_height / 2.0}] $width [expr {$::row_height + 0.3}]
+    if {$well} {
+        rect nwell 0 [expr {$::row_height / 2.0}] $width [expr {$::row_height + 0.3}]
+    }
 }
 
 proc end_cell {name} {
@@ -292,6 +294,21 @@ proc draw_mefilter {} {
     side_strap xp.s1 2.45 [py xp.s1]
     ports cmp_mefilter [list g [px xn.g0] 2.8 other 0.75 2.8 w 2.45 2.8]
     end_cell cmp_mefilter
+}
+
+# PLATE SWITCHES
+# Two NMOS switches that take a step capacitor's bottom plate to ground or to
+# vcom. No PMOS, so the cell leaves the n-well band open.
+proc draw_plate_switch {} {
+    begin_cell cmp_plate_switch [cell_width 2] 0
+    bands {{xgnd 0.42 0.15} {xcom 0.42 0.15}} {}
+    to_rail xgnd.s0 0.35 vss
+    band_strap xgnd.s1 xcom.s0
+    side_strap xcom.s1 [right_edge 2] 2.8
+    gate_pad xgnd.g0
+    gate_pad xcom.g0
+    ports cmp_plate_switch [list plate [gap 0] [py xgnd.s1] to_ground [px xgnd.g0] [py xgnd.g0] to_vcom [px xcom.g0] [py xcom.g0] vcom [right_edge 2] 2.8]
+    end_cell cmp_plate_switch
 }
 
 # NAND AND NOR
@@ -416,6 +433,7 @@ proc draw_cells {} {
     draw_nand3
     draw_nor2
     draw_tspc
+    draw_plate_switch
     draw_dff
     draw_pfd
 }
@@ -590,3 +608,78 @@ proc draw_pfd {} {
     supply_ports 8 vdda vssa
     save pfd
 }
+
+# MIM capacitor centred on (x, y). Both plates are brought below the
+# capacitor to metal 3 pins: the top plate by a metal 4 lead and a via, the
+# bottom plate by a metal 3 lead off its lower edge.
+proc mim {instance w l x y} {
+    set cell [device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    place $cell $instance $x $y
+    lassign [lindex $::contacts($cell,top) 0] tx1 ty1 tx2 ty2
+    set bottom_edge 0
+    set right_edge 0
+    foreach box $::contacts($cell,bottom) {
+        lassign $box bx1 by1 bx2 by2
+        set bottom_edge [expr {min($bottom_edge, $by1)}]
+        set right_edge [expr {max($right_edge, $bx2)}]
+    }
+    set ylow [expr {$y + $bottom_edge - 1.7}]
+    set tx [expr {$x + ($tx1 + $tx2) / 2.0}]
+    wire metal4 0.34 $tx [expr {$y + $ty1 + 0.3}] $tx $ylow
+    via via3 $tx $ylow
+    set ::pin($instance.top) [list $tx $ylow metal3]
+    set bx [expr {$x + $right_edge - 0.4}]
+    wire metal3 0.42 $bx [expr {$y + $bottom_edge + 0.2}] $bx $ylow
+    set ::pin($instance.bot) [list $bx $ylow metal3]
+}
+
+# STEP GROUP
+proc step_group_row {} {
+    row 0 {cmp_inv xgoi cmp_inv_slow xgod1 cmp_inv_slow xgod2 cmp_nand2 xconn cmp_inv xconni cmp_nor2 xrest
+        cmp_inv xresti cmp_inv_slow xswd1 cmp_inv_slow xswd2 cmp_inv xswi cmp_nand2 xselc cmp_inv xselci
+        cmp_nand2 xself cmp_inv xselfi cmp_tgate xuprest cmp_tgate xupc cmp_tgate xupf cmp_tgate xdnrest
+        cmp_tgate xdnc cmp_tgate xdnf cmp_plate_switch xpup cmp_plate_switch xpdn}
+}
+
+# Tracks below were picked so that no two stubs or tracks of different nets
+# come closer than the metal 3 and metal 4 spacing. The step capacitors sit
+# past the end of the row, so that their leads meet no pin.
+proc draw_step_group {} {
+    set ::block_top 12.5
+    set ::block_bottom -3.2
+    begin_block cmp_step_group
+    set width [step_group_row]
+    mim xcup $::step_cap $::step_cap [expr {$width + 2.5}] 9.9
+    mim xcdn $::step_cap $::step_cap [expr {$width + 7.0}] 9.9
+    set ::cellwidth(cmp_step_group) [expr {$width + 9.5}]
+    net conn 3.0 {xconni.y xrest.b xswd1.a xselc.a xself.a}
+    net conn_n 3.7 {xconn.y xconni.a}
+    net connc 0.2 {xselci.y xupc.on xdnc.on}
+    net connc_n 3.7 {xselc.y xselci.a xupc.on_n xdnc.on_n}
+    net connf -0.5 {xselfi.y xupf.on xdnf.on}
+    net connf_n 6.5 {xself.y xselfi.a xupf.on_n xdnf.on_n}
+    net dnb 6.5 {xpdn.plate xcdn.bot}
+    net dnt 5.8 {xdnrest.a xdnc.a xdnf.a xcdn.top}
+    net go 2.3 {xgoi.a xgod1.a xconn.a xrest.a}
+    net god 3.0 {xgod2.y xconn.b}
+    net god1 3.0 {xgod1.y xgod2.a}
+    net rest 2.3 {xrest.y xresti.a xuprest.on xdnrest.on}
+    net rest_n 4.4 {xresti.y xuprest.on_n xdnrest.on_n}
+    net swd1 3.7 {xswd1.y xswd2.a}
+    net swing 1.6 {xswd2.y xswi.a xpup.to_vcom xpdn.to_ground}
+    net swing_n 0.9 {xswi.y xpup.to_ground xpdn.to_vcom}
+    net upb 4.4 {xpup.plate xcup.bot}
+    net upt 5.1 {xuprest.a xupc.a xupf.a xcup.top}
+    net vcom 3.0 {xuprest.b xdnrest.b xpup.vcom xpdn.vcom}
+    block_port go xgoi.a bottom 1
+    block_port csel xselc.b bottom 2
+    block_port csel_n xself.b bottom 3
+    block_port holdcu xupc.b bottom 4
+    block_port holdfu xupf.b bottom 5
+    block_port holdcd xdnc.b bottom 6
+    block_port holdfd xdnf.b bottom 7
+    block_port vcom xpdn.vcom bottom 8
+    supply_ports 9 vdda vssa
+    save cmp_step_group
+}
+set step_cap 1.5
