@@ -683,3 +683,35 @@ proc draw_step_group {} {
     save cmp_step_group
 }
 set step_cap 1.5
+
+# COMMON-MODE CORRECTION
+proc draw_cm_fix {} {
+    set ::block_top 14
+    set ::block_bottom -3.2
+    begin_block cmp_cm_fix
+    set width [row 0 {cmp_tgate xsa1 cmp_tgate xsa2 cmp_tgate xsa3 cmp_tgate xsa4 cmp_tgate xsb1 cmp_tgate xsb2 cmp_tgate xsb3 cmp_tgate xsb4}]
+    mim xcma $::cm_cap $::cm_cap [expr {$width + 3.0}] 11.0
+    mim xcmb $::cm_cap $::cm_cap [expr {$width + 9.5}] 11.0
+    set ::cellwidth(cmp_cm_fix) [expr {$width + 12.5}]
+    net cma1 3.0 {xsa1.a xsa3.a xcma.top}
+    net cma2 3.7 {xsa2.a xsa4.a xcma.bot}
+    net cmb1 4.4 {xsb1.a xsb3.a xcmb.top}
+    net cmb2 5.1 {xsb2.a xsb4.a xcmb.bot}
+    net holdn 2.3 {xsa1.b xsb4.b}
+    net holdp 5.1 {xsa4.b xsb1.b}
+    net ph1 0.2 {xsa1.on xsa2.on xsb1.on xsb2.on}
+    net ph1_n 6.5 {xsa1.on_n xsa2.on_n xsb1.on_n xsb2.on_n}
+    net ph2 0.9 {xsa3.on xsa4.on xsb3.on xsb4.on}
+    net ph2_n 5.8 {xsa3.on_n xsa4.on_n xsb3.on_n xsb4.on_n}
+    net vcom 1.6 {xsa2.b xsa3.b xsb2.b xsb3.b}
+    block_port holdp xsa4.b bottom 1
+    block_port holdn xsa1.b bottom 2
+    block_port vcom xsa2.b bottom 3
+    block_port ph1 xsa1.on bottom 4
+    block_port ph1_n xsa2.on_n top 5
+    block_port ph2 xsa3.on bottom 6
+    block_port ph2_n xsa4.on_n top 7
+    supply_ports 8 vdda vssa
+    save cmp_cm_fix
+}
+set cm_cap 3
