@@ -495,10 +495,8 @@ proc net {name track pins} {
     set ::tracks($name) [list $track $left $right]
     foreach pinname $pins {
         lassign $::pin($pinname) x y layer
-        if {$layer eq "metal1"} {
-            via via1 $x $y
-            via via2 $x $y
-        }
+        if {$layer eq "metal1"} { via via1 $x $y }
+        if {$layer in {metal1 metal2}} { via via2 $x $y }
         set low [expr {min($y, $track)}]
         set high [expr {max($y, $track, $low + 0.8)}]
         wire metal3 0.42 $x $low $x $high
@@ -531,10 +529,8 @@ proc block_port {name pinname edge index} {
         }
     }
     set ::stubs(port.$name) [list $name $x [expr {min($y, $end)}] [expr {max($y, $end)}]]
-    if {$layer eq "metal1"} {
-        via via1 $x $y
-        via via2 $x $y
-    }
+    if {$layer eq "metal1"} { via via1 $x $y }
+    if {$layer in {metal1 metal2}} { via via2 $x $y }
     wire metal3 0.42 $x $y $x $end
     box [expr {$x - 0.15}]um [expr {$end - 0.15}]um [expr {$x + 0.15}]um [expr {$end + 0.15}]um
     label $name c metal3
@@ -715,3 +711,42 @@ proc draw_cm_fix {} {
     save cmp_cm_fix
 }
 set cm_cap 3
+
+# MULTI-FINGER DEVICES
+# A device of nf fingers in its own cell, with its gates joined on metal 1
+# above, its drains on a metal 1 bar below and its sources on a metal 2 bar
+# further below. Pins g, d and s sit at the left end of the bars.
+proc comb {name type w l nf} {
+    set device [device $type w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xd 0 0
+    set count [llength $::contacts($device,sd)]
+    set left [px xd.s0]
+    set right [px xd.s[expr {$count - 1}]]
+    set gy [py xd.g0]
+    wire metal1 0.23 [px xd.g0] $gy [px xd.g[expr {$nf - 1}]] $gy
+    set dbar [expr {[py xd.tb] + 0.3}]
+    set sbar [expr {[py xd.tb] - 0.6}]
+    for {set index 0} {$index < $count} {incr index} {
+        set x [px xd.s$index]
+        set y [py xd.s$index]
+        if {$index % 2} {
+            wire metal1 0.17 $x $y $x $dbar
+        } else {
+            via via1 $x $y
+            wire metal2 0.14 $x $y $x $sbar
+        }
+    }
+    wire metal1 0.23 [px xd.s1] $dbar [px xd.s[expr {$count - 2}]] $dbar
+    wire metal2 0.26 $left $sbar $right $sbar
+    label_pin g metal1 [px xd.g0] $gy 1
+    label_pin d metal1 [px xd.s1] $dbar 2
+    label_pin s metal2 $left $sbar 3
+    label_pin b locali [px xd.tb] [py xd.tb] 4
+    set ::cellwidth($name) [expr {2 * abs($left) + 2.0}]
+    save $name
+    return $name
+}
