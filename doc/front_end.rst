@@ -1,0 +1,160 @@
+Front end
+=========
+
+The front end is the sampler, the two split arrays and the comparator input load on the two top plates. The sampler is a transmission gate per side with switched bodies and half-size dummies, a top-plate reset to Vcom, and local drivers. A conversion purges the top plates and the bridge nodes for one cycle, tracks the input through 2 kOhm for two cycles, and then holds the top plates floating while the array and the comparator convert the charge that was sampled.
+
+What the converter reads
+------------------------
+
+The top plates float during the conversion, and each decision compares topp with topn. At the end of the search both top plates sit near Vcom, so the code is set by the charge that each top plate holds relative to its state at Vcom, whatever the capacitance of the node did on the way. The bench therefore measures that charge directly. After each sample a small switch per side hands the top plate to Vcom through a zero-volt source, and the post script integrates the current. The sampler's own reset cannot be used for this, because it returns both sides through one vcom pin.
+
+The difference of the two charges is divided by the capacitance of one array, so that a front end without parasitics has a gain of exactly 1. That capacitance comes from the same run: with both top plates held at Vcom, every capacitor of the p array is switched to Vrefp and every capacitor of the n array to Vrefn, and the charge of that step is the switched capacitance times 0.6 V. The switched capacitance is 1023/1024 of the array, because the terminating unit stays at Vcom.
+
+The fitted gain is then one plus the top-plate parasitic over the array, and the input range that the array can balance is 1.2 V over the gain.
+
+Bench
+-----
+
+benches/front_end.sp holds the sampler, both cdac instances and comparator_core, held in precharge (clk_cmp, refine and coarse low, hold_rst high), so the input load follows the comparator as it changes. The top-level wire estimates of the front end are repeated in the deck. Inputs come through 2 kOhm, references through 50 Ohm, and samp, rst_top and purge through sky130_fd_sc_hd__buf_4.
+
+Each sample takes a slot of 4.5 cycles: one cycle that hands the previous sample to Vcom, one purge cycle, two sample cycles and half a cycle of hold. The first 9 slots sample static inputs from -1.07 V to +1.07 V. The next 40 sample a 0.95 MHz, 1.07 V peak sine, each at the phase that the sine has at j times 500 ns, so 40 samples cover 19 periods and the harmonics fall on bins of their own. The input moves to the next slot's phase in 1 ns while both gates are open, and tracks the sine at its real rate through every sample.
+
+measure/front_end.py reads the waveforms and prints the figures below. The sine is fitted with four parameters (amplitude and phase, offset, frequency).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - static_deviation_lsb
+     - Largest deviation of the static samples from their least-squares line, 1 LSB = 2.34 mV
+   * - gain, offset_mv
+     - The line itself, sampled differential over input differential
+   * - pedestal_mv
+     - Shift of each top plate for a Vcom input, from injection and feed-through
+   * - poly_c0_mv to poly_c3_per_v2
+     - Cubic fit of the static transfer, input in volts
+   * - input_range_v, top_parasitic_pct
+     - 1.2 V over the gain, and the gain less one in percent
+   * - array_cap_ff
+     - One array seen at its top plate
+   * - sndr_db
+     - SNDR of the 40 sine samples after the fit
+   * - tau_ns, tau_c1_ns_per_v, tau_c2_ns_per_v2, tau_max_ns
+     - Tracking time constant through 2 kOhm, read from 20 % to 2 % of each static step, as a quadratic in the side's input less Vcom
+
+The charge must be integrated to a few parts in 10^5. Two settings of the deck serve that. The run uses reltol 1e-4, because with the default the hand-off charges moved by 0.06 % and the sine samples by 0.3 fC against a run at 1e-5. The hand-off switch's gate rises over 4 ns, because with a fast edge the current peak fell into the first-order step after the breakpoint and 0.1 % of the charge was lost. Device bypass changed no charge by more than 0.03 fC and saves a quarter of the time.
+
+Results
+-------
+
+From `signoff sim signoff/baudlinesar.toml front_end --corner C` with the comparator core as it is in this tree (input pair nfet_01v8_lvt 20/0.5 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - static_deviation_lsb
+     - 0.5
+     - 0.98
+     - 0.34
+     - 1.10
+   * - sndr_db
+     - 63
+     - 54.7
+     - 60.0
+     - 54.4
+   * - input_range_v
+     - 1.10
+     - 1.075
+     - 1.099
+     - 1.042
+   * - top_parasitic_pct
+     - 9
+     - 11.6
+     - 9.2
+     - 15.2
+   * - gain
+     -
+     - 1.116
+     - 1.092
+     - 1.152
+   * - pedestal_mv
+     -
+     - 30.4
+     - 18.9
+     - 45.5
+   * - poly_c3_per_v2
+     -
+     - -0.0071
+     - 0.0021
+     - -0.0076
+   * - array_cap_ff
+     -
+     - 1248
+     - 1443
+     - 1064
+   * - tau_ns
+     -
+     - 3.46
+     - 4.15
+     - 3.01
+   * - tau_max_ns
+     -
+     - 3.55
+     - 4.34
+     - 3.03
+
+One run takes 225 s of one core at each corner.
+
+The bow is compressive and odd at tt and ff_hot. Below about 0.4 V the channel of a low-threshold input pair in precharge vanishes, so the side that swings low loses most of its 70 to 90 fF of gate load, and the side that swings high keeps it. The SNDR follows the same cubic term (a third harmonic 55 dB down at tt).
+
+With a native input pair of about a third of the gate load (a scratch copy of the tree in which only the two V2T input devices were replaced by nfet_03v3_nvt 12/0.5 um, nf 3, not committed), the same bench at tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - static_deviation_lsb
+     - sndr_db
+     - input_range_v
+     - top_parasitic_pct
+     - pedestal_mv
+   * - 0.56
+     - 60.9
+     - 1.111
+     - 8.0
+     - 30.4
+
+The range and the parasitic then hold at tt, and the rest of the bow (a cubic term of -0.0033 per V squared) must come from the sampler or from what is left of the comparator load. Two sampler variants were run in further scratch copies on top of that one, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - static_deviation_lsb
+     - sndr_db
+     - top_parasitic_pct
+     - pedestal_mv
+   * - PMOS gate 24/0.35 um and its dummy 12/0.35 um
+     - 0.71
+     - 60.4
+     - 6.6
+     - 19.7
+   * - PMOS dummy removed
+     - 0.51
+     - 61.5
+     - 7.9
+     - 21.0
+
+Neither moves the cubic term (-0.0034 and -0.0031 per V squared), so the PMOS gate and its dummy are not its main source, and neither is committed. The sampler in this tree is unchanged.
+
+Open
+----
+
+- The static row, the SNDR row, and at tt and ff_hot the range and parasitic rows are missed with the comparator as it stands. The static and SNDR rows still miss at tt with a native pair. The next step is a run that holds each top-plate load fixed in turn (comparator pair, NMOS gate and dummy, well junctions), to find the source of the remaining cubic term.
+- The run takes 225 s of one core against a target of about 3 minutes. Most of the time goes to the four control edges of each slot across some 650 devices.
