@@ -151,10 +151,123 @@ The range and the parasitic then hold at tt, and the rest of the bow (a cubic te
      - 7.9
      - 21.0
 
-Neither moves the cubic term (-0.0034 and -0.0031 per V squared), so the PMOS gate and its dummy are not its main source, and neither is committed. The sampler in this tree is unchanged.
+The cubic term barely moved in either (-0.0034 and -0.0031 per V squared), and neither variant is committed. The runs below do not explain why the narrower gate changed so little, but they show that the PMOS gate is the source all the same.
+
+Source of the remaining bow
+---------------------------
+
+The runs below were made in a scratch copy of the tree whose V2T carries the input load of the new core (nfet_03v3_nvt units of 0.42/0.5 um, 28 for the input and 6 plus 1 for compensation gated by the hold nodes, drains on a timing capacitor precharged to VDDA, sources through res_high_po to a shared tail that is off in precharge). The port list of comparator_core is unchanged, and the copy is not committed. The probe is the front_end deck with 17 static inputs and no sine, run with `signoff sim signoff/baudlinesar.toml fe_probe --corner C` (76 s at tt), and each row changes one load against the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Run
+     - Corner
+     - static_deviation_lsb
+     - poly_c3_per_v2
+     - gain
+   * - Sampler as committed
+     - tt
+     - 0.50
+     - -0.0031
+     - 1.070
+   * - Sampler as committed
+     - ss_cold
+     - 0.84
+     - 0.0059
+     - 1.054
+   * - Sampler as committed
+     - ff_hot
+     - 0.67
+     - -0.0029
+     - 1.096
+   * - Comparator core replaced by 26 fF per side
+     - tt
+     - 0.53
+     - -0.0035
+     - 1.085
+   * - Main PMOS and its dummy removed
+     - tt
+     - 0.12
+     - -0.0006
+     - 1.033
+   * - PMOS dummy moved to the input side at full size, NMOS gate two stages after it
+     - tt
+     - 0.49
+     - 0.0013
+     - 1.062
+   * - As above
+     - ss_cold
+     - 1.56
+     - 0.0113
+     - 1.052
+   * - As above, NMOS gate four stages after the dummy
+     - tt
+     - 1.53
+     - 0.0078
+     - 1.054
+   * - As above
+     - ss_cold
+     - 2.08
+     - 0.0154
+     - 1.052
+
+The native pair in precharge is nearly a fixed load. Its sources float near 1.4 V, above both gates, so neither channel forms, and a fixed capacitor in its place leaves the bow as it was.
+
+Without the main PMOS the bow is gone. The charge that each side hands over, read against its own input, shows why. Its slope rises by about 55 fF where the PMOS channel forms and keeps rising above it, because most of that channel charge (about 105 fF per volt for 36/0.35 um) stays on the top plate when the gate opens. The channel forms at 0.3 to 0.6 V at tt, 0.1 to 0.4 V at ff_hot and 0.5 to 0.95 V at ss_cold. Below Vcom the step compresses the differential transfer and above Vcom it expands it, so the sign of the cubic term changes between corners. With the old low-threshold pair at ss_cold, the load that vanished below 0.4 V happened to offset the expansion, which is why that corner looked best (0.34 LSB) before the stand-in.
+
+Note that a dummy on the top plate cannot take this charge back. The converter reads the charge of the top plate against its state at Vcom, and the dummies are on in that state as well, so a top-plate dummy that turns on after the gate has opened only moves the pedestal. A dummy on the input side does take the charge back, but only while the NMOS still joins the input to the top plate. Where the NMOS is weak (above about 0.8 V at ss_cold, and near 1.1 V at tt) the input node is refilled from the 2 kOhm source instead of from the top plate, so the correction fades with the input and adds an expansive term at every corner.
+
+The PMOS cannot be made much smaller. From sampler_switch at ss_cold with only the NMOS and with only the PMOS in place (`signoff sim signoff/baudlinesar.toml sampler_switch --corner ss_cold` in scratch copies), the resistance of any width pair can be scaled. The 300 Ohm variation needs a PMOS of at least about 32/0.35 um whatever the NMOS width, because the PMOS alone sets the resistance above 1.0 V while the NMOS sets the minimum near 0 V. The committed gate (3.5/0.15 and 36/0.35 um) reads a peak of 458 Ohm and a variation of 257 Ohm there.
+
+We conclude that no transmission gate inside the resistance budget meets the static and SNDR rows at all three corners. The bootstrapped switch removes the mechanism, since its channel charge does not depend on the input, and the NMOS-only run above (0.12 LSB at tt) shows what is left once the PMOS channel is gone. It changes the architecture, so it is not part of this tree.
+
+With the stand-in and the sampler as committed, the full bench gave (`signoff sim signoff/baudlinesar.toml front_end --corner C`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - static_deviation_lsb
+     - 0.5
+     - 0.52
+     - 0.81
+     - 0.53
+   * - sndr_db
+     - 63
+     - 61.5
+     - 55.0
+     - 60.0
+   * - input_range_v
+     - 1.10
+     - 1.122
+     - 1.138
+     - 1.095
+   * - top_parasitic_pct
+     - 9
+     - 7.0
+     - 5.4
+     - 9.6
+   * - poly_c3_per_v2
+     -
+     - -0.0028
+     - 0.0055
+     - -0.0032
+   * - pedestal_mv
+     -
+     - 30.4
+     - 18.8
+     - 45.4
+
+One run took 200, 181 and 202 s of one core at tt, ss_cold and ff_hot.
 
 Open
 ----
 
-- The static row, the SNDR row, and at tt and ff_hot the range and parasitic rows are missed with the comparator as it stands. The static and SNDR rows still miss at tt with a native pair. The next step is a run that holds each top-plate load fixed in turn (comparator pair, NMOS gate and dummy, well junctions), to find the source of the remaining cubic term.
-- The run takes 225 s of one core against a target of about 3 minutes. Most of the time goes to the four control edges of each slot across some 650 devices.
+- The static and SNDR rows are missed at every corner with the native stand-in, and the range and parasitic rows at ff_hot (9.6 % against 9 %). The first two need the bootstrapped switch. The parasitic row at ff_hot is to be read again with the real core and with the switch that replaces the gate.
+- The run takes up to 202 s of one core against a target of about 3 minutes. Most of the time goes to the four control edges of each slot across some 650 devices.
