@@ -750,3 +750,17 @@ proc comb {name type w l nf} {
     save $name
     return $name
 }
+
+# A net that spans several channels: one metal 4 track in each channel, joined
+# by a metal 3 riser in a lane beside the blocks. Groups are {track pins}.
+proc riser {name lane groups} {
+    set tracks {}
+    set index 0
+    foreach {track pins} $groups {
+        set ::pin(lane.$name.$index) [list $lane $track metal3]
+        net $name.$index $track [concat $pins [list lane.$name.$index]]
+        lappend tracks $track
+        incr index
+    }
+    wire metal3 0.42 $lane [tcl::mathfunc::min {*}$tracks] $lane [tcl::mathfunc::max {*}$tracks]
+}
