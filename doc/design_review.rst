@@ -137,3 +137,28 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Low
      - The tail gate stays static and a switch in series with its drain is closed by clk_cmp.
      - comparator_decision (t_d at ss_cold).
+   * - B1
+     - A boost circuit of five switches overstresses its gate pull-down at ff_hot (about 3.0 V drain to source and drain to gate with the gate boosted above a 1.2 V input), and an NMOS charging switch charges the boost capacitor only to about 1 V at ss_cold.
+     - High
+     - A cascode NMOS with its gate at VDDA in the gate pull-down, a PMOS charging switch gated by the boosted gate with its n-well on the capacitor top, and the top PMOS driven to VDDA in hold and to the bottom plate in tracking.
+     - The largest terminal voltage row of sampler_switch at ff_hot.
+   * - B2
+     - A boost capacitor of ten times the gate capacitance (28 fF) shares its charge with about 15 fF more on the boosted node, so at ss_cold the gate drive falls from 1.28 to 1.00 V as the input rises and the on-resistance reaches 625 Ohm against 600.
+     - Medium
+     - The boost capacitor sized at ten times the whole boosted-node capacitance, about 150 fF.
+     - sampler_switch at ss_cold (peak and variation rows).
+   * - B3
+     - The NMOS devices gated by the boosted gate have about 3.0 V from gate to p-substrate at ff_hot, so the terminal-voltage row would fail.
+     - Medium
+     - Those devices placed in the sampling device's own p-well, at the input while tracking, and the row read from a transient at the start of tracking.
+     - The largest terminal voltage row of sampler_switch at ff_hot.
+   * - B4
+     - With the bottom-plate and body ground switches driven straight from samp, both can close while the boosted gate still conducts, tying the input to ground (about 5.5 mV lost at 1.2 V for a 30 ps overlap at ss_cold), and a body switch that closes before the channel forms forward-biases the p-well by about 0.6 V.
+     - Medium
+     - The body-to-input switch gated by the boosted gate, and the ground switches driven from the gate once it is below threshold.
+     - front_end at ss_cold and ff_hot (static and sine rows).
+   * - B5
+     - The plan of the switch overstated the error sum with the transmission gate (1.8 mV rms, 8.5 bit); the sum is 1.63 mV rms, 8.6 bit.
+     - Low
+     - Figure corrected; the conclusion stands.
+     - None needed.
