@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. That reviewer ran operating-point and DC runs on single kit devices, and the rest of its numbers are hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
 
 .. list-table::
    :header-rows: 1
