@@ -111,7 +111,10 @@ set num_threads=1
 * The charges must hold to a few parts in 1e5. The default reltol moved the
 * hand-off charges by 0.06 % against a run at 1e-5, and bypass moved none of
 * them by more than 0.03 fC.
-option reltol=1e-4 klu bypass=1
+* With the bootstrapped sampler the transient needed about 30 Newton iterations
+* a time point and did not finish in 30 minutes. A 1e15 Ohm shunt on every node
+* restores about 4 a point. At 0.6 V it leaks 0.6 fA, under 1 aC a sample.
+option reltol=1e-4 klu bypass=1 rshunt=1e15
 save time i(vsensep) i(vsensen) v(hand) v(samp) v(purge) v(dac_en) v(vinp_src) v(vinn_src) v(topp) v(topn)
 tran 1n $&tstop_run 0 5n
 rusage time

@@ -1,7 +1,80 @@
 Front end
 =========
 
-The front end is the sampler, the two split arrays and the comparator input load on the two top plates. The sampler is a transmission gate per side with switched bodies and half-size dummies, a top-plate reset to Vcom, and local drivers. A conversion purges the top plates and the bridge nodes for one cycle, tracks the input through 2 kOhm for two cycles, and then holds the top plates floating while the array and the comparator convert the charge that was sampled.
+The front end is the sampler, the two split arrays and the comparator input load on the two top plates. The sampler is a bootstrapped NMOS switch per side, a top-plate reset to Vcom, and local drivers. A conversion purges the top plates and the bridge nodes for one cycle, tracks the input through 2 kOhm for two cycles, and then holds the top plates floating while the array and the comparator convert the charge that was sampled.
+
+Sampling switch
+---------------
+
+Each side has one nfet_01v8_lvt (4/0.15 um, two fingers, drain on the top plate) from the input to the top plate. While tracking, its gate sits one boost-capacitor voltage above the input, so its resistance and its channel charge hardly change with the input, and both sides leave the same pedestal. The sampling device and every NMOS gated by the boosted gate share one p-well inside a deep n-well. That well is tied to the input through a switch gated by the boosted gate, and to ground in hold, so no gate-to-body voltage exceeds the boost.
+
+The boost capacitor is a 150 fF MIM (8.2 x 8.2 um). In hold its top plate charges to VDDA through a PMOS gated by the boosted gate, whose n-well sits on the capacitor top, and its bottom plate is grounded. When samp rises, the drive of the top PMOS (capacitor top to gate) is pulled down to ground while the gate is still low, the gate rises from the capacitor, and the bottom plate is joined to the input through an NMOS gated by the boosted gate. The top PMOS drive then follows the bottom plate through another NMOS gated by the boosted gate.
+
+When samp falls, the drive of the top PMOS goes to VDDA straight from samp, and the gate is pulled to ground three inverter stages later through a cascode NMOS (gate at VDDA) and an NMOS switch. The ground switches of the bottom plate and of the p-well are driven from a copy of the gate, clamped below VDDA by an NMOS with its gate at VDDA, through skewed gates that switch near the NMOS threshold. They open as soon as samp rises and close only once the gate has fallen, so the input is never tied to ground.
+
+The well junctions are fixed capacitors at the kit's zero-bias densities, because the kit's well diodes stall the transient.
+
+From `signoff sim signoff/baudlinesar.toml sampler_switch --corner C`:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ron_peak_ohm (0 to 1.2 V)
+     - 600 at ss_cold
+     - 233.4
+     - 253.6
+     - 217.7
+   * - ron_spread_ohm
+     - 300 at ss_cold
+     - 11.7
+     - 15.7
+     - 8.4
+   * - ron_0v85_ohm
+     -
+     - 229.9
+     - 248.8
+     - 215.0
+   * - sampler_cap_ff (top plate in hold)
+     -
+     - 8.5
+     - 8.7
+     - 8.2
+   * - boost_high_v, boost_low_v (gate over input at 1.2 and 0 V)
+     -
+     - 1.41, 1.48
+     - 1.30, 1.37
+     - 1.51, 1.73
+   * - terminal_max_v
+     - 1.98
+     - 2.05
+     - 1.90
+     - 2.18
+
+The gate resistance is read in a transient, because the boosted gate holds its charge only there. Two more samplers with light top plates track a ramp from 0 to 1.2 V and carry opposite test currents of 50 uA, so the difference of their top plates holds no displacement current. terminal_max_v is the largest voltage across any pair of terminals of any sampler device over a transient that holds, tracks 1.2 V on the p side and 0 V on the n side from top plates purged to Vcom, and starts the hold. The list of terminal pairs in the deck must follow the netlist.
+
+The terminal-voltage row is met at ss_cold only. At ff_hot VDDA is 1.98 V, so any overshoot beyond a rail fails it. Three versions were run, each at the corner named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Version
+     - terminal_max_v
+     - Worst pair and cause
+   * - Top PMOS drive pulled up from trk, gate pull-down from the first inverter
+     - 2.32 at tt
+     - VDDA to the n-side drive. The top PMOS stayed on at the start of hold, the boost capacitor followed the gate down, and its floating bottom plate dragged the drive to -0.5 V.
+   * - Drive pulled up straight from samp, gate pull-down three stages later, start-of-tracking pull-down gated by samp
+     - 2.23 at ff_hot
+     - VDDA to the sense inverter output, kicked 0.25 V below ground by the fast edge of the gate copy.
+   * - As above, with a long clamp device that slows the gate copy (committed)
+     - 2.18 at ff_hot
+     - Drive to p-well on the n side at the start of hold. About 15 further pairs reach 2.03 to 2.17 V through edge overshoot of inverter outputs, among them the reset driver kept from the first sampler (2.06 V).
 
 What the converter reads
 ------------------------
@@ -46,8 +119,68 @@ measure/front_end.py reads the waveforms and prints the figures below. The sine 
 
 The charge must be integrated to a few parts in 10^5. Two settings of the deck serve that. The run uses reltol 1e-4, because with the default the hand-off charges moved by 0.06 % and the sine samples by 0.3 fC against a run at 1e-5. The hand-off switch's gate rises over 4 ns, because with a fast edge the current peak fell into the first-order step after the breakpoint and 0.1 % of the charge was lost. Device bypass changed no charge by more than 0.03 fC and saves a quarter of the time.
 
+With the bootstrapped sampler the transient took about 30 Newton iterations a time point, and a run did not finish in 30 minutes. A shunt of 1e15 Ohm on every node (the rshunt option) brings that to about 4, and it leaks under 1 aC from a top plate in a sample. Shunts on the sampler's own nodes alone did not help, so the node that needs it has not been found.
+
 Results
 -------
+
+The runs below used a scratch copy of the tree whose V2T carries the native input load of the second comparator core (described under Source of the remaining bow), with the sampler and the benches as committed, from `signoff sim signoff/baudlinesar.toml front_end --corner C`. They are to be repeated once that core is merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - static_deviation_lsb
+     - 0.5
+     - 0.055
+     - 0.087
+     - 0.046
+   * - sndr_db
+     - 63
+     - 82.2
+     - 85.1
+     - 82.2
+   * - input_range_v
+     - 1.10
+     - 1.168
+     - 1.166
+     - 1.163
+   * - top_parasitic_pct
+     - 9
+     - 2.7
+     - 2.9
+     - 3.2
+   * - gain
+     -
+     - 1.0273
+     - 1.0290
+     - 1.0322
+   * - pedestal_mv
+     -
+     - -0.14
+     - 0.34
+     - -0.53
+   * - poly_c3_per_v2
+     -
+     - 0.0000
+     - -0.0004
+     - -0.0001
+   * - tau_max_ns
+     -
+     - 3.14
+     - 3.82
+     - 2.66
+
+The slowest tracking time constant, 3.82 ns at ss_cold, settles a full-scale step to 0.25 LSB in 29 ns, within the 62.5 ns of the two sample cycles. One run took 211, 218 and 208 s of one core at tt, ss_cold and ff_hot, with two runs at once.
+
+The transmission gate
+---------------------
+
+The first sampler was a transmission gate per side with switched bodies and half-size dummies. The runs in the rest of this note were made with it.
 
 From `signoff sim signoff/baudlinesar.toml front_end --corner C` with the comparator core as it is in this tree (input pair nfet_01v8_lvt 20/0.5 um):
 
@@ -269,5 +402,6 @@ One run took 200, 181 and 202 s of one core at tt, ss_cold and ff_hot.
 Open
 ----
 
-- The static and SNDR rows are missed at every corner with the native stand-in, and the range and parasitic rows at ff_hot (9.6 % against 9 %). The first two need the bootstrapped switch. The parasitic row at ff_hot is to be read again with the real core and with the switch that replaces the gate.
-- The run takes up to 202 s of one core against a target of about 3 minutes. Most of the time goes to the four control edges of each slot across some 650 devices.
+- The terminal-voltage row of sampler_switch is missed at tt (2.05 V) and ff_hot (2.18 V) against 1.98 V after three versions, through the start of hold on the n side and through edge overshoot of the inverter outputs beyond the rails.
+- The front-end rows hold with the native stand-in. They are to be read again with the second comparator core in this tree.
+- The node that needs the rshunt option in front_end is not known.
