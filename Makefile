@@ -1,8 +1,9 @@
 CONFIG := signoff/baudlinesar.toml
 CORNER ?= tt
+BENCH ?= dc8
 PYTHON ?= python3
 
-.PHONY: all rtl rtl-test dc8 test pytest signoff clean
+.PHONY: all rtl rtl-test dc8 half-step test pytest signoff clean
 
 all: dc8
 
@@ -22,6 +23,16 @@ rtl-test: build/rtl/tb_sar_controller.vvp
 # MAIN JOB
 dc8: rtl
 	signoff sim $(CONFIG) dc8 --corner $(CORNER)
+
+# HALF-STEP RUN
+# The bench at half its decision step, beside a run at the full step, for
+# example make half-step BENCH=dc4 CORNER=ff_hot.
+half-step: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/step/$(BENCH)_$(CORNER)_full
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at step_scale=0.5 --out build/step/$(BENCH)_$(CORNER)_half
+	$(PYTHON) -m measure.dc_error --conversions $(if $(filter dc4,$(BENCH)),4,8) \
+	  --waves build/step/$(BENCH)_$(CORNER)_full/spec/$(BENCH)/$(CORNER)/codes.txt \
+	  --against build/step/$(BENCH)_$(CORNER)_half/spec/$(BENCH)/$(CORNER)*/codes.txt
 
 # CI
 test: rtl rtl-test pytest signoff

@@ -69,15 +69,33 @@ def fit_error(inputs, codes):
     return abs(errors[worst]), gain, errors
 
 
+def read_conversions(path, expected):
+    found = conversions(read_waves(path))
+    if len(found) != expected:
+        raise MeasureError(f"{path}: {len(found)} conversions were read, {expected} expected")
+    return found
+
+
+def compare(found, other):
+    """Codes of two runs side by side, and the largest difference."""
+    for number, ((volts, code), (other_volts, other_code)) in enumerate(zip(found, other), 1):
+        if abs(volts - other_volts) > 0.1 * LSB_V:
+            raise MeasureError(f"conversion {number} has inputs {volts:.5f} and {other_volts:.5f} V, so the runs differ in more than the step")
+        print(f"conversion {number}: input {volts * 1e3:9.2f} mV  codes {code:4d} {other_code:4d}")
+    print(f"code_shift_max = {max(abs(code - other_code) for (_, code), (_, other_code) in zip(found, other))}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt"))
     parser.add_argument("--conversions", type=int, required=True, help="conversions that the deck makes")
+    parser.add_argument("--against", help="waveform file of another run of the same deck, whose codes must match")
     args = parser.parse_args(argv)
     try:
-        found = conversions(read_waves(args.waves))
-        if len(found) != args.conversions:
-            raise MeasureError(f"{len(found)} conversions were read, {args.conversions} expected")
+        found = read_conversions(args.waves, args.conversions)
+        if args.against:
+            return compare(found, read_conversions(args.against, args.conversions))
         inputs, codes = zip(*found)
         worst, gain, errors = fit_error(inputs, codes)
         # A gain far from one means a broken array or a swapped polarity, which the fit must not hide.

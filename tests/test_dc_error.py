@@ -98,3 +98,33 @@ def test_missing_vector_fails(tmp_path):
     (tmp_path / "codes.txt").write_text("time vin\n0 0\n1 0\n")
     with pytest.raises(MeasureError, match="lacks valid"):
         dc_error.conversions(dc_error.read_waves(tmp_path / "codes.txt"))
+
+
+# HALF-STEP COMPARISON
+def test_same_codes_compare_clean(tmp_path, capsys):
+    pairs = [(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]
+    write_waves(tmp_path / "step.txt", strobes(pairs))
+    write_waves(tmp_path / "half.txt", strobes(pairs))
+    arguments = ["--waves", str(tmp_path / "step.txt"), "--against", str(tmp_path / "half.txt"), "--conversions", "4"]
+    assert dc_error.main(arguments) == 0
+    assert "code_shift_max = 0" in capsys.readouterr().out
+
+
+def test_moved_code_is_reported(tmp_path, capsys):
+    pairs = [(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]
+    moved = [(-1.0, 85), (-0.25, 402), (0.25, 619), (1.0, 940)]
+    write_waves(tmp_path / "step.txt", strobes(pairs))
+    write_waves(tmp_path / "half.txt", strobes(moved))
+    arguments = ["--waves", str(tmp_path / "step.txt"), "--against", str(tmp_path / "half.txt"), "--conversions", "4"]
+    assert dc_error.main(arguments) == 0
+    output = capsys.readouterr().out
+    assert "codes  405  402" in output
+    assert "code_shift_max = 3" in output
+
+
+def test_other_inputs_fail(tmp_path, capsys):
+    write_waves(tmp_path / "step.txt", strobes([(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]))
+    write_waves(tmp_path / "half.txt", strobes([(-1.0, 85), (-0.2, 405), (0.25, 619), (1.0, 939)]))
+    arguments = ["--waves", str(tmp_path / "step.txt"), "--against", str(tmp_path / "half.txt"), "--conversions", "4"]
+    assert dc_error.main(arguments) == 1
+    assert "conversion 2 has inputs" in capsys.readouterr().err
