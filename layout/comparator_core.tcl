@@ -65,7 +65,8 @@ proc place {cell instance x y} {
     }
     set taps $::contacts($cell,tap)
     if {[llength $taps]} {
-        foreach end {tb tt} box [list [lindex $taps 0] [lindex $taps end]] {
+        set leftmost [lindex [lsort -real -index 0 $taps] 0]
+        foreach end {tb tt tl} box [list [lindex $taps 0] [lindex $taps end] $leftmost] {
             lassign $box x1 y1 x2 y2
             set ::pin($instance.$end) [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
         }
@@ -495,8 +496,9 @@ proc net {name track pins} {
     set ::tracks($name) [list $track $left $right]
     foreach pinname $pins {
         lassign $::pin($pinname) x y layer
-        if {$layer eq "metal1"} { via via1 $x $y }
-        if {$layer in {metal1 metal2}} { via via2 $x $y }
+        if {$layer eq "locali"} { via mcon $x $y }
+        if {$layer in {locali metal1}} { via via1 $x $y }
+        if {$layer in {locali metal1 metal2}} { via via2 $x $y }
         set low [expr {min($y, $track)}]
         set high [expr {max($y, $track, $low + 0.8)}]
         wire metal3 0.42 $x $low $x $high
@@ -522,6 +524,7 @@ proc begin_block {name} {
 proc block_port {name pinname edge index} {
     lassign $::pin($pinname) x y layer
     set end [expr {$edge eq "top" ? $::block_top : $::block_bottom}]
+    if {$layer eq "locali"} { via mcon $x $y }
     foreach key [array names ::stubs] {
         lassign $::stubs($key) other sx slow shigh
         if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
@@ -529,8 +532,8 @@ proc block_port {name pinname edge index} {
         }
     }
     set ::stubs(port.$name) [list $name $x [expr {min($y, $end)}] [expr {max($y, $end)}]]
-    if {$layer eq "metal1"} { via via1 $x $y }
-    if {$layer in {metal1 metal2}} { via via2 $x $y }
+    if {$layer in {locali metal1}} { via via1 $x $y }
+    if {$layer in {locali metal1 metal2}} { via via2 $x $y }
     wire metal3 0.42 $x $y $x $end
     box [expr {$x - 0.15}]um [expr {$end - 0.15}]um [expr {$x + 0.15}]um [expr {$end + 0.15}]um
     label $name c metal3
@@ -715,9 +718,13 @@ set cm_cap 3
 # MULTI-FINGER DEVICES
 # A device of nf fingers in its own cell, with its gates joined on metal 1
 # above, its drains on a metal 1 bar below and its sources on a metal 2 bar
-# further below. Pins g, d and s sit at the left end of the bars.
+# further below. Each terminal leaves the cell on a metal 3 stem at the top
+# (gate) or the bottom edge (drain, source, body), so that a parent reaches it
+# from outside the cell.
 proc comb {name type w l nf} {
     set device [device $type w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]
+    array unset ::stubs
+    array set ::stubs {}
     set ::current_cell $name
     load $name
     select top cell
@@ -728,8 +735,8 @@ proc comb {name type w l nf} {
     set right [px xd.s[expr {$count - 1}]]
     set gy [py xd.g0]
     wire metal1 0.23 [px xd.g0] $gy [px xd.g[expr {$nf - 1}]] $gy
-    set dbar [expr {[py xd.tb] + 0.3}]
-    set sbar [expr {[py xd.tb] - 0.6}]
+    set dbar [expr {[py xd.tb] - 0.5}]
+    set sbar [expr {$dbar - 0.6}]
     for {set index 0} {$index < $count} {incr index} {
         set x [px xd.s$index]
         set y [py xd.s$index]
@@ -740,13 +747,51 @@ proc comb {name type w l nf} {
             wire metal2 0.14 $x $y $x $sbar
         }
     }
+    set dleft [expr {$left - 1.6}]
+    wire metal1 0.23 $dleft $dbar [px xd.s[expr {$count - 2}]] $dbar
     wire metal1 0.23 [px xd.s1] $dbar [px xd.s[expr {$count - 2}]] $dbar
-    wire metal2 0.26 $left $sbar $right $sbar
-    label_pin g metal1 [px xd.g0] $gy 1
-    label_pin d metal1 [px xd.s1] $dbar 2
-    label_pin s metal2 $left $sbar 3
-    label_pin b locali [px xd.tb] [py xd.tb] 4
-    set ::cellwidth($name) [expr {2 * abs($left) + 2.0}]
+    wire metal2 0.26 $left $sbar [expr {$right + 1.6}] $sbar
+    set ::block_top [expr {[py xd.tt] + 0.8}]
+    set ::block_bottom [expr {$sbar - 1.0}]
+    set ::pin(xd.gate) [list [px xd.g[expr {$nf - 1}]] $gy metal1]
+    set ::pin(xd.drain) [list $dleft $dbar metal1]
+    set ::pin(xd.source) [list [expr {$right + 1.6}] $sbar metal2]
+    set ::pin(xd.body) [list [px xd.tl] [py xd.tl] locali]
+    block_port g xd.gate top 1
+    block_port d xd.drain bottom 2
+    block_port s xd.source bottom 3
+    block_port b xd.body top 4
+    set ::cellwidth($name) [expr {$right - $left + 6.0}]
+    save $name
+    return $name
+}
+
+# One single-finger device in its own cell, with the same edge stems: source
+# left and drain right on straps beside the guard ring.
+proc single {name type w l} {
+    set device [device $type w $w l $l nf 1 m 1 topc 1 botc 0 guard 1]
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xd 0 0
+    set half [expr {[px xd.s1] + 1.3}]
+    side_strap xd.s0 [expr {-$half}] [py xd.s0]
+    side_strap xd.s1 $half [py xd.s1]
+    gate_pad xd.g0
+    set ::block_top [expr {[py xd.tt] + 0.8}]
+    set ::block_bottom [expr {[py xd.tb] - 0.8}]
+    set ::pin(xd.gate) [list [px xd.g0] [py xd.g0] metal1]
+    set ::pin(xd.drain) [list $half [py xd.s1] metal1]
+    set ::pin(xd.source) [list [expr {-$half}] [py xd.s0] metal1]
+    set ::pin(xd.body) [list [px xd.tb] [py xd.tb] locali]
+    block_port g xd.gate top 1
+    block_port d xd.drain bottom 2
+    block_port s xd.source bottom 3
+    block_port b xd.body bottom 4
+    set ::cellwidth($name) [expr {2 * $half + 1.0}]
     save $name
     return $name
 }
@@ -764,3 +809,4 @@ proc riser {name lane groups} {
     }
     wire metal3 0.42 $lane [tcl::mathfunc::min {*}$tracks] $lane [tcl::mathfunc::max {*}$tracks]
 }
+
