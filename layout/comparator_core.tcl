@@ -810,3 +810,43 @@ proc riser {name lane groups} {
     wire metal3 0.42 $lane [tcl::mathfunc::min {*}$tracks] $lane [tcl::mathfunc::max {*}$tracks]
 }
 
+
+# High-resistance poly in its own cell, long ones folded into segments. The two
+# heads leave on stems toward the nearer edge, the body from a stub of local
+# interconnect off the ring's left side.
+proc resistor {name l {segments 1}} {
+    if {$segments > 1} {
+        set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l [expr {double($l) / $segments}] nx $segments snake 1]
+    } else {
+        set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l]
+    }
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xr 0 0
+    set ::block_top [expr {[py xr.tt] + 1.0}]
+    set ::block_bottom [expr {[py xr.tb] - 1.0}]
+    set xb [expr {[px xr.tl] - 0.6}]
+    rect locali $xb [expr {[py xr.tl] - 0.085}] [px xr.tl] [expr {[py xr.tl] + 0.085}]
+    set ::pin(xr.body) [list $xb [py xr.tl] locali]
+    set heads [lsort -real -index 0 $::contacts($device,sd)]
+    set first [lindex $heads 0]
+    set last [lindex $heads end]
+    if {$segments > 1 && [llength $heads] > 2} {
+        set last [lindex [lsort -real -index 1 [lrange $heads end-1 end]] [expr {$segments % 2 ? "end" : 0}]]
+    }
+    foreach box [list $first $last] port {a b} index {1 2} {
+        lassign $box x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set ::pin(xr.$port) [list $x $y [expr {$segments > 1 ? "locali" : "metal1"}]]
+        block_port $port xr.$port [expr {$y < 0 ? "bottom" : "top"}] $index
+    }
+    block_port body xr.body [expr {$segments > 1 ? "top" : "bottom"}] 3
+    set ::cellwidth($name) [expr {2 * abs([px xr.tl]) + 2.0}]
+    save $name
+    return $name
+}
