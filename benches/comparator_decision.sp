@@ -17,8 +17,14 @@ rref refine_src refine 300
 vrst hold_rst_src 0 pwl(0 {vddd} 9.95n {vddd} 10.05n 0)
 rrst hold_rst_src hold_rst 300
 
+* coarse is high through the first 32 of the 48 refinements and falls with the
+* clock edge that ends the 32nd, as the controller drives it.
+vcoarse coarse_src 0 pwl(0 {vddd} 1066.825n {vddd} 1066.925n 0)
+rcoarse coarse_src coarse 300
+
 * INPUTS
-* Evaluations 0 and 1 full scale, 2 to 49 refinement at vcom, 50 full scale
+* Evaluations 0 and 1 full scale, 2 to 49 refinement at vcom (32 coarse, 16
+* fine), 50 full scale
 * negative so that every small decision after it must toggle dec. Evaluations
 * 57 to 72 form one conversion for the supply current, 13 decisions on the
 * last small input and 3 refinement cycles at vcom.
@@ -39,14 +45,21 @@ carrn inn 0 0.85p                                                  $ array estim
 xdut inp inn vcom clk_cmp refine coarse hold_rst dec vdda 0 comparator_core
 cdec dec 0 10f                                                     $ controller input and wire estimate
 
+* TAIL THRESHOLD PROBE
+* A copy of the tail device at 10 nA a unit sits near its threshold, so the
+* tail gate less its gate gives the tail overdrive.
+iprobe 0 vthprobe dc 290n
+xprobe vthprobe vthprobe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=29 m=29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .control
 set num_threads=1
-save v(vdda) i(vdda) v(clk_cmp) v(dec) v(xdut.tp) v(xdut.tn)
+save v(vdda) i(vdda) v(clk_cmp) v(dec) v(xdut.tp) v(xdut.tn) v(xdut.xv2t.tdrain) v(xdut.xv2t.nbias) v(vthprobe)
 
 * Tight tolerances, because the defaults leave a few ps of jitter on each
-* edge, about 0.2 mV at the input. The step then follows the edges, so the
-* quiet part of each cycle may take steps of up to 1 ns.
-option reltol=1e-4 trtol=1
+* edge. A relative tolerance of 2e-4 moves the time gain by 1 % against 1e-5,
+* and KLU factors the matrix about a fifth faster. The step then follows the
+* edges, so the quiet part of each cycle may take steps of up to 1 ns.
+option reltol=2e-4 trtol=1 klu
 tran 50p 2302n 0 1n
 let hv = v(vdda)[0] / 2
 
@@ -95,6 +108,14 @@ let detect[6] = tp54
 let detect[7] = tn54
 let skew = ((tn51 - tp51) + (tn53 - tp53) - (tn52 - tp52) - (tn54 - tp54)) / 2
 
+* TAIL HEADROOM
+* Tail drain 1 ns into the +1.2 mV evaluation, less the saturation voltage,
+* taken as the overdrive plus 0.1 V for moderate inversion.
+meas tran vdrain find v(xdut.xv2t.tdrain) at=1614.75n
+meas tran vgate find v(xdut.xv2t.nbias) at=1614.75n
+meas tran vthreshold find v(vthprobe) at=1614.75n
+let tail_headroom_mv = (vdrain - (vgate - vthreshold) - 0.1) * 1e3
+
 * SUPPLY CURRENT OF ONE CONVERSION
 let iavg = 1
 meas tran iavg avg i(vdda) from=1801.25n to=2301.25n
@@ -108,7 +129,7 @@ let wrong_decisions = wrong
 let t_d_ns = vecmax(detect) * 1e9
 let k_t_ps_per_mv = skew * 1e12 / 2.4
 let core_current_ua = -iavg * 1e6
-print decision_ns wrong_decisions t_d_ns k_t_ps_per_mv core_current_ua
+print decision_ns wrong_decisions t_d_ns k_t_ps_per_mv core_current_ua tail_headroom_mv
 .endc
 
 .end

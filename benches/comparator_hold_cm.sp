@@ -76,6 +76,8 @@ vref refine_src 0 pwl(0 0 406.2n 0 406.3n {vddd} 499.95n {vddd} 500.05n 0 906.2n
 rref refine_src refine 300
 vrst hold_rst_src 0 0
 rrst hold_rst_src hold_rst 300
+vcoarse coarse_src 0 0
+rcoarse coarse_src coarse 300
 
 * INPUTS
 * From -6 mV to +6 mV in 1 mV steps at the end, vcom before.
@@ -99,46 +101,63 @@ carrp inp 0 0.85p                                                  $ array estim
 carrn inn 0 0.85p                                                  $ array estimate
 
 * DEVICES UNDER TEST
-* Two copies on the same inputs, one with both holds started 150 mV above vcom
-* and one 150 mV below.
+* Two copies on the same inputs, one with all four holds started 150 mV above
+* vcom and one 150 mV below.
 xhigh inp inn vcom clk_cmp refine coarse hold_rst dech vdda 0 comparator_core
 xlow inp inn vcom clk_cmp refine coarse hold_rst decl vdda 0 comparator_core
 cdech dech 0 10f                                                   $ controller input and wire estimate
 cdecl decl 0 10f                                                   $ controller input and wire estimate
-.ic v(xhigh.holdp)={vcom+0.15} v(xhigh.holdn)={vcom+0.15} v(xlow.holdp)={vcom-0.15} v(xlow.holdn)={vcom-0.15}
+.ic v(xhigh.holdcp)={vcom+0.15} v(xhigh.holdcn)={vcom+0.15} v(xhigh.holdfp)={vcom+0.15} v(xhigh.holdfn)={vcom+0.15}
+.ic v(xlow.holdcp)={vcom-0.15} v(xlow.holdcn)={vcom-0.15} v(xlow.holdfp)={vcom-0.15} v(xlow.holdfn)={vcom-0.15}
 
 .control
 set num_threads=1
-save v(vdda) v(vcom) v(clk_cmp) v(xhigh.up) v(xhigh.dn) v(xlow.up) v(xlow.dn) v(xhigh.holdp) v(xhigh.holdn) v(xlow.holdp) v(xlow.holdn)
+save v(vdda) v(vcom) v(clk_cmp) v(xhigh.up) v(xhigh.dn) v(xlow.up) v(xlow.dn)
+save v(xhigh.holdcp) v(xhigh.holdcn) v(xhigh.holdfp) v(xhigh.holdfn) v(xlow.holdcp) v(xlow.holdcn) v(xlow.holdfp) v(xlow.holdfn)
 
 * Tight tolerances, because the defaults leave a few ps of jitter on each
-* edge, about 0.2 mV at the input. The idle cycles are quiet, so they may take
-* steps of up to 2 ns.
-option reltol=1e-4 trtol=1
+* edge. A relative tolerance of 2e-4 moves the time gain by 1 % against 1e-5,
+* and KLU factors the matrix about a fifth faster. The idle cycles are quiet,
+* so they may take steps of up to 2 ns.
+option reltol=2e-4 trtol=1 klu
 tran 50p 10408n 0 2n
 let hv = v(vdda)[0] / 2
 
 * HOLD COMMON MODE AFTER EACH CONVERSION
+* Mean of the fine pair, where the loop steps during conversion.
 let k = 1
 while k <= 20
   let at = k * 500e-9
-  meas tran hp find v(xhigh.holdp) at=$&at
-  meas tran hn find v(xhigh.holdn) at=$&at
-  meas tran lp find v(xlow.holdp) at=$&at
-  meas tran ln find v(xlow.holdn) at=$&at
+  meas tran hp find v(xhigh.holdfp) at=$&at
+  meas tran hn find v(xhigh.holdfn) at=$&at
+  meas tran lp find v(xlow.holdfp) at=$&at
+  meas tran ln find v(xlow.holdfn) at=$&at
   meas tran vc find v(vcom) at=$&at
   let high = ((hp + hn) / 2 - vc) * 1e3
   let low = ((lp + ln) / 2 - vc) * 1e3
-  echo conversion $&k hold mean high $&high mV low $&low mV from vcom
+  echo conversion $&k fine hold mean high $&high mV low $&low mV from vcom
   let k = k + 1
 end
 
 * HOLD COMMON MODE AT THE END
-meas tran cmh find v(xhigh.holdp) at=10000n
-meas tran cmh2 find v(xhigh.holdn) at=10000n
-meas tran cml find v(xlow.holdp) at=10000n
-meas tran cml2 find v(xlow.holdn) at=10000n
+* The larger of the coarse and fine pair deviations.
+meas tran hcp find v(xhigh.holdcp) at=10000n
+meas tran hcn find v(xhigh.holdcn) at=10000n
+meas tran hfp find v(xhigh.holdfp) at=10000n
+meas tran hfn find v(xhigh.holdfn) at=10000n
+meas tran lcp find v(xlow.holdcp) at=10000n
+meas tran lcn find v(xlow.holdcn) at=10000n
+meas tran lfp find v(xlow.holdfp) at=10000n
+meas tran lfn find v(xlow.holdfn) at=10000n
 meas tran vcm find v(vcom) at=10000n
+let cmh = abs((hcp + hcn) / 2 - vcm)
+if abs((hfp + hfn) / 2 - vcm) > cmh
+  let cmh = abs((hfp + hfn) / 2 - vcm)
+end
+let cml = abs((lcp + lcn) / 2 - vcm)
+if abs((lfp + lfn) / 2 - vcm) > cml
+  let cml = abs((lfp + lfn) / 2 - vcm)
+end
 
 * PHASE SKEW PER EVALUATION
 * dn minus up, positive when the p side wins. Each value starts as a
@@ -187,8 +206,8 @@ end
 
 let residual_high_mv = abs(resh) * 1e3
 let residual_low_mv = abs(resl) * 1e3
-let hold_cm_high_mv = abs((cmh + cmh2) / 2 - vcm) * 1e3
-let hold_cm_low_mv = abs((cml + cml2) / 2 - vcm) * 1e3
+let hold_cm_high_mv = cmh * 1e3
+let hold_cm_low_mv = cml * 1e3
 print residual_high_mv residual_low_mv hold_cm_high_mv hold_cm_low_mv
 .endc
 

@@ -16,6 +16,8 @@ vref refine_src 0 0
 rref refine_src refine 300
 vrst hold_rst_src 0 {vddd}
 rrst hold_rst_src hold_rst 300
+vcoarse coarse_src 0 0
+rcoarse coarse_src coarse 300
 
 * INPUTS
 vinp inp_src 0 {vcom} ac 1
@@ -74,10 +76,11 @@ alter vholdp dc = $&vmid
 alter vholdn dc = $&vmid
 
 * SPECTRUM
-* The output density at the timing node is weighted by the window of a current
-* integrated over the discharge time, 4 sin^2(pi f T), and integrated. The gain
-* at 100 MHz, where the node is purely capacitive, refers it to the input.
-noise v(xdut.xv2t.ap) vinp dec 40 1k 200g
+* The density of the difference of the two timing nodes is weighted by the
+* window of a current integrated over the discharge time, 4 sin^2(pi f T), and
+* integrated. The tail noise is common to both sides and drops out. The gain at
+* 100 MHz, where the nodes are purely capacitive, refers it to the input.
+noise v(xdut.xv2t.ap, xdut.xv2t.an) vinp dec 40 1k 200g
 setplot noise1
 let f = frequency
 let outdensity = onoise_spectrum
@@ -96,8 +99,8 @@ while i < count - 1
   end
   let i = i + 1
 end
-let side = sqrt(total) / reference
-set side_noise = $&side
+let differential = sqrt(total) / reference
+set differential_noise = $&differential
 
 * RESISTOR NOISE CHECK
 * The kit's poly resistor must show the thermal noise of a plain resistor of
@@ -119,8 +122,7 @@ if resistor_noise_ratio lt 0.9
   quit 1
 end
 
-* Both sides add, so the differential noise is one side's times sqrt 2.
-let noise_mv = sqrt(2) * $side_noise * 1e3
+let noise_mv = $differential_noise * 1e3
 echo noise_mv is an estimate from .noise integrated over the discharge window
 print noise_mv
 .endc

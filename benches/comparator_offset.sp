@@ -1,4 +1,4 @@
-comparator_offset: raw offset by an input staircase, 48 refinement cycles, then the residual
+comparator_offset: raw offset, 48 power-up refinements, residual, steps and 1.2 mV decisions
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -7,51 +7,44 @@ rcom vcom_src vcom 50
 
 * CONTROLS
 * Evaluation k rises at 20 ns + k * 31.25 ns. Edges of 100 ps through 300 Ohm.
+* coarse falls with the clock edge that ends the 32nd refinement, as the
+* controller drives it.
 vclk clk_src 0 pulse(0 {vddd} 19.95n 0.1n 0.1n 15.525n 31.25n)
 rclk clk_src clk_cmp 300
-vref refine_src 0 pwl(0 0 660.575n 0 660.675n {vddd} 2160.575n {vddd} 2160.675n 0)
+vref refine_src 0 pwl(0 0 285.575n 0 285.675n {vddd} 1785.575n {vddd} 1785.675n 0)
 rref refine_src refine 300
-vrst hold_rst_src 0 pwl(0 {vddd} 660.575n {vddd} 660.675n 0)
+vcoarse coarse_src 0 pwl(0 {vddd} 1285.575n {vddd} 1285.675n 0)
+rcoarse coarse_src coarse 300
+vrst hold_rst_src 0 pwl(0 {vddd} 285.575n {vddd} 285.675n 0)
 rrst hold_rst_src hold_rst 300
 
 * INPUTS
-* Evaluations 0 to 20 step from -40 mV to +40 mV in 4 mV with the hold
-* capacitors preset, 21 to 68 refine at vcom, and 69 to 81 step from -6 mV to
-* +6 mV in 1 mV with the loop at rest. Each step settles for 14 ns.
-vinp inp_src 0 pwl(0 {vcom-20m} 36.75n {vcom-20m} 37.75n {vcom-18m} 68n {vcom-18m} 69n {vcom-16m}
-+ 99.25n {vcom-16m} 100.25n {vcom-14m} 130.5n {vcom-14m} 131.5n {vcom-12m}
-+ 161.75n {vcom-12m} 162.75n {vcom-10m} 193n {vcom-10m} 194n {vcom-8m}
-+ 224.25n {vcom-8m} 225.25n {vcom-6m} 255.5n {vcom-6m} 256.5n {vcom-4m}
-+ 286.75n {vcom-4m} 287.75n {vcom-2m} 318n {vcom-2m} 319n {vcom}
-+ 349.25n {vcom} 350.25n {vcom+2m} 380.5n {vcom+2m} 381.5n {vcom+4m}
-+ 411.75n {vcom+4m} 412.75n {vcom+6m} 443n {vcom+6m} 444n {vcom+8m}
-+ 474.25n {vcom+8m} 475.25n {vcom+10m} 505.5n {vcom+10m} 506.5n {vcom+12m}
-+ 536.75n {vcom+12m} 537.75n {vcom+14m} 568n {vcom+14m} 569n {vcom+16m}
-+ 599.25n {vcom+16m} 600.25n {vcom+18m} 630.5n {vcom+18m} 631.5n {vcom+20m}
-+ 661.75n {vcom+20m} 662.75n {vcom} 2161.75n {vcom} 2162.75n {vcom-3m}
-+ 2193n {vcom-3m} 2194n {vcom-2.5m} 2224.25n {vcom-2.5m} 2225.25n {vcom-2m}
-+ 2255.5n {vcom-2m} 2256.5n {vcom-1.5m} 2286.75n {vcom-1.5m} 2287.75n {vcom-1m}
-+ 2318n {vcom-1m} 2319n {vcom-0.5m} 2349.25n {vcom-0.5m} 2350.25n {vcom}
-+ 2380.5n {vcom} 2381.5n {vcom+0.5m} 2411.75n {vcom+0.5m} 2412.75n {vcom+1m}
-+ 2443n {vcom+1m} 2444n {vcom+1.5m} 2474.25n {vcom+1.5m} 2475.25n {vcom+2m}
-+ 2505.5n {vcom+2m} 2506.5n {vcom+2.5m} 2536.75n {vcom+2.5m} 2537.75n {vcom+3m})
-vinn inn_src 0 pwl(0 {vcom+20m} 36.75n {vcom+20m} 37.75n {vcom+18m} 68n {vcom+18m} 69n {vcom+16m}
-+ 99.25n {vcom+16m} 100.25n {vcom+14m} 130.5n {vcom+14m} 131.5n {vcom+12m}
-+ 161.75n {vcom+12m} 162.75n {vcom+10m} 193n {vcom+10m} 194n {vcom+8m}
-+ 224.25n {vcom+8m} 225.25n {vcom+6m} 255.5n {vcom+6m} 256.5n {vcom+4m}
-+ 286.75n {vcom+4m} 287.75n {vcom+2m} 318n {vcom+2m} 319n {vcom}
-+ 349.25n {vcom} 350.25n {vcom-2m} 380.5n {vcom-2m} 381.5n {vcom-4m}
-+ 411.75n {vcom-4m} 412.75n {vcom-6m} 443n {vcom-6m} 444n {vcom-8m}
-+ 474.25n {vcom-8m} 475.25n {vcom-10m} 505.5n {vcom-10m} 506.5n {vcom-12m}
-+ 536.75n {vcom-12m} 537.75n {vcom-14m} 568n {vcom-14m} 569n {vcom-16m}
-+ 599.25n {vcom-16m} 600.25n {vcom-18m} 630.5n {vcom-18m} 631.5n {vcom-20m}
-+ 661.75n {vcom-20m} 662.75n {vcom} 2161.75n {vcom} 2162.75n {vcom+3m}
-+ 2193n {vcom+3m} 2194n {vcom+2.5m} 2224.25n {vcom+2.5m} 2225.25n {vcom+2m}
-+ 2255.5n {vcom+2m} 2256.5n {vcom+1.5m} 2286.75n {vcom+1.5m} 2287.75n {vcom+1m}
-+ 2318n {vcom+1m} 2319n {vcom+0.5m} 2349.25n {vcom+0.5m} 2350.25n {vcom}
-+ 2380.5n {vcom} 2381.5n {vcom-0.5m} 2411.75n {vcom-0.5m} 2412.75n {vcom-1m}
-+ 2443n {vcom-1m} 2444n {vcom-1.5m} 2474.25n {vcom-1.5m} 2475.25n {vcom-2m}
-+ 2505.5n {vcom-2m} 2506.5n {vcom-2.5m} 2536.75n {vcom-2.5m} 2537.75n {vcom-3m})
+* Evaluations 0 to 8 step from -40 mV to +40 mV in 10 mV with the holds
+* preset, 9 to 56 refine at vcom (32 coarse, 16 fine), 57 to 65 step from
+* -10 mV to +10 mV in 2.5 mV with the loop at rest, and 66 to 69 decide +1.2,
+* -1.2, +1.2 and -1.2 mV. Each step settles for 14 ns.
+vinp inp_src 0 pwl(0 {vcom-20m} 36.75n {vcom-20m} 37.75n {vcom-15m} 68n {vcom-15m} 69n {vcom-10m}
++ 99.25n {vcom-10m} 100.25n {vcom-5m} 130.5n {vcom-5m} 131.5n {vcom} 161.75n {vcom}
++ 162.75n {vcom+5m} 193n {vcom+5m} 194n {vcom+10m} 224.25n {vcom+10m} 225.25n {vcom+15m}
++ 255.5n {vcom+15m} 256.5n {vcom+20m} 286.75n {vcom+20m} 287.75n {vcom} 1786.75n {vcom}
++ 1787.75n {vcom-5m} 1818n {vcom-5m} 1819n {vcom-3.75m} 1849.25n {vcom-3.75m}
++ 1850.25n {vcom-2.5m} 1880.5n {vcom-2.5m} 1881.5n {vcom-1.25m} 1911.75n {vcom-1.25m}
++ 1912.75n {vcom} 1943n {vcom} 1944n {vcom+1.25m} 1974.25n {vcom+1.25m}
++ 1975.25n {vcom+2.5m} 2005.5n {vcom+2.5m} 2006.5n {vcom+3.75m} 2036.75n {vcom+3.75m}
++ 2037.75n {vcom+5m} 2068n {vcom+5m} 2069n {vcom+0.6m} 2099.25n {vcom+0.6m}
++ 2100.25n {vcom-0.6m} 2130.5n {vcom-0.6m} 2131.5n {vcom+0.6m} 2161.75n {vcom+0.6m}
++ 2162.75n {vcom-0.6m})
+vinn inn_src 0 pwl(0 {vcom+20m} 36.75n {vcom+20m} 37.75n {vcom+15m} 68n {vcom+15m} 69n {vcom+10m}
++ 99.25n {vcom+10m} 100.25n {vcom+5m} 130.5n {vcom+5m} 131.5n {vcom} 161.75n {vcom}
++ 162.75n {vcom-5m} 193n {vcom-5m} 194n {vcom-10m} 224.25n {vcom-10m} 225.25n {vcom-15m}
++ 255.5n {vcom-15m} 256.5n {vcom-20m} 286.75n {vcom-20m} 287.75n {vcom} 1786.75n {vcom}
++ 1787.75n {vcom+5m} 1818n {vcom+5m} 1819n {vcom+3.75m} 1849.25n {vcom+3.75m}
++ 1850.25n {vcom+2.5m} 1880.5n {vcom+2.5m} 1881.5n {vcom+1.25m} 1911.75n {vcom+1.25m}
++ 1912.75n {vcom} 1943n {vcom} 1944n {vcom-1.25m} 1974.25n {vcom-1.25m}
++ 1975.25n {vcom-2.5m} 2005.5n {vcom-2.5m} 2006.5n {vcom-3.75m} 2036.75n {vcom-3.75m}
++ 2037.75n {vcom-5m} 2068n {vcom-5m} 2069n {vcom-0.6m} 2099.25n {vcom-0.6m}
++ 2100.25n {vcom+0.6m} 2130.5n {vcom+0.6m} 2131.5n {vcom-0.6m} 2161.75n {vcom-0.6m}
++ 2162.75n {vcom+0.6m})
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 xarrp inp 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6                   $ array top plate, 0.85 pF
@@ -63,83 +56,125 @@ cdec dec 0 10f                                                     $ controller 
 
 .control
 set num_threads=1
-save v(vdda) v(clk_cmp) v(xdut.up) v(xdut.dn)
+save v(vdda) v(clk_cmp) v(dec) v(xdut.up) v(xdut.dn)
 
 * Tight tolerances, because the defaults leave a few ps of jitter on each
-* edge, about 0.2 mV at the input. The step then follows the edges, so the
-* quiet part of each cycle may take steps of up to 1 ns.
-option reltol=1e-4 trtol=1
-tran 50p 2568n 0 1n
+* edge, while a fine step moves the skew by only a few ps. A relative
+* tolerance of 2e-4 moves the time gain by 1 % against 1e-5, and KLU factors
+* the matrix about a fifth faster.
+option reltol=2e-4 trtol=1 klu
+tran 50p 2208n 0 1n
 let hv = v(vdda)[0] / 2
 
-* PHASE SKEW PER EVALUATION
+* SKEW AND DECISION PER EVALUATION
 * dn minus up, positive when the p side wins. Each value starts as a
 * sentinel, so a failed measure cannot reuse the one before.
-let skew = vector(34)
-let volts = vector(34)
+let count = 70
+let skew = vector(count)
+let decision = vector(count)
 let k = 0
-while k < 34
-  let index = k
-  let step = 4e-3
-  let first = -40e-3
-  if k > 20
-    let index = k + 48
-    let step = 1e-3
-    let first = -6e-3 - 21 * step
-  end
-  let volts[k] = first + k * step
-  let start = (20 + 31.25 * index - 1) * 1e-9
+while k < count
+  let start = (20 + 31.25 * k - 1) * 1e-9
+  let late = (20 + 31.25 * k + 15) * 1e-9
   let tup = 1
   let tdn = 1
+  let level = -1
   meas tran tup trig v(clk_cmp) val=$&hv rise=1 td=$&start targ v(xdut.up) val=$&hv rise=1 td=$&start
   meas tran tdn trig v(clk_cmp) val=$&hv rise=1 td=$&start targ v(xdut.dn) val=$&hv rise=1 td=$&start
-  if tup > 20e-9
-    echo missing edge in evaluation $&index
-    quit 1
-  end
-  if tdn > 20e-9
-    echo missing edge in evaluation $&index
+  meas tran level find v(dec) at=$&late
+  if tup > 15e-9 | tdn > 15e-9 | level < -0.5
+    echo missing edge in evaluation $&k
     quit 1
   end
   let skew[k] = tdn - tup
+  let decision[k] = level gt hv
   let k = k + 1
 end
 
-* ZERO CROSSINGS
+* RAW OFFSET AND RESIDUAL
 * The offset is the input where the skew changes sign, interpolated between
-* the two steps around it.
+* the two steps around it. The time gain is the slope there.
 let raw = 1
-let residual = 1
 let k = 0
-while k < 20
-  if skew[k] le 0
-    if skew[k+1] gt 0
-      let raw = volts[k] - skew[k] * (volts[k+1] - volts[k]) / (skew[k+1] - skew[k])
-    end
+while k < 8
+  if skew[k] le 0 & skew[k+1] gt 0
+    let raw = (-40 + 10 * k) * 1e-3 - skew[k] * 10e-3 / (skew[k+1] - skew[k])
   end
   let k = k + 1
 end
-let k = 21
-while k < 33
-  if skew[k] le 0
-    if skew[k+1] gt 0
-      let residual = volts[k] - skew[k] * (volts[k+1] - volts[k]) / (skew[k+1] - skew[k])
-    end
+let residual = 1
+let gain = 0
+let k = 57
+while k < 65
+  if skew[k] le 0 & skew[k+1] gt 0
+    let residual = (-10 + 2.5 * (k - 57)) * 1e-3 - skew[k] * 2.5e-3 / (skew[k+1] - skew[k])
+    let gain = (skew[k+1] - skew[k]) / 2.5e-3
   end
   let k = k + 1
 end
-if raw eq 1
-  echo raw offset outside the staircase
+if raw eq 1 | residual eq 1
+  echo offset outside its staircase
   quit 1
 end
-if residual eq 1
-  echo residual offset outside the staircase
+
+* STEPS
+* The step taken in refinement k shows as the skew change to k + 1. Steps
+* within 8 mV of the null are used, where the time gain is the one measured
+* above, and all steps of a kind that never came that close. Evaluations 9
+* to 40 step the coarse holds.
+let sums = vector(4) * 0
+let counts = vector(4) * 0
+let allsums = vector(4) * 0
+let allcounts = vector(4) * 0
+let k = 9
+while k < 56
+  let change = skew[k+1] - skew[k]
+  let near = abs(skew[k]) lt 8e-3 * gain & abs(skew[k+1]) lt 8e-3 * gain
+  let slot = 2 * (k gt 40) + decision[k]
+  if near
+    let sums[slot] = sums[slot] + change * (1 - 2 * decision[k])
+    let counts[slot] = counts[slot] + 1
+  end
+  let allsums[slot] = allsums[slot] + change * (1 - 2 * decision[k])
+  let allcounts[slot] = allcounts[slot] + 1
+  let k = k + 1
+end
+let slot = 0
+while slot < 4
+  if counts[slot] lt 1
+    echo step kind $&slot never came within 8 mV of the null
+    let sums[slot] = allsums[slot]
+    let counts[slot] = allcounts[slot]
+  end
+  let slot = slot + 1
+end
+if vecmin(counts) lt 1
+  echo a step kind never occurred
   quit 1
 end
+let steps = sums / counts / gain * 1e3
+
+* DECISIONS AFTER REFINEMENT
+let wrong = (decision[66] eq 0) + (decision[67] eq 1) + (decision[68] eq 0) + (decision[69] eq 1)
 
 let raw_mv = abs(raw) * 1e3
 let residual_mv = abs(residual) * 1e3
-print raw_mv residual_mv
+let k_t_ps_per_mv = gain * 1e9
+let coarse_up_mv = steps[0]
+let coarse_down_mv = steps[1]
+let fine_up_mv = steps[2]
+let fine_down_mv = steps[3]
+let coarse_fine_ratio = (steps[0] + steps[1]) / (steps[2] + steps[3])
+let ratios = vector(4)
+let ratios[0] = steps[0] / steps[1]
+let ratios[1] = steps[1] / steps[0]
+let ratios[2] = steps[2] / steps[3]
+let ratios[3] = steps[3] / steps[2]
+let up_down_ratio = vecmax(ratios)
+let step_over_imbalance = (steps[2] + steps[3]) / 2 / abs(steps[2] - steps[3])
+let wrong_decisions = wrong
+print raw_mv residual_mv k_t_ps_per_mv coarse_up_mv coarse_down_mv fine_up_mv fine_down_mv
+print coarse_fine_ratio up_down_ratio step_over_imbalance wrong_decisions
 .endc
 
 .end

@@ -4,20 +4,25 @@
 
 .subckt comparator_core inp inn vcom clk_cmp refine coarse hold_rst dec vdda vssa
 
-xv2t inp inn holdp holdn clk_cmp tp tn vdda vssa v2t
-xpfd tp tn clk_cmp up dn dec vdda vssa pfd
-xpump up dn refine clk_cmp holdp holdn vcom hold_rst vdda vssa charge_pump
+xv2t inp inn holdcp holdcn holdfp holdfn clk_cmp tp tn vdda vssa v2t
+xpfd tp tn clk_cmp up dn dec done vdda vssa pfd
+xpump done dec refine coarse clk_cmp holdcp holdcn holdfp holdfn vcom hold_rst vdda vssa charge_pump
 
 * HOLD CAPACITORS
-xholdp holdp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                              $ 1 pF, sets loop gain
-xholdn holdn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                              $ matches holdp
+xholdcp holdcp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                            $ 1 pF, sets the coarse step
+xholdcn holdcn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                            $ matches holdcp
+xholdfp holdfp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                            $ 1 pF, step ratio stays the device ratio
+xholdfn holdfn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                            $ matches holdfp
 
 * WIRE ESTIMATES
 cwtp tp vssa 5f
 cwtn tn vssa 5f
 cwup up vssa 5f
 cwdn dn vssa 5f
-cwhp holdp vssa 5f
-cwhn holdn vssa 5f
+cwdone done vssa 3f
+cwhcp holdcp vssa 5f
+cwhcn holdcn vssa 5f
+cwhfp holdfp vssa 5f
+cwhfn holdfn vssa 5f
 
 .ends comparator_core

@@ -32,6 +32,17 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum
 .ends cmp_nor2
 
+* EDGE-TRIGGERED FLIP-FLOP
+* Six-gate D flip-flop, q follows d at the rising edge of c.
+.subckt cmp_dff d c q vdd vss
+xs1 n4 n2 n1 vdd vss cmp_nand2
+xs2 n1 c n2 vdd vss cmp_nand2
+xr1 n2 c n4 n3 vdd vss cmp_nand3
+xr2 n3 d n4 vdd vss cmp_nand2
+xq n2 qb q vdd vss cmp_nand2
+xqb q n3 qb vdd vss cmp_nand2
+.ends cmp_dff
+
 * DYNAMIC FLIP-FLOP
 * Data is tied high, so a rising clock sets q and rst clears it.
 .subckt cmp_tspc c r q vdd vss
@@ -52,7 +63,7 @@ xn w g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 .ends cmp_mefilter
 
 * PHASE DETECTOR AND DECISION LATCH
-.subckt pfd tp tn clk up dn dec vdda vssa
+.subckt pfd tp tn clk up dn dec done vdda vssa
 
 * FLIP-FLOPS
 xffp tp rst up vdda vssa cmp_tspc
@@ -80,5 +91,11 @@ xsetn winn lock_n clr_n vdda vssa cmp_nand2
 xlatp set_n decb decq vdda vssa cmp_nand2
 xlatn clr_n decq decb vdda vssa cmp_nand2
 xdecbuf decb dec vdda vssa cmp_inv
+
+* DECIDED FLAG
+* Set by the lock pulse, so both edges are in and the latch is closed, and
+* cleared while clk is low. It opens the offset step of this evaluation.
+xdoneset lock_n done_n done vdda vssa cmp_nand2
+xdoneclr clk done done_n vdda vssa cmp_nand2
 
 .ends pfd
