@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= dc8
 PYTHON ?= python3
 
-.PHONY: all rtl rtl-test dc8 half-step test pytest signoff clean
+.PHONY: all rtl rtl-test dc8 half-step crossings test pytest signoff clean
 
 all: dc8
 
@@ -33,6 +33,19 @@ half-step: rtl
 	$(PYTHON) -m measure.dc_error --conversions $(if $(filter dc4,$(BENCH)),4,8) \
 	  --waves build/step/$(BENCH)_$(CORNER)_full/spec/$(BENCH)/$(CORNER)/codes.txt \
 	  --against build/step/$(BENCH)_$(CORNER)_half/spec/$(BENCH)/$(CORNER)*/codes.txt
+
+# CROSSINGS
+# Each block's shortest bench at the corners of benches/crossings.toml, outside CI.
+CROSSING_BENCHES := sampler_switch cdac_steps comparator_decision controller_smoke
+CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_low_rc ff_high_rc
+JOBS ?= 4
+
+crossings: rtl
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
+	    > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed, see build/crossings/$$0-$$1.log"'
+	@grep -h "^[a-z_0-9]* [a-z_0-9]*: " build/crossings/*.log
 
 # CI
 test: rtl rtl-test pytest signoff

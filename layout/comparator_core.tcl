@@ -1,0 +1,852 @@
+# Run from the build folder: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc comparator_core.tcl
+# Coordinates are in um, always with the um suffix, because the kit's via
+# procedures misread the box under `units microns`.
+units internal
+drc off
+snap internal
+
+# DEVICES
+# A generated device is saved once per parameter set. Its contacts are read
+# back from the saved file: diffusion contacts sorted by x, gate contacts by x.
+array set contacts {}
+
+proc device {type args} {
+    set name [magic::gencell_makecell sky130::$type {*}$args]
+    if {![info exists ::contacts($name,sd)]} {
+        set current [cellname list self]
+        load $name
+        save $name
+        if {$current ne "" && $current ne "(UNNAMED)"} { load $current }
+        set sd {}
+        set gate {}
+        set top {}
+        set bottom {}
+        set tap {}
+        set layer ""
+        set handle [open $name.mag]
+        foreach line [split [read $handle] "\n"] {
+            if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+            if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+            set box [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            switch -regexp -- $layer {
+                {^(mv)?[np]diffc$} { lappend sd $box }
+                {^polycont$} { lappend gate $box }
+                {^mimcapcontact$} { lappend top $box }
+                {^metal3$} { lappend bottom $box }
+                {^xpolycontact$} { lappend sd $box }
+                {^(mv)?[np]subdiffcont$} { lappend tap $box }
+            }
+        }
+        close $handle
+        set ::contacts($name,sd) [lsort -real -index 0 [lsort -real -index 1 $sd]]
+        set ::contacts($name,gate) [lsort -real -index 0 $gate]
+        set ::contacts($name,top) $top
+        set ::contacts($name,bottom) $bottom
+        set ::contacts($name,tap) [lsort -real -index 1 $tap]
+    }
+    return $name
+}
+
+# Place a device cell with its origin at (x, y) and record the centres of its
+# contacts as name.s0, name.s1 ... (diffusion, left to right) and name.g0 ...
+array set pin {}
+
+proc place {cell instance x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $instance
+    foreach kind {sd gate tap} prefix {s g t} {
+        set index 0
+        foreach box $::contacts($cell,$kind) {
+            lassign $box x1 y1 x2 y2
+            set ::pin($instance.$prefix$index) [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
+            incr index
+        }
+    }
+    set taps $::contacts($cell,tap)
+    if {[llength $taps]} {
+        set leftmost [lindex [lsort -real -index 0 $taps] 0]
+        foreach end {tb tt tl} box [list [lindex $taps 0] [lindex $taps end] $leftmost] {
+            lassign $box x1 y1 x2 y2
+            set ::pin($instance.$end) [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
+        }
+    }
+}
+
+proc px {name} { return [lindex $::pin($name) 0] }
+proc py {name} { return [lindex $::pin($name) 1] }
+
+# WIRES
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Straight segment of the given width, centred on the line between two points
+# that share x or y.
+proc wire {layer width x1 y1 x2 y2} {
+    if {$x1 != $x2 && $y1 != $y2} { error "wire $x1 $y1 $x2 $y2 is not straight" }
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+    } else {
+        if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+    }
+}
+
+# Via centred on a point, with its landing pads.
+proc via {kind x y} {
+    set size [dict get {mcon 0.23 via1 0.26 via2 0.32 via3 0.32} $kind]
+    set half [expr {$size / 2.0}]
+    box [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+    sky130::${kind}_draw
+}
+
+array set cellpin {}
+set current_cell ""
+
+proc label_pin {name layer x y {index ""}} {
+    set ::cellpin($::current_cell,$name) [list $x $y $layer]
+    box [expr {$x - 0.07}]um [expr {$y - 0.07}]um [expr {$x + 0.07}]um [expr {$y + 0.07}]um
+    paint $layer
+    label $name c $layer
+    if {$index ne ""} { port make $index }
+}
+
+proc tap_of {cell end} {
+    set taps $::contacts($cell,tap)
+    lassign [lindex $taps [expr {$end eq "tb" ? 0 : "end"}]] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# CELL ROWS
+# Devices keep their own guard rings, which double as the well and substrate
+# ties. Each ring is tied by a contact to the rail it overlaps, the ground rail
+# on y = 0 and the supply rail on y = height. A row of cells abuts on both
+# rails and on one n-well band.
+set row_height 5.6
+set pitch 2.1
+
+# Centre of device column i, the gap right of it, and a cell n columns wide.
+proc col {i} { return [expr {1.2 + $::pitch * $i}] }
+proc gap {i} { return [expr {1.2 + $::pitch * ($i + 0.5)}] }
+proc cell_width {n} { return [expr {2.4 + $::pitch * ($n - 1)}] }
+proc right_edge {n} { return [expr {[cell_width $n] - 0.35}] }
+
+proc rails {width} {
+    rect metal1 0 -0.24 $width 0.24
+    rect metal1 0 [expr {$::row_height - 0.24}] $width [expr {$::row_height + 0.24}]
+}
+
+proc tie {instance end} {
+    set x [px $instance.$end]
+    set y [py $instance.$end]
+    via mcon $x $y
+}
+
+# One NMOS below one PMOS, both centred on x, rings on the rails.
+proc pair {nmos pmos x} {
+    set yn [expr {-[tap_of $nmos tb]}]
+    set yp [expr {$::row_height - [tap_of $pmos tt]}]
+    place $nmos xn $x $yn
+    place $pmos xp $x $yp
+    tie xn tb
+    tie xp tt
+    return [list $yn $yp]
+}
+
+# Gate contact grown to the minimum metal 1 area.
+proc gate_pad {contact} {
+    set x [px $contact]
+    set y [py $contact]
+    rect metal1 [expr {$x - 0.24}] [expr {$y - 0.1}] [expr {$x + 0.24}] [expr {$y + 0.1}]
+}
+
+# Diffusion contact to a vertical strap beside the device, on metal 1.
+proc side_strap {contact xstrap ytop} {
+    wire metal1 0.23 [px $contact] [py $contact] $xstrap [py $contact]
+    wire metal1 0.17 $xstrap [py $contact] $xstrap $ytop
+}
+
+proc nmos_cell {w l} { return [device sky130_fd_pr__nfet_01v8 w $w l $l nf 1 m 1 topc 1 botc 0 guard 1] }
+proc pmos_cell {w l} { return [device sky130_fd_pr__pfet_01v8 w $w l $l nf 1 m 1 topc 0 botc 1 guard 1] }
+
+proc begin_cell {name width {well 1}} {
+    set ::current_cell $name
+    set ::cellwidth($name) $width
+    load $name
+    select top cell
+    erase
+    rails $width
+    if {$well} {
+        rect nwell 0 [expr {$::row_height / 2.0}] $width [expr {$::row_height + 0.3}]
+    }
+}
+
+proc end_cell {name} {
+    save $name
+}
+
+# TRANSMISSION GATE
+# Cells with a pin on each side are 0.4 um wider, so that side pins of
+# neighbouring cells stay a stub's spacing apart.
+proc draw_tgate {} {
+    begin_cell cmp_tgate 2.8
+    bands {{xn 0.42 0.15}} {{xp 0.42 0.15}} 0.4
+    side_strap xn.s0 0.75 [py xp.s0]
+    side_strap xp.s0 0.75 [py xp.s0]
+    side_strap xn.s1 2.45 [py xp.s1]
+    side_strap xp.s1 2.45 [py xp.s1]
+    gate_pad xn.g0
+    gate_pad xp.g0
+    label_pin a metal1 0.75 2.8 1
+    label_pin b metal1 2.45 2.8 2
+    label_pin on metal1 [px xn.g0] [py xn.g0] 3
+    label_pin on_n metal1 [px xp.g0] [py xp.g0] 4
+    label_pin vdd metal1 0.3 $::row_height 5
+    label_pin vss metal1 0.3 0 6
+    end_cell cmp_tgate
+}
+
+# Place NMOS devices along the lower band and PMOS devices along the upper
+# band, one column each. Each entry is {instance w l}.
+proc bands {nlist plist {offset 0}} {
+    set index 0
+    foreach entry $nlist {
+        lassign $entry instance w l
+        set cell [nmos_cell $w $l]
+        place $cell $instance [expr {[col $index] + $offset}] [expr {-[tap_of $cell tb]}]
+        tie $instance tb
+        incr index
+    }
+    set index 0
+    foreach entry $plist {
+        lassign $entry instance w l
+        set cell [pmos_cell $w $l]
+        place $cell $instance [expr {[col $index] + $offset}] [expr {$::row_height - [tap_of $cell tt]}]
+        tie $instance tt
+        incr index
+    }
+}
+
+# Gate contacts of an NMOS and the PMOS above it, joined on metal 1.
+proc gate_strap {nmos pmos} {
+    gate_pad $nmos.g0
+    gate_pad $pmos.g0
+    wire metal1 0.17 [px $nmos.g0] [py $nmos.g0] [px $pmos.g0] [py $pmos.g0]
+}
+
+# Two diffusion contacts in one band, joined on metal 1 at the first one's height.
+proc band_strap {from to} {
+    wire metal1 0.23 [px $from] [py $from] [px $to] [py $from]
+}
+
+# Contact to a rail through a vertical strap at x.
+proc to_rail {contact x rail} {
+    set y [expr {$rail eq "vdd" ? $::row_height : 0}]
+    wire metal1 0.23 [px $contact] [py $contact] $x [py $contact]
+    wire metal1 0.17 $x [py $contact] $x $y
+}
+
+# Metal 2 jumper between two metal 1 points, up at the first x and across at y.
+proc jumper {x1 y1 x2 y2 ymid} {
+    via via1 $x1 $y1
+    via via1 $x2 $y2
+    wire metal2 0.14 $x1 $y1 $x1 $ymid
+    wire metal2 0.14 $x1 $ymid $x2 $ymid
+    wire metal2 0.14 $x2 $ymid $x2 $y2
+}
+
+proc ports {cell names} {
+    set index 1
+    foreach {name x y} $names {
+        label_pin $name metal1 $x $y $index
+        incr index
+    }
+    label_pin vdd metal1 0.3 $::row_height $index
+    label_pin vss metal1 0.3 0 [incr index]
+}
+
+# INVERTERS
+proc draw_inverter {name l} {
+    begin_cell $name 2.4
+    bands [list [list xn 0.42 $l]] [list [list xp 0.84 $l]]
+    gate_strap xn xp
+    to_rail xn.s0 0.35 vss
+    to_rail xp.s0 0.35 vdd
+    side_strap xn.s1 2.05 [py xp.s1]
+    side_strap xp.s1 2.05 [py xp.s1]
+    ports $name [list a [px xn.g0] 2.8 y 2.05 2.8]
+    end_cell $name
+}
+
+# ARBITER FILTER
+proc draw_mefilter {} {
+    begin_cell cmp_mefilter 2.8
+    bands {{xn 0.42 0.15}} {{xp 0.84 0.15}} 0.4
+    gate_strap xn xp
+    to_rail xn.s0 0.75 vss
+    side_strap xp.s0 0.75 2.8
+    side_strap xn.s1 2.45 [py xp.s1]
+    side_strap xp.s1 2.45 [py xp.s1]
+    ports cmp_mefilter [list g [px xn.g0] 2.8 other 0.75 2.8 w 2.45 2.8]
+    end_cell cmp_mefilter
+}
+
+# PLATE SWITCHES
+# Two NMOS switches that take a step capacitor's bottom plate to ground or to
+# vcom. No PMOS, so the cell leaves the n-well band open.
+proc draw_plate_switch {} {
+    begin_cell cmp_plate_switch [cell_width 2] 0
+    bands {{xgnd 0.42 0.15} {xcom 0.42 0.15}} {}
+    to_rail xgnd.s0 0.35 vss
+    band_strap xgnd.s1 xcom.s0
+    side_strap xcom.s1 [right_edge 2] 2.8
+    gate_pad xgnd.g0
+    gate_pad xcom.g0
+    ports cmp_plate_switch [list plate [gap 0] [py xgnd.s1] to_ground [px xgnd.g0] [py xgnd.g0] to_vcom [px xcom.g0] [py xcom.g0] vcom [right_edge 2] 2.8]
+    end_cell cmp_plate_switch
+}
+
+# NAND AND NOR
+# The NMOS stack runs left to right from the output to ground.
+proc draw_nand2 {} {
+    begin_cell cmp_nand2 [cell_width 2]
+    bands {{xna 0.84 0.15} {xnb 0.84 0.15}} {{xpa 0.84 0.15} {xpb 0.84 0.15}}
+    gate_strap xna xpa
+    gate_strap xnb xpb
+    band_strap xna.s1 xnb.s0
+    to_rail xnb.s1 [right_edge 2] vss
+    to_rail xpa.s0 0.35 vdd
+    to_rail xpb.s1 [right_edge 2] vdd
+    band_strap xpa.s1 xpb.s0
+    side_strap xna.s0 0.35 [py xna.s0]
+    jumper 0.35 [py xna.s0] [gap 0] [py xpa.s1] 2.8
+    ports cmp_nand2 [list a [col 0] 2.2 b [col 1] 2.2 y [gap 0] [py xpa.s1]]
+    end_cell cmp_nand2
+}
+
+proc draw_nand3 {} {
+    begin_cell cmp_nand3 [cell_width 3]
+    bands {{xna 1.26 0.15} {xnb 1.26 0.15} {xnc 1.26 0.15}} {{xpa 0.84 0.15} {xpb 0.84 0.15} {xpc 0.84 0.15}}
+    gate_strap xna xpa
+    gate_strap xnb xpb
+    gate_strap xnc xpc
+    band_strap xna.s1 xnb.s0
+    band_strap xnb.s1 xnc.s0
+    to_rail xnc.s1 [right_edge 3] vss
+    to_rail xpa.s0 0.35 vdd
+    band_strap xpa.s1 xpb.s0
+    band_strap xpb.s1 xpc.s0
+    to_rail xpb.s1 [gap 1] vdd
+    side_strap xpc.s1 [right_edge 3] [py xpc.s1]
+    side_strap xna.s0 0.35 [py xna.s0]
+    jumper 0.35 [py xna.s0] [gap 0] [py xpa.s1] 2.8
+    jumper [gap 0] [py xpa.s1] [right_edge 3] [py xpc.s1] [expr {[py xpa.s1] + 0.55}]
+    ports cmp_nand3 [list a [col 0] 2.2 b [col 1] 2.2 c [col 2] 2.2 y [gap 0] [py xpa.s1]]
+    end_cell cmp_nand3
+}
+
+# The PMOS stack runs left to right from the supply to the output.
+proc draw_nor2 {} {
+    begin_cell cmp_nor2 [cell_width 2]
+    bands {{xna 0.42 0.15} {xnb 0.42 0.15}} {{xpa 1.68 0.15} {xpb 1.68 0.15}}
+    gate_strap xna xpa
+    gate_strap xnb xpb
+    to_rail xpa.s0 0.35 vdd
+    band_strap xpa.s1 xpb.s0
+    to_rail xna.s0 0.35 vss
+    to_rail xnb.s1 [right_edge 2] vss
+    band_strap xna.s1 xnb.s0
+    side_strap xpb.s1 [right_edge 2] [py xpb.s1]
+    jumper [gap 0] [py xna.s1] [right_edge 2] [py xpb.s1] 2.8
+    ports cmp_nor2 [list a [col 0] 2.2 b [col 1] 2.2 y [gap 0] [py xna.s1]]
+    end_cell cmp_nor2
+}
+
+# DYNAMIC FLIP-FLOP
+# Output inverter on the left, then the columns gated by a, c and r.
+proc draw_tspc {} {
+    set shift 2.4
+    begin_cell cmp_tspc [expr {$shift + [cell_width 3]}]
+    box 0 0 0 0
+    getcell cmp_inv child 0 0 parent 0um 0um
+    identify xout
+    foreach {instance w l band column} {xpre 0.84 0.15 p 0 xclk 0.84 0.15 p 1 xarm 0.84 0.15 p 2 xeva 0.84 0.15 n 0 xevc 0.84 0.15 n 1 xdis 0.42 0.15 n 2} {
+        set x [expr {$shift + [col $column]}]
+        if {$band eq "n"} {
+            set cell [nmos_cell $w $l]
+            place $cell $instance $x [expr {-[tap_of $cell tb]}]
+            tie $instance tb
+        } else {
+            set cell [pmos_cell $w $l]
+            place $cell $instance $x [expr {$::row_height - [tap_of $cell tt]}]
+            tie $instance tt
+        }
+    }
+    set right [expr {$shift + [right_edge 3]}]
+    set left [expr {$shift + 0.35}]
+    gate_strap xeva xpre
+    gate_strap xevc xclk
+    gate_strap xdis xarm
+
+    # supply and ground
+    to_rail xpre.s1 [px xpre.s1] vdd
+    to_rail xarm.s1 $right vdd
+    to_rail xeva.s0 $left vss
+    to_rail xdis.s1 $right vss
+
+    # m and k
+    band_strap xclk.s1 xarm.s0
+    band_strap xeva.s1 xevc.s0
+
+    # b: precharged node to the output inverter
+    side_strap xpre.s0 $left 2.4
+    via via1 [px xevc.s1] [py xevc.s1]
+    via via1 $left 2.4
+    via via1 1.2 2.4
+    wire metal2 0.14 [px xevc.s1] [py xevc.s1] [px xevc.s1] 2.4
+    wire metal2 0.14 1.2 2.4 [px xevc.s1] 2.4
+
+    # a: first stage to the gate of the second
+    set agap [expr {$shift + [gap 0]}]
+    side_strap xclk.s0 $agap 3.1
+    side_strap xdis.s0 [expr {$shift + [gap 1]}] 3.1
+    via via1 $agap 3.1
+    via via1 [expr {$shift + [gap 1]}] 3.1
+    via via1 [px xeva.g0] 3.1
+    wire metal2 0.14 [px xeva.g0] 3.1 [expr {$shift + [gap 1]}] 3.1
+
+    ports cmp_tspc [list c [px xevc.g0] [expr {[py xclk.g0] - 0.15}] r [px xdis.g0] [expr {[py xarm.g0] - 0.15}] q 2.05 3.4]
+    end_cell cmp_tspc
+}
+
+proc draw_cells {} {
+    draw_tgate
+    draw_inverter cmp_inv 0.15
+    draw_inverter cmp_inv_slow 0.5
+    draw_mefilter
+    draw_nand2
+    draw_nand3
+    draw_nor2
+    draw_tspc
+    draw_plate_switch
+    draw_dff
+    draw_pfd
+}
+
+# COMPOSITE CELLS
+# Leaf cells abut in one row. Nets run on metal 4 tracks over the row, and each
+# pin rises to its track on a metal 3 stub, so the leaf cells keep metal 1 and
+# metal 2 to themselves.
+proc leaf {cell instance x {y 0}} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $instance
+    foreach key [array names ::cellpin $cell,*] {
+        set name [lindex [split $key ,] 1]
+        if {$name in {vdd vss}} continue
+        lassign $::cellpin($key) px py layer
+        set ::pin($instance.$name) [list [expr {$x + $px}] [expr {$y + $py}] $layer]
+    }
+}
+
+# Pins placed in a row from left to right, returning the x after the last.
+proc row {x items} {
+    foreach {cell instance} $items {
+        leaf $cell $instance $x
+        set x [expr {$x + $::cellwidth($cell)}]
+    }
+    return $x
+}
+
+array set stubs {}
+array set tracks {}
+
+# A net on one metal 4 track at height track, reaching each pin through a
+# metal 3 stub. Stubs and tracks of other nets may not come too close.
+proc net {name track pins} {
+    set xs {}
+    foreach pinname $pins {
+        lassign $::pin($pinname) x y
+        set low [expr {min($y, $track)}]
+        set high [expr {max($y, $track)}]
+        foreach key [array names ::stubs] {
+            lassign $::stubs($key) other sx slow shigh
+            if {$other ne $name && abs($sx - $x) < 0.75 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
+                error "net $name: stub of $pinname comes too close to the stub of $key ($other)"
+            }
+        }
+        set ::stubs($pinname) [list $name $x $low $high]
+        lappend xs $x
+    }
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
+    foreach key [array names ::tracks] {
+        lassign $::tracks($key) ty tleft tright
+        if {$key ne $name && abs($ty - $track) < 0.62 && $tleft < $right + 0.65 && $tright > $left - 0.65} {
+            error "net $name: track at $track comes too close to the track of $key"
+        }
+    }
+    set ::tracks($name) [list $track $left $right]
+    foreach pinname $pins {
+        lassign $::pin($pinname) x y layer
+        if {$layer eq "locali"} { via mcon $x $y }
+        if {$layer in {locali metal1}} { via via1 $x $y }
+        if {$layer in {locali metal1 metal2}} { via via2 $x $y }
+        set low [expr {min($y, $track)}]
+        set high [expr {max($y, $track, $low + 0.8)}]
+        wire metal3 0.42 $x $low $x $high
+        via via3 $x $track
+    }
+    wire metal4 0.34 $left $track $right $track
+}
+
+# Start a composite cell: clear the records of the last one.
+proc begin_block {name} {
+    array unset ::stubs
+    array unset ::tracks
+    array set ::stubs {}
+    array set ::tracks {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+}
+
+# A port of a composite cell: a metal 3 stub from one pin to the top or the
+# bottom edge, labelled there.
+proc block_port {name pinname edge index} {
+    lassign $::pin($pinname) x y layer
+    set end [expr {$edge eq "top" ? $::block_top : $::block_bottom}]
+    if {$layer eq "locali"} { via mcon $x $y }
+    foreach key [array names ::stubs] {
+        lassign $::stubs($key) other sx slow shigh
+        if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
+            error "port $name: stub of $pinname comes too close to the stub of $key ($other)"
+        }
+    }
+    set ::stubs(port.$name) [list $name $x [expr {min($y, $end)}] [expr {max($y, $end)}]]
+    if {$layer in {locali metal1}} { via via1 $x $y }
+    if {$layer in {locali metal1 metal2}} { via via2 $x $y }
+    wire metal3 0.42 $x $y $x $end
+    box [expr {$x - 0.15}]um [expr {$end - 0.15}]um [expr {$x + 0.15}]um [expr {$end + 0.15}]um
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $x $end metal3]
+}
+
+proc supply_ports {index {vdd vdd} {vss vss}} {
+    box 0um -0.24um 0.3um 0.24um
+    label $vss c metal1
+    port make $index
+    box 0um [expr {$::row_height - 0.24}]um 0.3um [expr {$::row_height + 0.24}]um
+    label $vdd c metal1
+    port make [incr index]
+}
+
+# TWO-PHASE FLIP-FLOP OF NAND GATES
+proc draw_dff {} {
+    set ::block_top 7.0
+    set ::block_bottom -1.4
+    begin_block cmp_dff
+    set width [row 0 {cmp_nand2 xs1 cmp_nand2 xs2 cmp_nand3 xr1 cmp_nand2 xr2 cmp_nand2 xq cmp_nand2 xqb}]
+    set ::cellwidth(cmp_dff) $width
+    net n1 3.0 {xs1.y xs2.a}
+    net n2 1.0 {xs1.b xs2.y xr1.a xq.a}
+    net n3 3.7 {xr1.y xr2.a xqb.b}
+    net n4 0.3 {xs1.a xr1.c xr2.y}
+    net c 1.7 {xs2.b xr1.b}
+    net q 5.9 {xq.y xqb.a}
+    net qb 5.2 {xq.b xqb.y}
+    block_port c xs2.b bottom 1
+    block_port d xr2.b bottom 2
+    block_port q xqb.a top 3
+    supply_ports 4
+    save cmp_dff
+}
+
+# PHASE DETECTOR
+proc draw_pfd {} {
+    set ::block_top 7.0
+    set ::block_bottom -2.6
+    begin_block pfd
+    set width [row 0 {cmp_tspc xffp cmp_tspc xffn cmp_nand2 xboth cmp_inv_slow xdel1 cmp_inv_slow xdel2
+        cmp_nand2 xrst cmp_nand2 xmutp cmp_nand2 xmutn cmp_mefilter xfilp cmp_mefilter xfiln cmp_nand2 xsetp
+        cmp_nand2 xsetn cmp_nand2 xlatp cmp_nand2 xlatn cmp_inv xdecbuf cmp_nand2 xdoneset cmp_nand2 xdoneclr}]
+    set ::cellwidth(pfd) $width
+    net rst 0.3 {xffp.r xffn.r xrst.y}
+    net gn 0.3 {xmutn.y xmutp.b xfiln.g xfilp.other}
+    net set_n 0.3 {xsetp.y xlatp.a}
+    net decb 0.3 {xlatn.y xlatp.b xdecbuf.a}
+    net done_n 0.3 {xdoneset.b xdoneclr.y}
+    net up 1.0 {xffp.q xboth.a xmutp.a}
+    net winn 1.0 {xfiln.w xsetn.a}
+    net clr_n 1.0 {xsetn.y xlatn.a}
+    net done 1.0 {xdoneset.y xdoneclr.b}
+    net dn -0.4 {xffn.q xboth.b xmutn.a}
+    net winp -0.4 {xfilp.w xsetp.a}
+    net decq -0.4 {xlatp.y xlatn.b}
+    net both_n -1.1 {xboth.y xdel1.a}
+    net d1 -1.1 {xdel1.y xdel2.a}
+    net lock_n -1.1 {xdel2.y xrst.b xsetp.b xsetn.b xdoneset.a}
+    net clk -1.8 {xrst.a xdoneclr.a}
+    net gp 5.9 {xmutp.y xmutn.b xfilp.g xfiln.other}
+    block_port tp xffp.c top 1
+    block_port tn xffn.c top 2
+    block_port clk xrst.a bottom 3
+    block_port up xffp.q top 4
+    block_port dn xffn.q top 5
+    block_port dec xdecbuf.y top 6
+    block_port done xdoneclr.b top 7
+    supply_ports 8 vdda vssa
+    save pfd
+}
+
+# MIM capacitor centred on (x, y). Both plates are brought below the
+# capacitor to metal 3 pins: the top plate by a metal 4 lead and a via, the
+# bottom plate by a metal 3 lead off its lower edge.
+proc mim {instance w l x y} {
+    set cell [device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    place $cell $instance $x $y
+    lassign [lindex $::contacts($cell,top) 0] tx1 ty1 tx2 ty2
+    set bottom_edge 0
+    set right_edge 0
+    foreach box $::contacts($cell,bottom) {
+        lassign $box bx1 by1 bx2 by2
+        set bottom_edge [expr {min($bottom_edge, $by1)}]
+        set right_edge [expr {max($right_edge, $bx2)}]
+    }
+    set ylow [expr {$y + $bottom_edge - 1.7}]
+    set tx [expr {$x + ($tx1 + $tx2) / 2.0}]
+    wire metal4 0.34 $tx [expr {$y + $ty1 + 0.3}] $tx $ylow
+    via via3 $tx $ylow
+    set ::pin($instance.top) [list $tx $ylow metal3]
+    set bx [expr {$x + $right_edge - 0.4}]
+    wire metal3 0.42 $bx [expr {$y + $bottom_edge + 0.2}] $bx $ylow
+    set ::pin($instance.bot) [list $bx $ylow metal3]
+}
+
+# STEP GROUP
+proc step_group_row {} {
+    row 0 {cmp_inv xgoi cmp_inv_slow xgod1 cmp_inv_slow xgod2 cmp_nand2 xconn cmp_inv xconni cmp_nor2 xrest
+        cmp_inv xresti cmp_inv_slow xswd1 cmp_inv_slow xswd2 cmp_inv xswi cmp_nand2 xselc cmp_inv xselci
+        cmp_nand2 xself cmp_inv xselfi cmp_tgate xuprest cmp_tgate xupc cmp_tgate xupf cmp_tgate xdnrest
+        cmp_tgate xdnc cmp_tgate xdnf cmp_plate_switch xpup cmp_plate_switch xpdn}
+}
+
+# Tracks below were picked so that no two stubs or tracks of different nets
+# come closer than the metal 3 and metal 4 spacing. The step capacitors sit
+# past the end of the row, so that their leads meet no pin.
+proc draw_step_group {} {
+    set ::block_top 12.5
+    set ::block_bottom -3.2
+    begin_block cmp_step_group
+    set width [step_group_row]
+    mim xcup $::step_cap $::step_cap [expr {$width + 2.5}] 9.9
+    mim xcdn $::step_cap $::step_cap [expr {$width + 7.0}] 9.9
+    set ::cellwidth(cmp_step_group) [expr {$width + 9.5}]
+    net conn 3.0 {xconni.y xrest.b xswd1.a xselc.a xself.a}
+    net conn_n 3.7 {xconn.y xconni.a}
+    net connc 0.2 {xselci.y xupc.on xdnc.on}
+    net connc_n 3.7 {xselc.y xselci.a xupc.on_n xdnc.on_n}
+    net connf -0.5 {xselfi.y xupf.on xdnf.on}
+    net connf_n 6.5 {xself.y xselfi.a xupf.on_n xdnf.on_n}
+    net dnb 6.5 {xpdn.plate xcdn.bot}
+    net dnt 5.8 {xdnrest.a xdnc.a xdnf.a xcdn.top}
+    net go 2.3 {xgoi.a xgod1.a xconn.a xrest.a}
+    net god 3.0 {xgod2.y xconn.b}
+    net god1 3.0 {xgod1.y xgod2.a}
+    net rest 2.3 {xrest.y xresti.a xuprest.on xdnrest.on}
+    net rest_n 4.4 {xresti.y xuprest.on_n xdnrest.on_n}
+    net swd1 3.7 {xswd1.y xswd2.a}
+    net swing 1.6 {xswd2.y xswi.a xpup.to_vcom xpdn.to_ground}
+    net swing_n 0.9 {xswi.y xpup.to_ground xpdn.to_vcom}
+    net upb 4.4 {xpup.plate xcup.bot}
+    net upt 5.1 {xuprest.a xupc.a xupf.a xcup.top}
+    net vcom 3.0 {xuprest.b xdnrest.b xpup.vcom xpdn.vcom}
+    block_port go xgoi.a bottom 1
+    block_port csel xselc.b bottom 2
+    block_port csel_n xself.b bottom 3
+    block_port holdcu xupc.b bottom 4
+    block_port holdfu xupf.b bottom 5
+    block_port holdcd xdnc.b bottom 6
+    block_port holdfd xdnf.b bottom 7
+    block_port vcom xpdn.vcom bottom 8
+    supply_ports 9 vdda vssa
+    save cmp_step_group
+}
+set step_cap 1.5
+
+# COMMON-MODE CORRECTION
+proc draw_cm_fix {} {
+    set ::block_top 14
+    set ::block_bottom -3.2
+    begin_block cmp_cm_fix
+    set width [row 0 {cmp_tgate xsa1 cmp_tgate xsa2 cmp_tgate xsa3 cmp_tgate xsa4 cmp_tgate xsb1 cmp_tgate xsb2 cmp_tgate xsb3 cmp_tgate xsb4}]
+    mim xcma $::cm_cap $::cm_cap [expr {$width + 3.0}] 11.0
+    mim xcmb $::cm_cap $::cm_cap [expr {$width + 9.5}] 11.0
+    set ::cellwidth(cmp_cm_fix) [expr {$width + 12.5}]
+    net cma1 3.0 {xsa1.a xsa3.a xcma.top}
+    net cma2 3.7 {xsa2.a xsa4.a xcma.bot}
+    net cmb1 4.4 {xsb1.a xsb3.a xcmb.top}
+    net cmb2 5.1 {xsb2.a xsb4.a xcmb.bot}
+    net holdn 2.3 {xsa1.b xsb4.b}
+    net holdp 5.1 {xsa4.b xsb1.b}
+    net ph1 0.2 {xsa1.on xsa2.on xsb1.on xsb2.on}
+    net ph1_n 6.5 {xsa1.on_n xsa2.on_n xsb1.on_n xsb2.on_n}
+    net ph2 0.9 {xsa3.on xsa4.on xsb3.on xsb4.on}
+    net ph2_n 5.8 {xsa3.on_n xsa4.on_n xsb3.on_n xsb4.on_n}
+    net vcom 1.6 {xsa2.b xsa3.b xsb2.b xsb3.b}
+    block_port holdp xsa4.b bottom 1
+    block_port holdn xsa1.b bottom 2
+    block_port vcom xsa2.b bottom 3
+    block_port ph1 xsa1.on bottom 4
+    block_port ph1_n xsa2.on_n top 5
+    block_port ph2 xsa3.on bottom 6
+    block_port ph2_n xsa4.on_n top 7
+    supply_ports 8 vdda vssa
+    save cmp_cm_fix
+}
+set cm_cap 3
+
+# MULTI-FINGER DEVICES
+# A device of nf fingers in its own cell, with its gates joined on metal 1
+# above, its drains on a metal 1 bar below and its sources on a metal 2 bar
+# further below. Each terminal leaves the cell on a metal 3 stem at the top
+# (gate) or the bottom edge (drain, source, body), so that a parent reaches it
+# from outside the cell.
+proc comb {name type w l nf} {
+    set device [device $type w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xd 0 0
+    set count [llength $::contacts($device,sd)]
+    set left [px xd.s0]
+    set right [px xd.s[expr {$count - 1}]]
+    set gy [py xd.g0]
+    wire metal1 0.23 [px xd.g0] $gy [px xd.g[expr {$nf - 1}]] $gy
+    set dbar [expr {[py xd.tb] - 0.5}]
+    set sbar [expr {$dbar - 0.6}]
+    for {set index 0} {$index < $count} {incr index} {
+        set x [px xd.s$index]
+        set y [py xd.s$index]
+        if {$index % 2} {
+            wire metal1 0.17 $x $y $x $dbar
+        } else {
+            via via1 $x $y
+            wire metal2 0.14 $x $y $x $sbar
+        }
+    }
+    set dleft [expr {$left - 1.6}]
+    wire metal1 0.23 $dleft $dbar [px xd.s[expr {$count - 2}]] $dbar
+    wire metal1 0.23 [px xd.s1] $dbar [px xd.s[expr {$count - 2}]] $dbar
+    wire metal2 0.26 $left $sbar [expr {$right + 1.6}] $sbar
+    set ::block_top [expr {[py xd.tt] + 0.8}]
+    set ::block_bottom [expr {$sbar - 1.0}]
+    set ::pin(xd.gate) [list [px xd.g[expr {$nf - 1}]] $gy metal1]
+    set ::pin(xd.drain) [list $dleft $dbar metal1]
+    set ::pin(xd.source) [list [expr {$right + 1.6}] $sbar metal2]
+    set ::pin(xd.body) [list [px xd.tl] [py xd.tl] locali]
+    block_port g xd.gate top 1
+    block_port d xd.drain bottom 2
+    block_port s xd.source bottom 3
+    block_port b xd.body top 4
+    set ::cellwidth($name) [expr {$right - $left + 6.0}]
+    save $name
+    return $name
+}
+
+# One single-finger device in its own cell, with the same edge stems: source
+# left and drain right on straps beside the guard ring.
+proc single {name type w l} {
+    set device [device $type w $w l $l nf 1 m 1 topc 1 botc 0 guard 1]
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xd 0 0
+    set half [expr {[px xd.s1] + 1.3}]
+    side_strap xd.s0 [expr {-$half}] [py xd.s0]
+    side_strap xd.s1 $half [py xd.s1]
+    gate_pad xd.g0
+    set ::block_top [expr {[py xd.tt] + 0.8}]
+    set ::block_bottom [expr {[py xd.tb] - 0.8}]
+    set ::pin(xd.gate) [list [px xd.g0] [py xd.g0] metal1]
+    set ::pin(xd.drain) [list $half [py xd.s1] metal1]
+    set ::pin(xd.source) [list [expr {-$half}] [py xd.s0] metal1]
+    set ::pin(xd.body) [list [px xd.tb] [py xd.tb] locali]
+    block_port g xd.gate top 1
+    block_port d xd.drain bottom 2
+    block_port s xd.source bottom 3
+    block_port b xd.body bottom 4
+    set ::cellwidth($name) [expr {2 * $half + 1.0}]
+    save $name
+    return $name
+}
+
+# A net that spans several channels: one metal 4 track in each channel, joined
+# by a metal 3 riser in a lane beside the blocks. Groups are {track pins}.
+proc riser {name lane groups} {
+    set tracks {}
+    set index 0
+    foreach {track pins} $groups {
+        set ::pin(lane.$name.$index) [list $lane $track metal3]
+        net $name.$index $track [concat $pins [list lane.$name.$index]]
+        lappend tracks $track
+        incr index
+    }
+    wire metal3 0.42 $lane [tcl::mathfunc::min {*}$tracks] $lane [tcl::mathfunc::max {*}$tracks]
+}
+
+
+# High-resistance poly in its own cell, long ones folded into segments. The two
+# heads leave on stems toward the nearer edge, the body from a stub of local
+# interconnect off the ring's left side.
+proc resistor {name l {segments 1}} {
+    if {$segments > 1} {
+        set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l [expr {double($l) / $segments}] nx $segments snake 1]
+    } else {
+        set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l]
+    }
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xr 0 0
+    set ::block_top [expr {[py xr.tt] + 1.0}]
+    set ::block_bottom [expr {[py xr.tb] - 1.0}]
+    set xb [expr {[px xr.tl] - 0.6}]
+    rect locali $xb [expr {[py xr.tl] - 0.085}] [px xr.tl] [expr {[py xr.tl] + 0.085}]
+    set ::pin(xr.body) [list $xb [py xr.tl] locali]
+    set heads [lsort -real -index 0 $::contacts($device,sd)]
+    set first [lindex $heads 0]
+    set last [lindex $heads end]
+    if {$segments > 1 && [llength $heads] > 2} {
+        set last [lindex [lsort -real -index 1 [lrange $heads end-1 end]] [expr {$segments % 2 ? "end" : 0}]]
+    }
+    foreach box [list $first $last] port {a b} index {1 2} {
+        lassign $box x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set ::pin(xr.$port) [list $x $y [expr {$segments > 1 ? "locali" : "metal1"}]]
+        block_port $port xr.$port [expr {$y < 0 ? "bottom" : "top"}] $index
+    }
+    block_port body xr.body [expr {$segments > 1 ? "top" : "bottom"}] 3
+    set ::cellwidth($name) [expr {2 * abs([px xr.tl]) + 2.0}]
+    save $name
+    return $name
+}
