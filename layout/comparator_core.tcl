@@ -450,8 +450,9 @@ proc leaf {cell instance x {y 0}} {
     foreach key [array names ::cellpin $cell,*] {
         set name [lindex [split $key ,] 1]
         if {$name in {vdd vss}} continue
-        lassign $::cellpin($key) px py layer
+        lassign $::cellpin($key) px py layer edge
         set ::pin($instance.$name) [list [expr {$x + $px}] [expr {$y + $py}] $layer]
+        set ::pinedge($instance.$name) [expr {$edge eq "" ? "any" : $edge}]
     }
 }
 
@@ -470,6 +471,7 @@ array set tracks {}
 # A net on one metal 4 track at height track, reaching each pin through a
 # metal 3 stub. Stubs and tracks of other nets may not come too close.
 proc net {name track pins} {
+    set base [regsub {\.[0-9]+$} $name ""]
     set xs {}
     foreach pinname $pins {
         lassign $::pin($pinname) x y
@@ -477,11 +479,11 @@ proc net {name track pins} {
         set high [expr {max($y, $track)}]
         foreach key [array names ::stubs] {
             lassign $::stubs($key) other sx slow shigh
-            if {$other ne $name && abs($sx - $x) < 0.75 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
+            if {$other ne $base && abs($sx - $x) < 0.75 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
                 error "net $name: stub of $pinname comes too close to the stub of $key ($other)"
             }
         }
-        set ::stubs($pinname) [list $name $x $low $high]
+        set ::stubs($pinname) [list $base $x $low $high]
         lappend xs $x
     }
     set left [tcl::mathfunc::min {*}$xs]
@@ -489,7 +491,7 @@ proc net {name track pins} {
     if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
     foreach key [array names ::tracks] {
         lassign $::tracks($key) ty tleft tright
-        if {$key ne $name && abs($ty - $track) < 0.62 && $tleft < $right + 0.65 && $tright > $left - 0.65} {
+        if {[regsub {\.[0-9]+$} $key ""] ne $base && abs($ty - $track) < 0.62 && $tleft < $right + 0.65 && $tright > $left - 0.65} {
             error "net $name: track at $track comes too close to the track of $key"
         }
     }
@@ -538,7 +540,7 @@ proc block_port {name pinname edge index} {
     box [expr {$x - 0.15}]um [expr {$end - 0.15}]um [expr {$x + 0.15}]um [expr {$end + 0.15}]um
     label $name c metal3
     port make $index
-    set ::cellpin($::current_cell,$name) [list $x $end metal3]
+    set ::cellpin($::current_cell,$name) [list $x $end metal3 $edge]
 }
 
 proc supply_ports {index {vdd vdd} {vss vss}} {
@@ -627,9 +629,11 @@ proc mim {instance w l x y} {
     wire metal4 0.34 $tx [expr {$y + $ty1 + 0.3}] $tx $ylow
     via via3 $tx $ylow
     set ::pin($instance.top) [list $tx $ylow metal3]
+    set ::pinedge($instance.top) bottom
     set bx [expr {$x + $right_edge - 0.4}]
     wire metal3 0.42 $bx [expr {$y + $bottom_edge + 0.2}] $bx $ylow
     set ::pin($instance.bot) [list $bx $ylow metal3]
+    set ::pinedge($instance.bot) bottom
 }
 
 # STEP GROUP
@@ -733,7 +737,10 @@ proc comb {name type w l nf} {
     set count [llength $::contacts($device,sd)]
     set left [px xd.s0]
     set right [px xd.s[expr {$count - 1}]]
-    set gy [py xd.g0]
+    set gy [expr {[py xd.g0] + 0.4}]
+    for {set index 0} {$index < $nf} {incr index} {
+        wire metal1 0.17 [px xd.g$index] [py xd.g$index] [px xd.g$index] $gy
+    }
     wire metal1 0.23 [px xd.g0] $gy [px xd.g[expr {$nf - 1}]] $gy
     set dbar [expr {[py xd.tb] - 0.5}]
     set sbar [expr {$dbar - 0.6}]
@@ -748,8 +755,8 @@ proc comb {name type w l nf} {
         }
     }
     set dleft [expr {$left - 1.6}]
-    wire metal1 0.23 $dleft $dbar [px xd.s[expr {$count - 2}]] $dbar
-    wire metal1 0.23 [px xd.s1] $dbar [px xd.s[expr {$count - 2}]] $dbar
+    set last_drain [expr {($count - 1) % 2 ? $count - 1 : $count - 2}]
+    wire metal1 0.23 $dleft $dbar [px xd.s$last_drain] $dbar
     wire metal2 0.26 $left $sbar [expr {$right + 1.6}] $sbar
     set ::block_top [expr {[py xd.tt] + 0.8}]
     set ::block_bottom [expr {$sbar - 1.0}]
@@ -762,6 +769,7 @@ proc comb {name type w l nf} {
     block_port s xd.source bottom 3
     block_port b xd.body top 4
     set ::cellwidth($name) [expr {$right - $left + 6.0}]
+    set ::cellbox($name) [list $::block_bottom $::block_top]
     save $name
     return $name
 }
@@ -792,6 +800,7 @@ proc single {name type w l} {
     block_port s xd.source bottom 3
     block_port b xd.body bottom 4
     set ::cellwidth($name) [expr {2 * $half + 1.0}]
+    set ::cellbox($name) [list $::block_bottom $::block_top]
     save $name
     return $name
 }
@@ -847,6 +856,201 @@ proc resistor {name l {segments 1}} {
     }
     block_port body xr.body [expr {$segments > 1 ? "top" : "bottom"}] 3
     set ::cellwidth($name) [expr {2 * abs([px xr.tl]) + 2.0}]
+    set ::cellbox($name) [list $::block_bottom $::block_top]
     save $name
     return $name
+}
+
+# Cells centred on their own origin (device, resistor and composite cells with
+# edge stems) placed left to right with their lower edges on y0.
+proc centred_row {x y0 gap items} {
+    foreach {cell instance} $items {
+        lassign $::cellbox($cell) bottom top
+        set width $::cellwidth($cell)
+        leaf $cell $instance [expr {$x + $width / 2.0}] [expr {$y0 - $bottom}]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $x
+}
+
+# V2T DEVICE CELLS
+# Sizes follow circuit/v2t.spice. The native units of the input and
+# compensation pairs are split for a common centroid: each input device into
+# two halves of 14 fingers, each coarse device into two halves of 3.
+set native {sky130_fd_pr__nfet_03v3_nvt 0.84 0.5}
+
+proc v2t_cells {} {
+    lassign $::native type w l
+    comb nat_half_input $type $w $l 14
+    comb nat_half_coarse $type $w $l 3
+    single nat_unit $type $w $l
+    resistor r_degeneration 2
+    resistor r_bias 450 10
+    comb tail_units sky130_fd_pr__nfet_01v8 0.42 0.5 29
+    single tail_diode sky130_fd_pr__nfet_01v8 0.42 0.5
+    single tail_switch sky130_fd_pr__nfet_01v8 6 0.15
+    single precharge sky130_fd_pr__pfet_01v8 2 0.15
+    single detector sky130_fd_pr__pfet_01v8 1 0.15
+    single detector_reset sky130_fd_pr__nfet_01v8 0.42 0.15
+    single follower sky130_fd_pr__pfet_01v8_lvt 4 0.35
+    comb mirror_lvt sky130_fd_pr__nfet_01v8_lvt 2 2 4
+    single pullup_long sky130_fd_pr__pfet_01v8 0.42 15
+    single startup_sink sky130_fd_pr__nfet_01v8_lvt 4 0.5
+    single startup sky130_fd_pr__nfet_01v8 0.42 1
+    single mirror_p sky130_fd_pr__pfet_01v8 2 2
+    single copy_p sky130_fd_pr__pfet_01v8 4 2
+}
+
+# Placement record of a block, read back when its tracks are chosen.
+proc dump_pins {file} {
+    set handle [open $file w]
+    foreach key [lsort [array names ::pin]] {
+        set edge [expr {[info exists ::pinedge($key)] ? $::pinedge($key) : "any"}]
+        puts $handle "$key $::pin($key) $edge"
+    }
+    close $handle
+}
+
+# Lower and upper edge of a row of centred cells.
+proc row_extent {items} {
+    set low 1e9
+    set high -1e9
+    foreach {cell instance} $items {
+        lassign $::cellbox($cell) bottom top
+        set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $top)}]
+    }
+    return [list $low $high]
+}
+
+# V2T BLOCK
+# Rows from the bottom: the native pair, the tail and the precharge devices,
+# the bias, the timing and bias capacitors, and the logic cells. Each row has
+# a routing channel above it; nets that span channels rise in lanes on the left.
+proc v2t_rows {} {
+    set rows {}
+    lappend rows {nat_unit xdummyl nat_half_coarse xcoarsep1 nat_half_input xinputn1 nat_half_input xinputp1
+        nat_half_coarse xcoarsen1 nat_unit xfinep nat_unit xfinen nat_half_coarse xcoarsen2 nat_half_input xinputp2
+        nat_half_input xinputn2 nat_half_coarse xcoarsep2 nat_unit xdummyr}
+    lappend rows {r_degeneration xdegp r_degeneration xdegn tail_units xtail tail_diode xtdio tail_switch xtclk
+        tail_switch xtstop detector_reset xclrp detector_reset xclrn precharge xprep precharge xpren
+        detector xdetp detector xdetn}
+    lappend rows {detector xref follower xfol mirror_lvt xdio mirror_lvt xsink mirror_lvt xnmir
+        pullup_long xsup1 pullup_long xsup2 startup_sink xsdn startup xstart mirror_p xpdio copy_p xpcopy}
+    return $rows
+}
+
+# MIM whose lead pins land on y = base.
+proc mim_at {instance w l x base} {
+    set cell [device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set bottom_edge 0
+    foreach box $::contacts($cell,bottom) {
+        set bottom_edge [expr {min($bottom_edge, [lindex $box 1])}]
+    }
+    mim $instance $w $l $x [expr {$base - $bottom_edge + 1.7}]
+}
+
+set v2t_channel 14.0
+
+proc place_v2t {} {
+    set y 0
+    set ::v2t_channels [list [list -14.0 0.0]]
+    foreach items [v2t_rows] {
+        lassign [row_extent $items] low high
+        centred_row 0 $y 1.0 $items
+        set y [expr {$y + $high - $low}]
+        lappend ::v2t_channels [list $y [expr {$y + $::v2t_channel}]]
+        set y [expr {$y + $::v2t_channel}]
+    }
+
+    # bias resistor and capacitors, the timing pair between dummies
+    set x [centred_row 0 $y 1.0 {r_bias xrbias}]
+    set x [expr {$x + 6.0}]
+    foreach instance {xcapdl xcapp xcapn xcapdr} {
+        mim_at $instance 11 11 $x $y
+        set x [expr {$x + 17.0}]
+    }
+    mim_at xcdref 5 5 $x $y
+    mim_at xcnbias 20 20 [expr {$x + 20.0}] $y
+    set y [expr {$y + [lindex $::cellbox(r_bias) 1] - [lindex $::cellbox(r_bias) 0]}]
+    lappend ::v2t_channels [list $y [expr {$y + $::v2t_channel}]]
+    set y [expr {$y + $::v2t_channel}]
+
+    # logic row
+    set x 0
+    foreach {cell instance} {cmp_inv xclkinv cmp_inv xbufp1 cmp_inv xbufp2 cmp_inv xbufn1 cmp_inv xbufn2 cmp_nand2 xboth} {
+        leaf $cell $instance $x $y
+        set x [expr {$x + $::cellwidth($cell)}]
+    }
+    set ::v2t_logic_y $y
+}
+
+# A lane continued to the top edge of the block and labelled there as a port.
+proc lane_port {name lane index} {
+    set low [lindex [lsort -real [lmap key [array names ::tracks $name.*] {lindex $::tracks($key) 0}]] 0]
+    wire metal3 0.42 $lane $low $lane $::block_top
+    box [expr {$lane - 0.15}]um [expr {$::block_top - 0.15}]um [expr {$lane + 0.15}]um [expr {$::block_top + 0.15}]um
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
+}
+
+# Rails of a logic row taken to the supply lanes on the left.
+proc rails_to_lanes {y vss_lane vdd_lane} {
+    wire metal1 0.48 $vss_lane $y 0 $y
+    via via1 $vss_lane $y
+    via via2 $vss_lane $y
+    set top [expr {$y + $::row_height}]
+    wire metal1 0.48 $vdd_lane $top 0 $top
+    via via1 $vdd_lane $top
+    via via2 $vdd_lane $top
+}
+
+proc draw_v2t_block {} {
+    set ::block_top 140.0
+    set ::block_bottom -14.0
+    begin_block v2t_block
+    place_v2t
+    set ::block_top [expr {$::v2t_logic_y + $::row_height + 3.0}]
+    # TRACKS
+    net enb 125.02 {xbufn1.y xbufn2.a}
+    net epb 124.32 {xbufp1.y xbufp2.a}
+    net supm 39.6 {xsup1.d xsup2.s}
+    net tdrain 17.71 {xtstop.s xtail.d}
+    net tmid 15.61 {xtclk.s xtstop.d}
+    riser an -10.5 {-3.75 {xcoarsen1.d xinputn1.d xfinen.d xinputn2.d xcoarsen2.d} 14.21 {xpren.d} 31.2 {xdetn.g} 59.38 {xcapn.top}}
+    riser ap -4.5 {-2.35 {xcoarsep1.d xinputp1.d xfinep.d xinputp2.d xcoarsep2.d} 16.31 {xprep.d} 29.8 {xdetp.g} 61.48 {xcapp.top}}
+    riser both_n -19.5 {34.0 {xtstop.g} 122.22 {xboth.y}}
+    riser clk -15.5 {31.9 {xprep.g xpren.g xtclk.g} 123.62 {xclkinv.a}}
+    riser clkb -16.5 {32.6 {xclrp.g xclrn.g} 122.92 {xclkinv.y}}
+    riser dref -7.5 {40.3 {xref.d xsink.d xstart.d} 60.78 {xcdref.top} 50.98 {xfol.g}}
+    riser en -13.5 {13.51 {xdetn.d xclrn.d} 125.02 {xbufn1.a}}
+    riser ep -14.5 {12.81 {xdetp.d xclrp.d} 124.32 {xbufp1.a}}
+    riser gref -22.5 {36.8 {xfol.s xfol.b} 58.68 {xrbias.b} 53.78 {xref.g}}
+    riser holdcn -20.5 {8.61 {xcoarsen1.g xcoarsen2.g}}
+    riser holdcp -5.5 {6.51 {xcoarsep1.g xcoarsep2.g}}
+    riser holdfn -26.5 {10.01 {xfinen.g}}
+    riser holdfp -25.5 {9.31 {xfinep.g}}
+    riser inn -11.5 {7.21 {xinputn1.g xinputn2.g}}
+    riser inp -17.5 {7.91 {xinputp1.g xinputp2.g}}
+    riser mdio -8.5 {39.6 {xfol.d xdio.d} 51.68 {xdio.g xsink.g xsdn.g xnmir.g}}
+    riser nbias -9.5 {14.91 {xtdio.d} 38.9 {xpcopy.d} 30.5 {xtail.g xtdio.g} 60.08 {xcnbias.top}}
+    riser pbias -12.5 {38.2 {xnmir.d xpdio.d} 52.38 {xpdio.g xpcopy.g}}
+    riser sn -6.5 {-3.05 {xcoarsen1.s xinputn1.s xfinen.s xinputn2.s xcoarsen2.s} 15.61 {xdegn.a}}
+    riser sp -3.5 {-1.65 {xcoarsep1.s xinputp1.s xfinep.s xinputp2.s xcoarsep2.s} 17.71 {xdegp.a}}
+    riser sup -21.5 {37.5 {xsup2.d xsdn.d} 53.08 {xstart.g}}
+    riser tail -18.5 {12.11 {xtclk.d} 33.3 {xdegp.b xdegn.b}}
+    riser tn -24.5 {120.82 {xbufn2.y xboth.b}}
+    riser tp -23.5 {121.52 {xbufp2.y xboth.a}}
+    riser vdda -2.5 {17.01 {xprep.s xprep.b xpren.s xpren.b xdetp.s xdetp.b xdetn.s xdetn.b} 41.0 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 62.18 {xrbias.a}}
+    riser vssa -1.5 {-0.95 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 18.41 {xdegp.body xdegn.body xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xclrp.s xclrp.b xclrn.s xclrn.b} 5.81 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 41.7 {xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 29.1 {xtail.b} 62.88 {xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot xcdref.bot xcnbias.bot} 50.28 {xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 112.42 {xrbias.body}}
+    rails_to_lanes $::v2t_logic_y -1.5 -2.5
+    set index 1
+    foreach {name lane} {inp -17.5 inn -11.5 holdcp -5.5 holdcn -20.5 holdfp -25.5 holdfn -26.5 clk -15.5 tp -23.5 tn -24.5 vdda -2.5 vssa -1.5} {
+        lane_port $name $lane $index
+        incr index
+    }
+    # END OF TRACKS
+    set ::cellbox(v2t_block) [list $::block_bottom $::block_top]
+    save v2t_block
 }
