@@ -355,6 +355,9 @@ proc draw_nand3 {} {
 proc draw_nor2 {} {
     begin_cell cmp_nor2 [cell_width 2]
     bands {{xna 0.42 0.15} {xnb 0.42 0.15}} {{xpa 1.68 0.15} {xpb 1.68 0.15}}
+
+    # The wide PMOS wells reach below the band; fill the gap to the next cell.
+    rect nwell 0 2.2 [cell_width 2] 3.0
     gate_strap xna xpa
     gate_strap xnb xpb
     to_rail xpa.s0 0.35 vdd
@@ -443,15 +446,23 @@ proc draw_cells {} {
 # Leaf cells abut in one row. Nets run on metal 4 tracks over the row, and each
 # pin rises to its track on a metal 3 stub, so the leaf cells keep metal 1 and
 # metal 2 to themselves.
-proc leaf {cell instance x {y 0}} {
+proc leaf {cell instance x {y 0} {flip 0}} {
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
+    set mirror 0
+    if {$flip} {
+        lassign [box values] x1 y1 x2 y2
+        set mirror [expr {($x1 + $x2) / 200.0}]
+        sideways
+    }
     foreach key [array names ::cellpin $cell,*] {
         set name [lindex [split $key ,] 1]
         if {$name in {vdd vss}} continue
         lassign $::cellpin($key) px py layer edge
-        set ::pin($instance.$name) [list [expr {$x + $px}] [expr {$y + $py}] $layer]
+        set xp [expr {$x + $px}]
+        if {$flip} { set xp [expr {$mirror - $xp}] }
+        set ::pin($instance.$name) [list $xp [expr {$y + $py}] $layer]
         set ::pinedge($instance.$name) [expr {$edge eq "" ? "any" : $edge}]
     }
 }
@@ -570,6 +581,7 @@ proc draw_dff {} {
     block_port d xr2.b bottom 2
     block_port q xqb.a top 3
     supply_ports 4
+    set ::cellbox(cmp_dff) [list $::block_bottom $::block_top]
     save cmp_dff
 }
 
@@ -607,6 +619,7 @@ proc draw_pfd {} {
     block_port dec xdecbuf.y top 6
     block_port done xdoneclr.b top 7
     supply_ports 8 vdda vssa
+    set ::cellbox(pfd) [list $::block_bottom $::block_top]
     save pfd
 }
 
@@ -683,9 +696,10 @@ proc draw_step_group {} {
     block_port holdfd xdnf.b bottom 7
     block_port vcom xpdn.vcom bottom 8
     supply_ports 9 vdda vssa
+    set ::cellbox(cmp_step_group) [list $::block_bottom $::block_top]
     save cmp_step_group
 }
-set step_cap 1.5
+set step_cap 1.4
 
 # COMMON-MODE CORRECTION
 proc draw_cm_fix {} {
@@ -715,6 +729,7 @@ proc draw_cm_fix {} {
     block_port ph2 xsa3.on bottom 6
     block_port ph2_n xsa4.on_n top 7
     supply_ports 8 vdda vssa
+    set ::cellbox(cmp_cm_fix) [list $::block_bottom $::block_top]
     save cmp_cm_fix
 }
 set cm_cap 3
@@ -996,15 +1011,26 @@ proc lane_port {name lane index} {
 }
 
 # Rails of a logic row taken to the supply lanes on the left.
-proc rails_to_lanes {y vss_lane vdd_lane} {
-    wire metal1 0.48 $vss_lane $y 0 $y
+proc rails_to_lanes {y vss_lane vdd_lane {x 0}} {
+    wire metal1 0.48 $vss_lane $y $x $y
     via via1 $vss_lane $y
     via via2 $vss_lane $y
     set top [expr {$y + $::row_height}]
-    wire metal1 0.48 $vdd_lane $top 0 $top
+    wire metal1 0.48 $vdd_lane $top $x $top
     via via1 $vdd_lane $top
     via via2 $vdd_lane $top
 }
+
+# A supply lane from its lowest rail to the top edge, labelled there.
+proc supply_lane {name lane low index} {
+    wire metal3 0.42 $lane $low $lane $::block_top
+    box [expr {$lane - 0.15}]um [expr {$::block_top - 0.15}]um [expr {$lane + 0.15}]um [expr {$::block_top + 0.15}]um
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
+}
+
+
 
 proc draw_v2t_block {} {
     set ::block_top 140.0
@@ -1012,7 +1038,7 @@ proc draw_v2t_block {} {
     begin_block v2t_block
     place_v2t
     set ::block_top [expr {$::v2t_logic_y + $::row_height + 3.0}]
-    # TRACKS
+    # TRACKS OF THE V2T BLOCK
     net enb 125.02 {xbufn1.y xbufn2.a}
     net epb 124.32 {xbufp1.y xbufp2.a}
     net supm 39.6 {xsup1.d xsup2.s}
@@ -1053,4 +1079,108 @@ proc draw_v2t_block {} {
     # END OF TRACKS
     set ::cellbox(v2t_block) [list $::block_bottom $::block_top]
     save v2t_block
+}
+
+# PUMP BLOCK
+# Rows from the bottom: the pump's logic cells and hold presets, the two step
+# groups mirrored about the block's centre line, and the two common-mode
+# correctors with the coarse flip-flop. Nets that span rows rise in lanes on
+# the left.
+proc pump_logic_row {} {
+    return {cmp_inv xcseli cmp_inv xdeci cmp_nand3 xgoa cmp_inv xgoai cmp_nand3 xgob cmp_inv xgobi cmp_inv xrsti
+        cmp_tgate xpresetcp cmp_tgate xpresetcn cmp_tgate xpresetfp cmp_tgate xpresetfn cmp_inv xclkb cmp_nand2 xcka
+        cmp_nand2 xckb cmp_nor2 xph1 cmp_nor2 xph2 cmp_inv xph1d1 cmp_inv xph1d2 cmp_inv xph2d1 cmp_inv xph2d2
+        cmp_inv xph1i cmp_inv xph2i cmp_nor2 xph1c cmp_nor2 xph2c cmp_inv xph1ci cmp_inv xph2ci}
+}
+
+set pump_channel {24.0 14.0 10.0}
+
+proc place_pump {} {
+    set ::pump_rows {}
+    set x 0
+    foreach {cell instance} [pump_logic_row] {
+        leaf $cell $instance $x 0
+        set x [expr {$x + $::cellwidth($cell)}]
+    }
+    lappend ::pump_rows 0
+    lassign $::pump_channel first second third
+    set ::pump_channels [list [list $::row_height [expr {$::row_height + $first}]]]
+
+    # step groups, the second one mirrored
+    lassign $::cellbox(cmp_step_group) bottom top
+    set y [expr {$::row_height + $first - $bottom}]
+    leaf cmp_step_group xgroupa 0 $y
+    leaf cmp_step_group xgroupb [expr {$::cellwidth(cmp_step_group) + 4.0}] $y 1
+    lappend ::pump_rows $y
+    set y [expr {$y + $top}]
+    lappend ::pump_channels [list $y [expr {$y + $second}]]
+
+    # correctors and the flip-flop
+    lassign $::cellbox(cmp_cm_fix) bottom top
+    set y [expr {$y + $second - $bottom}]
+    leaf cmp_cm_fix xcmcoarse 0 $y
+    leaf cmp_cm_fix xcmfine [expr {$::cellwidth(cmp_cm_fix) + 4.0}] $y
+    leaf cmp_dff xcreg [expr {2 * $::cellwidth(cmp_cm_fix) + 8.0}] [expr {$y}]
+    lappend ::pump_rows $y
+    set y [expr {$y + $top}]
+    lappend ::pump_channels [list $y [expr {$y + $third}]]
+    set ::pump_top [expr {$y + $third}]
+}
+
+proc draw_pump_block {} {
+    set ::block_top 100.0
+    set ::block_bottom -12.0
+    begin_block pump_block
+    place_pump
+    set ::block_top [expr {$::pump_top + 2.0}]
+    set right [expr {2 * $::cellwidth(cmp_step_group) + 4.0}]
+    foreach y $::pump_rows {
+        rails_to_lanes $y -1.5 -2.5 $right
+    }
+    # TRACKS OF THE PUMP BLOCK
+    net cka_n 6.05 {xcka.y xph1.a}
+    net ckb_n 6.75 {xckb.y xph2.a}
+    net clkb 6.75 {xclkb.y xckb.a}
+    net dec_n 6.75 {xdeci.y xgoa.c}
+    net goa_n 21.45 {xgoa.y xgoai.a}
+    net gob_n 6.75 {xgob.y xgobi.a}
+    net hold_rst_n 6.05 {xrsti.y xpresetcp.on_n xpresetcn.on_n xpresetfp.on_n xpresetfn.on_n}
+    net ph1d 6.75 {xph1d2.y xph2.b}
+    net ph1x 8.15 {xph1d1.y xph1d2.a}
+    net ph2d 6.05 {xph2d2.y xph1.b}
+    net ph2x 6.75 {xph2d1.y xph2d2.a}
+    riser clk -15.5 {14.45 {xclkb.a xcka.a} 53.45 {xcreg.c}}
+    riser coarse -25.5 {51.35 {xcreg.d}}
+    riser csel -4.5 {28.45 {xgroupa.csel xgroupb.csel} 6.75 {xcseli.a} 76.95 {xcreg.q}}
+    riser csel_n -5.5 {27.75 {xgroupa.csel_n xgroupb.csel_n} 7.45 {xcseli.y xph1c.b xph2c.b}}
+    riser dec -21.5 {18.65 {xdeci.a xgob.c}}
+    riser done -24.5 {20.75 {xgoa.a xgob.a}}
+    riser goa -22.5 {23.55 {xgroupa.go} 19.35 {xgoai.y}}
+    riser gob -3.5 {29.15 {xgroupb.go} 6.05 {xgobi.y}}
+    riser hold_rst -23.5 {-1.05 {xpresetcp.on xpresetcn.on xpresetfp.on xpresetfn.on} 20.05 {xrsti.a}}
+    riser holdcn -6.5 {27.05 {xgroupa.holdcd xgroupb.holdcu} 8.15 {xpresetcn.a} 58.35 {xcmcoarse.holdn}}
+    riser holdcp -7.5 {26.35 {xgroupa.holdcu xgroupb.holdcd} 8.85 {xpresetcp.a} 57.65 {xcmcoarse.holdp}}
+    riser holdfn -13.5 {24.95 {xgroupa.holdfd xgroupb.holdfu} 13.05 {xpresetfn.a} 54.85 {xcmfine.holdn}}
+    riser holdfp -14.5 {24.25 {xgroupa.holdfu xgroupb.holdfd} 13.75 {xpresetfp.a} 54.15 {xcmfine.holdp}}
+    riser ph1 -19.5 {17.25 {xph1.y xph1d1.a xph1i.a} 52.75 {xcmfine.ph1}}
+    riser ph1_n -17.5 {15.85 {xph1i.y xph1c.a} 79.05 {xcmfine.ph1_n}}
+    riser ph1c -9.5 {10.25 {xph1c.y xph1ci.a} 56.25 {xcmcoarse.ph1}}
+    riser ph1c_n -10.5 {10.95 {xph1ci.y} 77.65 {xcmcoarse.ph1_n}}
+    riser ph2 -20.5 {17.95 {xph2.y xph2d1.a xph2i.a} 52.05 {xcmfine.ph2}}
+    riser ph2_n -18.5 {16.55 {xph2i.y xph2c.a} 79.75 {xcmfine.ph2_n}}
+    riser ph2c -11.5 {11.65 {xph2c.y xph2ci.a} 55.55 {xcmcoarse.ph2}}
+    riser ph2c_n -12.5 {12.35 {xph2ci.y} 78.35 {xcmcoarse.ph2_n}}
+    riser refine -16.5 {15.15 {xgoa.b xgob.b xcka.b xckb.b}}
+    riser vcom -8.5 {25.65 {xgroupa.vcom xgroupb.vcom} 9.55 {xpresetcp.b xpresetcn.b xpresetfp.b xpresetfn.b} 56.95 {xcmcoarse.vcom xcmfine.vcom}}
+    set index 1
+    foreach {name lane} {done -24.5 dec -21.5 refine -16.5 coarse -25.5 clk -15.5 holdcp -7.5 holdcn -6.5 holdfp -14.5 holdfn -13.5 vcom -8.5 hold_rst -23.5} {
+        lane_port $name $lane $index
+        incr index
+    }
+    # END OF TRACKS
+    supply_lane vssa -1.5 0 12
+    supply_lane vdda -2.5 $::row_height 13
+    set ::cellbox(pump_block) [list $::block_bottom $::block_top]
+    set ::cellwidth(pump_block) $right
+    save pump_block
 }
