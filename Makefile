@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= dc8
 PYTHON ?= python3
 
-.PHONY: all rtl rtl-test dc8 half-step crossings test pytest signoff clean
+.PHONY: all rtl rtl-test layout layout-plot dc8 half-step crossings test pytest signoff clean
 
 all: dc8
 
@@ -20,9 +20,28 @@ build/rtl/tb_sar_controller.vvp: rtl/tb_sar_controller.sv rtl/sar_controller.sv
 rtl-test: build/rtl/tb_sar_controller.vvp
 	vvp -n $<
 
+# LAYOUT
+# The comparator core is drawn by one Magic script into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator_core.mag
+
+build/layout/comparator_core.mag: layout/comparator_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator_core.tcl > magic.log 2>&1
+	@if grep -q "Error parsing" build/layout/magic.log || [ ! -f $@ ]; then \
+	  echo "layout: the drawing script failed, see build/layout/magic.log" >&2; rm -f $@; exit 1; fi
+
 # MAIN JOB
 dc8: rtl
 	signoff sim $(CONFIG) dc8 --corner $(CORNER)
+
+# The layout picture of the documents, written from the drawn core.
+layout-plot: layout
+	cd build/layout && printf 'load comparator_core\ngds write comparator_core.gds\nquit -noprompt\n' > gds.tcl && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl > gds.log 2>&1
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator_core.gds doc/comparator_core_layout.png --width 600
 
 # HALF-STEP RUN
 # The bench at half its decision step, beside a run at the full step, for
@@ -48,12 +67,12 @@ crossings: rtl
 	@grep -h "^[a-z_0-9]* [a-z_0-9]*: " build/crossings/*.log
 
 # CI
-test: rtl rtl-test pytest signoff
+test: rtl rtl-test layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -44,11 +44,6 @@ xdnf dnt holdfd connf connf_n vdda vssa cmp_tgate
 xdncom dnb swing_n vcom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives 10 fF only
 xdngnd dnb swing vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 10 fF only
 
-* WIRE ESTIMATES
-cwupt upt vssa 1f
-cwdnt dnt vssa 1f
-cwupb upb vssa 2f
-cwdnb dnb vssa 2f
 
 .ends cmp_step_group
 

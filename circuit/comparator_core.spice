@@ -14,15 +14,5 @@ xholdcn holdcn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                        
 xholdfp holdfp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                            $ 1 pF, step ratio stays the device ratio
 xholdfn holdfn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                            $ matches holdfp
 
-* WIRE ESTIMATES
-cwtp tp vssa 5f
-cwtn tn vssa 5f
-cwup up vssa 5f
-cwdn dn vssa 5f
-cwdone done vssa 3f
-cwhcp holdcp vssa 5f
-cwhcn holdcn vssa 5f
-cwhfp holdfp vssa 5f
-cwhfn holdfn vssa 5f
 
 .ends comparator_core

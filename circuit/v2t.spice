@@ -70,9 +70,5 @@ xclrn en clkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xbufn1 en enb vdda vssa cmp_inv
 xbufn2 enb tn vdda vssa cmp_inv
 
-* WIRE ESTIMATES
-cwap ap vssa 5f
-cwan an vssa 5f
-cwtail tail vssa 5f
 
 .ends v2t

@@ -446,23 +446,27 @@ proc draw_cells {} {
 # Leaf cells abut in one row. Nets run on metal 4 tracks over the row, and each
 # pin rises to its track on a metal 3 stub, so the leaf cells keep metal 1 and
 # metal 2 to themselves.
-proc leaf {cell instance x {y 0} {flip 0}} {
+proc leaf {cell instance x {y 0} {flip 0} {vflip 0}} {
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
-    set mirror 0
-    if {$flip} {
-        lassign [box values] x1 y1 x2 y2
-        set mirror [expr {($x1 + $x2) / 200.0}]
-        sideways
-    }
+    lassign [box values] x1 y1 x2 y2
+    set mirror [expr {($x1 + $x2) / 200.0}]
+    set vmirror [expr {($y1 + $y2) / 200.0}]
+    if {$flip} { sideways }
+    if {$vflip} { upsidedown }
     foreach key [array names ::cellpin $cell,*] {
         set name [lindex [split $key ,] 1]
         if {$name in {vdd vss}} continue
         lassign $::cellpin($key) px py layer edge
         set xp [expr {$x + $px}]
+        set yp [expr {$y + $py}]
         if {$flip} { set xp [expr {$mirror - $xp}] }
-        set ::pin($instance.$name) [list $xp [expr {$y + $py}] $layer]
+        if {$vflip} {
+            set yp [expr {$vmirror - $yp}]
+            set edge [dict get {top bottom bottom top "" ""} $edge]
+        }
+        set ::pin($instance.$name) [list $xp $yp $layer]
         set ::pinedge($instance.$name) [expr {$edge eq "" ? "any" : $edge}]
     }
 }
@@ -490,7 +494,7 @@ proc net {name track pins} {
         set high [expr {max($y, $track)}]
         foreach key [array names ::stubs] {
             lassign $::stubs($key) other sx slow shigh
-            if {$other ne $base && abs($sx - $x) < 0.75 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
+            if {$other ne $base && abs($sx - $x) < 0.75 && $slow < $high + 0.75 && $shigh > $low - 0.75} {
                 error "net $name: stub of $pinname comes too close to the stub of $key ($other)"
             }
         }
@@ -507,6 +511,22 @@ proc net {name track pins} {
         }
     }
     set ::tracks($name) [list $track $left $right]
+    # Stubs of this net that come closer than the metal 3 spacing are joined.
+    set spans {}
+    foreach pinname $pins {
+        lassign $::pin($pinname) x y
+        lappend spans [list $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+    }
+    foreach first $spans {
+        foreach second $spans {
+            lassign $first x1 low1 high1
+            lassign $second x2 low2 high2
+            if {$x1 < $x2 && $x2 - $x1 < 0.75} {
+                rect metal3 [expr {$x1 - 0.21}] [expr {max(min($low1, $low2), $track - 0.8)}] \
+                    [expr {$x2 + 0.21}] [expr {min(max($high1, $high2), $track + 0.8)}]
+            }
+        }
+    }
     foreach pinname $pins {
         lassign $::pin($pinname) x y layer
         if {$layer eq "locali"} { via mcon $x $y }
@@ -540,7 +560,7 @@ proc block_port {name pinname edge index} {
     if {$layer eq "locali"} { via mcon $x $y }
     foreach key [array names ::stubs] {
         lassign $::stubs($key) other sx slow shigh
-        if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
+        if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.75 && $shigh > min($y, $end) - 0.75} {
             error "port $name: stub of $pinname comes too close to the stub of $key ($other)"
         }
     }
@@ -882,7 +902,11 @@ proc centred_row {x y0 gap items} {
     foreach {cell instance} $items {
         lassign $::cellbox($cell) bottom top
         set width $::cellwidth($cell)
-        leaf $cell $instance [expr {$x + $width / 2.0}] [expr {$y0 - $bottom}]
+        if {[string index $instance end] eq "!"} {
+            leaf $cell [string range $instance 0 end-1] [expr {$x + $width / 2.0}] [expr {$y0 - $bottom}] 0 1
+        } else {
+            leaf $cell $instance [expr {$x + $width / 2.0}] [expr {$y0 - $bottom}]
+        }
         set x [expr {$x + $width + $gap}]
     }
     return $x
@@ -944,13 +968,15 @@ proc row_extent {items} {
 # a routing channel above it; nets that span channels rise in lanes on the left.
 proc v2t_rows {} {
     set rows {}
-    lappend rows {nat_unit xdummyl nat_half_coarse xcoarsep1 nat_half_input xinputn1 nat_half_input xinputp1
-        nat_half_coarse xcoarsen1 nat_unit xfinep nat_unit xfinen nat_half_coarse xcoarsen2 nat_half_input xinputp2
-        nat_half_input xinputn2 nat_half_coarse xcoarsep2 nat_unit xdummyr}
-    lappend rows {r_degeneration xdegp r_degeneration xdegn tail_units xtail tail_diode xtdio tail_switch xtclk
-        tail_switch xtstop detector_reset xclrp detector_reset xclrn precharge xprep precharge xpren
-        detector xdetp detector xdetn}
-    lappend rows {detector xref follower xfol mirror_lvt xdio mirror_lvt xsink mirror_lvt xnmir
+    # Natives upside down: gates and bodies below, drains and sources above.
+    lappend rows {nat_unit xdummyl! nat_half_coarse xcoarsep1! nat_half_input xinputn1! nat_half_input xinputp1!
+        nat_half_coarse xcoarsen1! nat_unit xfinep! nat_unit xfinen! nat_half_coarse xcoarsen2! nat_half_input xinputp2!
+        nat_half_input xinputn2! nat_half_coarse xcoarsep2! nat_unit xdummyr!}
+    # Degeneration, precharge, detectors (upside down: gate below) and resets.
+    lappend rows {r_degeneration xdegp r_degeneration xdegn precharge xprep precharge xpren
+        detector xdetp! detector xdetn! detector_reset xclrp! detector_reset xclrn!}
+    lappend rows {tail_units xtail tail_diode xtdio tail_switch xtclk tail_switch xtstop
+        detector xref follower xfol mirror_lvt xdio mirror_lvt xsink mirror_lvt xnmir
         pullup_long xsup1 pullup_long xsup2 startup_sink xsdn startup xstart mirror_p xpdio copy_p xpcopy}
     return $rows
 }
@@ -970,34 +996,48 @@ set v2t_channel 14.0
 proc place_v2t {} {
     set y 0
     set ::v2t_channels [list [list -14.0 0.0]]
+    set index 0
     foreach items [v2t_rows] {
         lassign [row_extent $items] low high
-        centred_row 0 $y 1.0 $items
+        set x [centred_row 0 $y 1.0 $items]
+        if {$index == 1} {
+            # detector buffers and clock inverter beside the detectors
+            set ::v2t_logic_y $y
+            set ::pin(rail.vss) [list [expr {$x + 0.3}] $y metal1]
+            set ::pinedge(rail.vss) bottom
+            set ::pin(rail.vdd) [list [expr {$x + 0.3}] [expr {$y + $::row_height}] metal1]
+            set ::pinedge(rail.vdd) top
+            foreach {cell instance} {cmp_inv xbufp1 cmp_inv xbufp2 cmp_inv xbufn1 cmp_inv xbufn2 cmp_nand2 xboth cmp_inv xclkinv} {
+                leaf $cell $instance $x $y
+                set x [expr {$x + $::cellwidth($cell)}]
+            }
+            # timing pair between dummies, leads down into the channel below
+            set x [expr {$x + 8.0}]
+            foreach instance {xcapdl xcapp xcapn xcapdr} {
+                mim_at $instance 11 11 $x $y
+                set x [expr {$x + 17.0}]
+            }
+            set high [expr {$low + 17.0}]
+        }
         set y [expr {$y + $high - $low}]
         lappend ::v2t_channels [list $y [expr {$y + $::v2t_channel}]]
         set y [expr {$y + $::v2t_channel}]
+        incr index
     }
 
-    # bias resistor and capacitors, the timing pair between dummies
+    # bias resistor and capacitors
     set x [centred_row 0 $y 1.0 {r_bias xrbias}]
-    set x [expr {$x + 6.0}]
-    foreach instance {xcapdl xcapp xcapn xcapdr} {
-        mim_at $instance 11 11 $x $y
-        set x [expr {$x + 17.0}]
-    }
-    mim_at xcdref 5 5 $x $y
-    mim_at xcnbias 20 20 [expr {$x + 20.0}] $y
+    mim_at xcdref 5 5 [expr {$x + 6.0}] $y
+    mim_at xcnbias 20 20 [expr {$x + 26.0}] $y
     set y [expr {$y + [lindex $::cellbox(r_bias) 1] - [lindex $::cellbox(r_bias) 0]}]
     lappend ::v2t_channels [list $y [expr {$y + $::v2t_channel}]]
-    set y [expr {$y + $::v2t_channel}]
+    set ::v2t_top [expr {$y + $::v2t_channel}]
 
-    # logic row
-    set x 0
-    foreach {cell instance} {cmp_inv xclkinv cmp_inv xbufp1 cmp_inv xbufp2 cmp_inv xbufn1 cmp_inv xbufn2 cmp_nand2 xboth} {
-        leaf $cell $instance $x $y
-        set x [expr {$x + $::cellwidth($cell)}]
+    # input ports on the lower edge, beside the input gates
+    foreach name {inp inn} instance {xinputp1 xinputn2} {
+        set ::pin(port.$name) [list [expr {[lindex $::pin($instance.g) 0] - 3.0}] -14.0 metal3]
+        set ::pinedge(port.$name) top
     }
-    set ::v2t_logic_y $y
 }
 
 # A lane continued to the top edge of the block and labelled there as a port.
@@ -1010,7 +1050,16 @@ proc lane_port {name lane index} {
     set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
 }
 
-# Rails of a logic row taken to the supply lanes on the left.
+# A port labelled on its lane's lowest track, for the top cell, whose ports
+# need no edge.
+proc lane_label {name lane index} {
+    set low [lindex [lsort -real [lmap key [array names ::tracks $name.*] {lindex $::tracks($key) 0}]] 0]
+    box [expr {$lane - 0.15}]um [expr {$low - 0.15}]um [expr {$lane + 0.15}]um [expr {$low + 0.15}]um
+    label $name c metal3
+    port make $index
+}
+
+# Rails of a row taken to the supply lanes on the left.
 proc rails_to_lanes {y vss_lane vdd_lane {x 0}} {
     wire metal1 0.48 $vss_lane $y $x $y
     via via1 $vss_lane $y
@@ -1030,49 +1079,50 @@ proc supply_lane {name lane low index} {
     set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
 }
 
-
-
 proc draw_v2t_block {} {
     set ::block_top 140.0
     set ::block_bottom -14.0
     begin_block v2t_block
     place_v2t
-    set ::block_top [expr {$::v2t_logic_y + $::row_height + 3.0}]
+    set ::block_top [expr {$::v2t_top + 2.0}]
     # TRACKS OF THE V2T BLOCK
-    net enb 125.02 {xbufn1.y xbufn2.a}
-    net epb 124.32 {xbufp1.y xbufp2.a}
-    net supm 39.6 {xsup1.d xsup2.s}
-    net tdrain 17.71 {xtstop.s xtail.d}
-    net tmid 15.61 {xtclk.s xtstop.d}
-    riser an -10.5 {-3.75 {xcoarsen1.d xinputn1.d xfinen.d xinputn2.d xcoarsen2.d} 14.21 {xpren.d} 31.2 {xdetn.g} 59.38 {xcapn.top}}
-    riser ap -4.5 {-2.35 {xcoarsep1.d xinputp1.d xfinep.d xinputp2.d xcoarsep2.d} 16.31 {xprep.d} 29.8 {xdetp.g} 61.48 {xcapp.top}}
-    riser both_n -19.5 {34.0 {xtstop.g} 122.22 {xboth.y}}
-    riser clk -15.5 {31.9 {xprep.g xpren.g xtclk.g} 123.62 {xclkinv.a}}
-    riser clkb -16.5 {32.6 {xclrp.g xclrn.g} 122.92 {xclkinv.y}}
-    riser dref -7.5 {40.3 {xref.d xsink.d xstart.d} 60.78 {xcdref.top} 50.98 {xfol.g}}
-    riser en -13.5 {13.51 {xdetn.d xclrn.d} 125.02 {xbufn1.a}}
-    riser ep -14.5 {12.81 {xdetp.d xclrp.d} 124.32 {xbufp1.a}}
-    riser gref -22.5 {36.8 {xfol.s xfol.b} 58.68 {xrbias.b} 53.78 {xref.g}}
-    riser holdcn -20.5 {8.61 {xcoarsen1.g xcoarsen2.g}}
-    riser holdcp -5.5 {6.51 {xcoarsep1.g xcoarsep2.g}}
-    riser holdfn -26.5 {10.01 {xfinen.g}}
-    riser holdfp -25.5 {9.31 {xfinep.g}}
-    riser inn -11.5 {7.21 {xinputn1.g xinputn2.g}}
-    riser inp -17.5 {7.91 {xinputp1.g xinputp2.g}}
-    riser mdio -8.5 {39.6 {xfol.d xdio.d} 51.68 {xdio.g xsink.g xsdn.g xnmir.g}}
-    riser nbias -9.5 {14.91 {xtdio.d} 38.9 {xpcopy.d} 30.5 {xtail.g xtdio.g} 60.08 {xcnbias.top}}
-    riser pbias -12.5 {38.2 {xnmir.d xpdio.d} 52.38 {xpdio.g xpcopy.g}}
-    riser sn -6.5 {-3.05 {xcoarsen1.s xinputn1.s xfinen.s xinputn2.s xcoarsen2.s} 15.61 {xdegn.a}}
-    riser sp -3.5 {-1.65 {xcoarsep1.s xinputp1.s xfinep.s xinputp2.s xcoarsep2.s} 17.71 {xdegp.a}}
-    riser sup -21.5 {37.5 {xsup2.d xsdn.d} 53.08 {xstart.g}}
-    riser tail -18.5 {12.11 {xtclk.d} 33.3 {xdegp.b xdegn.b}}
-    riser tn -24.5 {120.82 {xbufn2.y xboth.b}}
-    riser tp -23.5 {121.52 {xbufp2.y xboth.a}}
-    riser vdda -2.5 {17.01 {xprep.s xprep.b xpren.s xpren.b xdetp.s xdetp.b xdetn.s xdetn.b} 41.0 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 62.18 {xrbias.a}}
-    riser vssa -1.5 {-0.95 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 18.41 {xdegp.body xdegn.body xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xclrp.s xclrp.b xclrn.s xclrn.b} 5.81 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 41.7 {xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 29.1 {xtail.b} 62.88 {xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot xcdref.bot xcnbias.bot} 50.28 {xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 112.42 {xrbias.body}}
-    rails_to_lanes $::v2t_logic_y -1.5 -2.5
+    net an 6.51 {xcoarsen1.d xinputn1.d xfinen.d xinputn2.d xcoarsen2.d xpren.d xcapn.top xdetn.g}
+    net ap 8.61 {xcoarsep1.d xinputp1.d xfinep.d xinputp2.d xcoarsep2.d xprep.d xcapp.top xdetp.g}
+    net clkb 18.41 {xclkinv.y xclrp.g xclrn.g}
+    net en 40.31 {xdetn.d xclrn.d xbufn1.a}
+    net enb 36.81 {xbufn1.y xbufn2.a}
+    net ep 39.61 {xdetp.d xclrp.d xbufp1.a}
+    net epb 36.81 {xbufp1.y xbufp2.a}
+    net inn -2.35 {xinputn1.g xinputn2.g port.inn}
+    net inp -3.05 {xinputp1.g xinputp2.g port.inp}
+    net sn 10.01 {xcoarsen1.s xinputn1.s xfinen.s xinputn2.s xcoarsen2.s xdegn.a}
+    net sp 7.21 {xcoarsep1.s xinputp1.s xfinep.s xinputp2.s xcoarsep2.s xdegp.a}
+    net supm 46.61 {xsup1.d xsup2.s}
+    net tail 38.91 {xdegp.b xdegn.b xtclk.d}
+    net tdrain 44.51 {xtstop.s xtail.d}
+    net tmid 43.11 {xtclk.s xtstop.d}
+    riser both_n -12.5 {41.01 {xboth.y} 65.27 {xtstop.g}}
+    riser clk -8.5 {38.21 {xclkinv.a xprep.g xpren.g} 63.17 {xtclk.g}}
+    riser dref -4.5 {47.31 {xref.d xsink.d xstart.d} 70.17 {xcdref.top} 61.07 {xfol.g}}
+    riser gref -9.5 {45.21 {xfol.s xfol.b} 69.47 {xrbias.b} 63.87 {xref.g}}
+    riser holdcn -10.5 {-3.75 {xcoarsen1.g xcoarsen2.g}}
+    riser holdcp -5.5 {-1.65 {xcoarsep1.g xcoarsep2.g}}
+    riser holdfn -16.5 {-5.15 {xfinen.g}}
+    riser holdfp -15.5 {-4.45 {xfinep.g}}
+    riser mdio -6.5 {46.61 {xfol.d xdio.d} 61.77 {xdio.g xsink.g xsdn.g xnmir.g}}
+    riser nbias -3.5 {48.01 {xtdio.d xpcopy.d} 70.87 {xcnbias.top} 60.37 {xtail.g xtdio.g}}
+    riser pbias -7.5 {45.91 {xnmir.d xpdio.d} 62.47 {xpdio.g xpcopy.g}}
+    riser sup -11.5 {43.81 {xsup2.d xsdn.d} 64.57 {xstart.g}}
+    riser tn -14.5 {42.41 {xbufn2.y xboth.b}}
+    riser tp -13.5 {41.71 {xbufp2.y xboth.a}}
+    riser vdda -2.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.27 {xrbias.a}}
+    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 48.71 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.57 {xcdref.bot xcnbias.bot} 59.67 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.8 {xrbias.body}}
     set index 1
-    foreach {name lane} {inp -17.5 inn -11.5 holdcp -5.5 holdcn -20.5 holdfp -25.5 holdfn -26.5 clk -15.5 tp -23.5 tn -24.5 vdda -2.5 vssa -1.5} {
+    edge_label inp port.inp bottom $index
+    incr index
+    edge_label inn port.inn bottom $index
+    incr index
+    foreach {name lane} {holdcp -5.5 holdcn -10.5 holdfp -15.5 holdfn -16.5 clk -8.5 tp -13.5 tn -14.5 vdda -2.5 vssa -1.5} {
         lane_port $name $lane $index
         incr index
     }
@@ -1183,4 +1233,105 @@ proc draw_pump_block {} {
     set ::cellbox(pump_block) [list $::block_bottom $::block_top]
     set ::cellwidth(pump_block) $right
     save pump_block
+}
+
+# COMPARATOR CORE
+# Blocks from the bottom: V2T, phase detector, pump, and the four hold
+# capacitors between dummies. Each block's ports leave its top edge (the
+# detector's clock its bottom edge) into the channel above it, and nets that
+# span channels rise in lanes on the left.
+set core_x 60.0
+set core_channel {16.0 14.0 30.0}
+
+proc place_core {} {
+    lassign $::core_channel first second third
+    set ::core_channels {}
+    lassign $::cellbox(v2t_block) bottom top
+    leaf v2t_block xv2t $::core_x [expr {-$bottom}]
+    set y [expr {$top - $bottom}]
+    lappend ::core_channels [list $y [expr {$y + $first}]]
+    set y [expr {$y + $first}]
+
+    lassign $::cellbox(pfd) bottom top
+    set ::pfd_y [expr {$y - $bottom}]
+    leaf pfd xpfd $::core_x $::pfd_y
+    set y [expr {$y + $top - $bottom}]
+    lappend ::core_channels [list $y [expr {$y + $second}]]
+    set y [expr {$y + $second}]
+
+    lassign $::cellbox(pump_block) bottom top
+    leaf pump_block xpump $::core_x [expr {$y - $bottom}]
+    set y [expr {$y + $top - $bottom}]
+    lappend ::core_channels [list $y [expr {$y + $third}]]
+    set y [expr {$y + $third}]
+
+    # hold capacitors, dummies at both ends
+    set x [expr {$::core_x + 14.0}]
+    foreach instance {xholddl xholdcp xholdcn xholdfp xholdfn xholddr} {
+        mim_at $instance 22 22 $x $y
+        set x [expr {$x + 30.0}]
+    }
+    set ::core_top [expr {$y + 30.0}]
+}
+
+proc draw_core {} {
+    set ::block_top 600.0
+    set ::block_bottom -10.0
+    begin_block comparator_core
+    place_core
+    set ::block_top $::core_top
+    rails_to_lanes $::pfd_y 31.0 30.0 $::core_x
+    # TRACKS OF THE CORE
+    riser clk_cmp 23.0 {166.5 {xpfd.clk} 155.3 {xv2t.clk} 296.8 {xpump.clk}}
+    riser coarse 19.0 {298.2 {xpump.coarse}}
+    riser dec 26.0 {178.1 {xpfd.dec} 294.7 {xpump.dec}}
+    riser done 27.0 {177.4 {xpfd.done} 294.0 {xpump.done}}
+    riser hold_rst 18.0 {298.9 {xpump.hold_rst}}
+    riser holdcn 25.0 {153.9 {xv2t.holdcn} 317.8 {xholdcn.top} 295.4 {xpump.holdcn}}
+    riser holdcp 24.0 {154.6 {xv2t.holdcp} 317.1 {xholdcp.top} 296.1 {xpump.holdcp}}
+    riser holdfn 29.0 {152.5 {xv2t.holdfn} 319.2 {xholdfn.top} 292.6 {xpump.holdfn}}
+    riser holdfp 28.0 {153.2 {xv2t.holdfp} 318.5 {xholdfp.top} 293.3 {xpump.holdfp}}
+    riser refine 20.0 {297.5 {xpump.refine}}
+    riser tn 22.0 {156.0 {xv2t.tn} 178.8 {xpfd.tn}}
+    riser tp 21.0 {156.7 {xv2t.tp} 179.5 {xpfd.tp}}
+    riser vcom 17.0 {299.6 {xpump.vcom}}
+    riser vdda 30.0 {157.4 {xv2t.vdda} 300.3 {xpump.vdda}}
+    riser vssa 31.0 {151.8 {xv2t.vssa} 319.9 {xholdcp.bot xholdcn.bot xholdfp.bot xholdfn.bot xholddl.top xholddl.bot xholddr.top xholddr.bot} 291.9 {xpump.vssa}}
+    set index 1
+    edge_label inp xv2t.inp bottom $index
+    incr index
+    edge_label inn xv2t.inn bottom $index
+    incr index
+    foreach {name lane} {vcom 17.0 clk_cmp 23.0 refine 20.0 coarse 19.0 hold_rst 18.0 dec 26.0 vdda 30.0 vssa 31.0} {
+        lane_label $name $lane $index
+        incr index
+    }
+    # END OF TRACKS
+    save comparator_core
+}
+
+
+# A port labelled at the lower or upper end of a stub that the net's track
+# already brings to the edge.
+proc edge_label {name pinname edge index} {
+    lassign $::pin($pinname) x y
+    box [expr {$x - 0.21}]um [expr {$y - 0.21}]um [expr {$x + 0.21}]um [expr {$y + 0.21}]um
+    paint metal3
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $x $y metal3 $edge]
+}
+
+# MAIN
+# Sourced with library_only set, the script only defines its procedures.
+if {![info exists library_only]} {
+    draw_cells
+    draw_pfd
+    draw_step_group
+    draw_cm_fix
+    draw_pump_block
+    v2t_cells
+    draw_v2t_block
+    draw_core
+    quit -noprompt
 }
