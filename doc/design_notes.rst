@@ -36,10 +36,44 @@ Comparator core
 - **Default tolerances blurred the skew between the two detector edges.** With the default reltol the same input gave skews of 11.5 and 20.8 ps in one comparator_offset run. Fix: the offset, decision and hold benches run with reltol 1e-4 and trtol 1.
 - **A faster PFD reset broke the arbiter.** Plain inverters in the reset delay cut the residual at ff_hot, but in comparator_decision at ff_hot the decision latch closed before the arbiter resolved a 4 ps skew, and dec never set. The longer delay was kept.
 
-Open
-----
+First comparator core
+---------------------
+
+These entries describe the first core, replaced by the second (see the note on the comparator core).
 
 - **The V2T discharge current spreads about 8.5 times between ss_cold and ff_hot.** With a 0.6 V gate on a low-threshold pair only 30 to 100 mV stands across the degeneration resistor, so the current follows the input-pair threshold. comparator_decision gives t_d of 9.99 ns at ss_cold (budget 9 ns) and a time gain of 3.4 ps/mV at ff_hot (budget 15 ps/mV). The decision rows hold at every corner. A fix needs another bias for the discharge current, which changes the architecture and will go through the design review first.
 - **A native input pair fixes the spread but not the time gain.** A scratch variant of the V2T with sky130_fd_pr__nfet_03v3_nvt input and compensation devices (4/0.5 and 1/0.5 um), about 40 kOhm of degeneration and a footed inverter detector, was run through comparator_decision and comparator_offset (--samples 2) at ss_cold and ff_hot. The spread of t_d fell from 8.2 to 2.0 and the gate load on each top plate from about 71 fF to 7 fF, but the time gain at ff_hot stayed at 2.6 ps/mV, the residual offset reached 3 to 11 mV on mismatch samples, and the noise estimate rose to 0.98 mV at ff_hot. Any discharge current set by a voltage across a resistor needs that voltage well above the 0.13 to 0.19 V spread of the threshold, so the time gain at ff_hot cannot reach 15 ps/mV this way. The next step is a discharge current from a bias with a high gm/I input pair, which changes the architecture and goes through the design review. The variant is not committed.
 - **The offset loop settles on pump balance, not on zero skew.** In the ten-sample comparator_offset rows of `signoff run signoff/baudlinesar.toml`, the residual reaches 3.77 mV at tt and 4.06 mV at ff_hot, and two ff_hot samples end beyond the bench's 3 mV staircase; ss_cold stays within 1.03 mV. Some samples leave refinement with a larger offset than they had before it (tt sample 8 goes from 0.5 to 3.8 mV). The loop stops where the charge of the up and down pulses balances, so a few percent of mismatch between the source and sink currents, times the 0.5 ns overlap that the delayed PFD reset gives both pulses, leaves a skew of tens of ps. The V2T turns that into millivolts, most at ff_hot where its time gain is 3.2 ps/mV. A pump that steers one current source to either hold capacitor would carry no differential charge in the overlap. It is the next step, together with a higher time gain.
 - **dc4 misses 4 LSB at ff_hot.** dc4 at ff_hot reads 4.92 LSB after the fit, with errors of -2.5, +1.2, +4.9 and -3.6 LSB that bow the transfer, against 1.03 LSB at tt and 0.52 LSB at ss_cold. The likely cause is top-plate capacitance that changes with the top-plate voltage, because the channels of the comparator input pair and of the sampling dummies form and vanish as a top plate swings from 0.1 to 1.1 V. A run that holds the top-plate load fixed would confirm it, and has not been made.
+
+Second comparator core
+----------------------
+
+- **The tail copy did not track the bias.** A copy of the short 1/0.15 reference device followed its own drain voltage: 0.69 uA against 1.76 uA at ss_cold and 9.65 uA at ff_hot (scratch operating-point runs). Fix: the tail copies the follower current through long mirrors.
+- **No bias headroom at ss_cold.** A 2/0.5 follower over a 2/2 diode left the reference drain at 0.055 V. Fix: a 4/0.35 low-threshold follower and a wider low-threshold diode.
+- **The start-up stayed on at ff_hot.** A 0.42/8 pull-up drew 2.2 uA and held the start-up device on. Fix: two 0.42/15 devices in series and a pull-down of twice the diode density.
+- **The tail gate was kicked at every evaluation.** The tail drain falls to ground in each precharge, and its channel charge lifted the gate by 20 to 35 mV, so the evaluation current was about 110 uA at every corner and k_t at ff_hot only 4.5 ps/mV. Fix: small tail units (0.42/0.5) and an 830 fF MIM on the tail gate, which leave a 4 to 5 mV kick.
+- **The coarse difference decayed through the common-mode corrector.** Each switched plate dumps its parasitic charge toward Vcom, which shrank a 66 mV coarse difference by about 0.25 % a cycle, so fine steps up and down read 0.126 and 0.355 mV (comparator_offset at ff_hot, sample 1). Fix: the coarse pair's correction is clocked only while coarse is set, and the same sample then read 0.235 and 0.23 mV.
+- **The step capacitor was sized for one hold.** Both holds of a pair move, so 10 fF gave a 2.7 mV coarse step. Fix: 1.4 x 1.4 um.
+- **Noise was 0.61 mV at ff_hot with 100 fF timing capacitors.** Fix: 250 fF and a larger tail current. The noise bench also counted the common tail noise twice, and now reads the difference of the two timing nodes.
+- **Bench slips.** ngspice's `vector(n)` holds 0 to n-1, not zeros (fix: `vector(n) * 0`); a decision level of -4e-8 V tripped a missing-value test (fix: threshold at -0.5 V); an L = 30 um PMOS lies outside the model's range (fix: two of 15 um in series).
+- **Run time.** At reltol 1e-4 the comparator benches took 6 to 7 minutes a run. KLU and reltol 2e-4 brought them to 3.5 to 5 minutes, which moves k_t by about 1 % against reltol 1e-5.
+
+Front end
+---------
+
+- **The bow was first blamed on the comparator load alone.** With a native stand-in for the comparator (scratch copies of front_end) the bow stayed, and runs that removed one load at a time showed that it follows the main PMOS of the sampling gate, whose channel charge exists only above its threshold. Dummies on the top plate only move the pedestal, because they are on again when the charge is read at Vcom, and dummies on the input side need the NMOS to conduct. Fix: the bootstrapped switch of the sampler plan.
+- **Bench slips.** Parameter arithmetic inside braces of a long behavioural expression was substituted wrongly and shifted the sine by one slot (fix: single-name parameters); a fast gate edge on the charge sense switch left 0.1 % of the charge to the first-order step after a breakpoint (fix: a 4 ns edge); the default reltol moved the handed charges by 0.06 % (fix: reltol 1e-4); a 1 um sense switch did not settle the full-scale step in 13 ns (fix: 2 um and 17 ns).
+
+DC decks
+--------
+
+- **dc4 read 4.92 LSB at ff_hot.** The print step of 0.1 ns also set the largest time step, so tp and tn switched inside one step. Fix: a step grid through each evaluation window (0.631 LSB at 5 ps).
+- **A window from the clock edge missed the decision.** A 4 ns window from the falling edge ended before the edges at about 4.4 ns at tt. Fix: the window start is a parameter and every run prints the edge time.
+- **The grid cost twice its nominal points,** because each temporary breakpoint drops the integration order to 1. A grid of capacitors driven in quadrature avoided that but gave wrong codes (3.38 LSB at tt), so it was not kept.
+
+Layout
+------
+
+- **The first drawn core was 60 % slower than its schematic.** The decision at tt went from 6.3 to 11.5 ns and no decision came at ss_cold (comparator_core configuration, extracted). The timing nodes carried 100 fF of wiring because the native drains, the precharge device, the timing capacitor and the detector sat in four channels joined through a lane. Fix: the natives are placed upside down, so their drains face the row of precharge devices, detectors and timing capacitors, and each timing node runs on one track (48 fF), and the detector buffers sit beside the detectors.
+- **Script slips met while drawing.** A procedure named port hid Magic's own command; a generated device saved by loading it left Magic in that cell; the drain bar of a device with an odd number of fingers missed its last drain; a gate bar over tall source and drain pads shorted them; stubs of one net closer than the metal 3 spacing needed a bridge; a MIM lead needs 1.2 um to the bottom plate; the wide PMOS wells of the NOR cell left a notch below the n-well band between neighbours.
