@@ -65,7 +65,8 @@ proc place {cell instance x y} {
     }
     set taps $::contacts($cell,tap)
     if {[llength $taps]} {
-        foreach end {tb tt} box [list [lindex $taps 0] [lindex $taps end]] {
+        set leftmost [lindex [lsort -real -index 0 $taps] 0]
+        foreach end {tb tt tl} box [list [lindex $taps 0] [lindex $taps end] $leftmost] {
             lassign $box x1 y1 x2 y2
             set ::pin($instance.$end) [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
         }
@@ -354,6 +355,9 @@ proc draw_nand3 {} {
 proc draw_nor2 {} {
     begin_cell cmp_nor2 [cell_width 2]
     bands {{xna 0.42 0.15} {xnb 0.42 0.15}} {{xpa 1.68 0.15} {xpb 1.68 0.15}}
+
+    # The wide PMOS wells reach below the band; fill the gap to the next cell.
+    rect nwell 0 2.2 [cell_width 2] 3.0
     gate_strap xna xpa
     gate_strap xnb xpb
     to_rail xpa.s0 0.35 vdd
@@ -442,15 +446,28 @@ proc draw_cells {} {
 # Leaf cells abut in one row. Nets run on metal 4 tracks over the row, and each
 # pin rises to its track on a metal 3 stub, so the leaf cells keep metal 1 and
 # metal 2 to themselves.
-proc leaf {cell instance x {y 0}} {
+proc leaf {cell instance x {y 0} {flip 0} {vflip 0}} {
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
+    lassign [box values] x1 y1 x2 y2
+    set mirror [expr {($x1 + $x2) / 200.0}]
+    set vmirror [expr {($y1 + $y2) / 200.0}]
+    if {$flip} { sideways }
+    if {$vflip} { upsidedown }
     foreach key [array names ::cellpin $cell,*] {
         set name [lindex [split $key ,] 1]
         if {$name in {vdd vss}} continue
-        lassign $::cellpin($key) px py layer
-        set ::pin($instance.$name) [list [expr {$x + $px}] [expr {$y + $py}] $layer]
+        lassign $::cellpin($key) px py layer edge
+        set xp [expr {$x + $px}]
+        set yp [expr {$y + $py}]
+        if {$flip} { set xp [expr {$mirror - $xp}] }
+        if {$vflip} {
+            set yp [expr {$vmirror - $yp}]
+            set edge [dict get {top bottom bottom top "" ""} $edge]
+        }
+        set ::pin($instance.$name) [list $xp $yp $layer]
+        set ::pinedge($instance.$name) [expr {$edge eq "" ? "any" : $edge}]
     }
 }
 
@@ -469,6 +486,7 @@ array set tracks {}
 # A net on one metal 4 track at height track, reaching each pin through a
 # metal 3 stub. Stubs and tracks of other nets may not come too close.
 proc net {name track pins} {
+    set base [regsub {\.[0-9]+$} $name ""]
     set xs {}
     foreach pinname $pins {
         lassign $::pin($pinname) x y
@@ -476,11 +494,11 @@ proc net {name track pins} {
         set high [expr {max($y, $track)}]
         foreach key [array names ::stubs] {
             lassign $::stubs($key) other sx slow shigh
-            if {$other ne $name && abs($sx - $x) < 0.75 && $slow < $high + 0.45 && $shigh > $low - 0.45} {
+            if {$other ne $base && abs($sx - $x) < 0.75 && $slow < $high + 0.75 && $shigh > $low - 0.75} {
                 error "net $name: stub of $pinname comes too close to the stub of $key ($other)"
             }
         }
-        set ::stubs($pinname) [list $name $x $low $high]
+        set ::stubs($pinname) [list $base $x $low $high]
         lappend xs $x
     }
     set left [tcl::mathfunc::min {*}$xs]
@@ -488,15 +506,32 @@ proc net {name track pins} {
     if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
     foreach key [array names ::tracks] {
         lassign $::tracks($key) ty tleft tright
-        if {$key ne $name && abs($ty - $track) < 0.62 && $tleft < $right + 0.65 && $tright > $left - 0.65} {
+        if {[regsub {\.[0-9]+$} $key ""] ne $base && abs($ty - $track) < 0.62 && $tleft < $right + 0.65 && $tright > $left - 0.65} {
             error "net $name: track at $track comes too close to the track of $key"
         }
     }
     set ::tracks($name) [list $track $left $right]
+    # Stubs of this net that come closer than the metal 3 spacing are joined.
+    set spans {}
+    foreach pinname $pins {
+        lassign $::pin($pinname) x y
+        lappend spans [list $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+    }
+    foreach first $spans {
+        foreach second $spans {
+            lassign $first x1 low1 high1
+            lassign $second x2 low2 high2
+            if {$x1 < $x2 && $x2 - $x1 < 0.75} {
+                rect metal3 [expr {$x1 - 0.21}] [expr {max(min($low1, $low2), $track - 0.8)}] \
+                    [expr {$x2 + 0.21}] [expr {min(max($high1, $high2), $track + 0.8)}]
+            }
+        }
+    }
     foreach pinname $pins {
         lassign $::pin($pinname) x y layer
-        if {$layer eq "metal1"} { via via1 $x $y }
-        if {$layer in {metal1 metal2}} { via via2 $x $y }
+        if {$layer eq "locali"} { via mcon $x $y }
+        if {$layer in {locali metal1}} { via via1 $x $y }
+        if {$layer in {locali metal1 metal2}} { via via2 $x $y }
         set low [expr {min($y, $track)}]
         set high [expr {max($y, $track, $low + 0.8)}]
         wire metal3 0.42 $x $low $x $high
@@ -522,20 +557,21 @@ proc begin_block {name} {
 proc block_port {name pinname edge index} {
     lassign $::pin($pinname) x y layer
     set end [expr {$edge eq "top" ? $::block_top : $::block_bottom}]
+    if {$layer eq "locali"} { via mcon $x $y }
     foreach key [array names ::stubs] {
         lassign $::stubs($key) other sx slow shigh
-        if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.45 && $shigh > min($y, $end) - 0.45} {
+        if {$other ne $name && abs($sx - $x) < 0.75 && $slow < max($y, $end) + 0.75 && $shigh > min($y, $end) - 0.75} {
             error "port $name: stub of $pinname comes too close to the stub of $key ($other)"
         }
     }
     set ::stubs(port.$name) [list $name $x [expr {min($y, $end)}] [expr {max($y, $end)}]]
-    if {$layer eq "metal1"} { via via1 $x $y }
-    if {$layer in {metal1 metal2}} { via via2 $x $y }
+    if {$layer in {locali metal1}} { via via1 $x $y }
+    if {$layer in {locali metal1 metal2}} { via via2 $x $y }
     wire metal3 0.42 $x $y $x $end
     box [expr {$x - 0.15}]um [expr {$end - 0.15}]um [expr {$x + 0.15}]um [expr {$end + 0.15}]um
     label $name c metal3
     port make $index
-    set ::cellpin($::current_cell,$name) [list $x $end metal3]
+    set ::cellpin($::current_cell,$name) [list $x $end metal3 $edge]
 }
 
 proc supply_ports {index {vdd vdd} {vss vss}} {
@@ -565,6 +601,7 @@ proc draw_dff {} {
     block_port d xr2.b bottom 2
     block_port q xqb.a top 3
     supply_ports 4
+    set ::cellbox(cmp_dff) [list $::block_bottom $::block_top]
     save cmp_dff
 }
 
@@ -602,6 +639,7 @@ proc draw_pfd {} {
     block_port dec xdecbuf.y top 6
     block_port done xdoneclr.b top 7
     supply_ports 8 vdda vssa
+    set ::cellbox(pfd) [list $::block_bottom $::block_top]
     save pfd
 }
 
@@ -624,9 +662,11 @@ proc mim {instance w l x y} {
     wire metal4 0.34 $tx [expr {$y + $ty1 + 0.3}] $tx $ylow
     via via3 $tx $ylow
     set ::pin($instance.top) [list $tx $ylow metal3]
+    set ::pinedge($instance.top) bottom
     set bx [expr {$x + $right_edge - 0.4}]
     wire metal3 0.42 $bx [expr {$y + $bottom_edge + 0.2}] $bx $ylow
     set ::pin($instance.bot) [list $bx $ylow metal3]
+    set ::pinedge($instance.bot) bottom
 }
 
 # STEP GROUP
@@ -676,9 +716,10 @@ proc draw_step_group {} {
     block_port holdfd xdnf.b bottom 7
     block_port vcom xpdn.vcom bottom 8
     supply_ports 9 vdda vssa
+    set ::cellbox(cmp_step_group) [list $::block_bottom $::block_top]
     save cmp_step_group
 }
-set step_cap 1.5
+set step_cap 1.4
 
 # COMMON-MODE CORRECTION
 proc draw_cm_fix {} {
@@ -708,6 +749,7 @@ proc draw_cm_fix {} {
     block_port ph2 xsa3.on bottom 6
     block_port ph2_n xsa4.on_n top 7
     supply_ports 8 vdda vssa
+    set ::cellbox(cmp_cm_fix) [list $::block_bottom $::block_top]
     save cmp_cm_fix
 }
 set cm_cap 3
@@ -715,9 +757,13 @@ set cm_cap 3
 # MULTI-FINGER DEVICES
 # A device of nf fingers in its own cell, with its gates joined on metal 1
 # above, its drains on a metal 1 bar below and its sources on a metal 2 bar
-# further below. Pins g, d and s sit at the left end of the bars.
+# further below. Each terminal leaves the cell on a metal 3 stem at the top
+# (gate) or the bottom edge (drain, source, body), so that a parent reaches it
+# from outside the cell.
 proc comb {name type w l nf} {
     set device [device $type w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]
+    array unset ::stubs
+    array set ::stubs {}
     set ::current_cell $name
     load $name
     select top cell
@@ -726,10 +772,13 @@ proc comb {name type w l nf} {
     set count [llength $::contacts($device,sd)]
     set left [px xd.s0]
     set right [px xd.s[expr {$count - 1}]]
-    set gy [py xd.g0]
+    set gy [expr {[py xd.g0] + 0.4}]
+    for {set index 0} {$index < $nf} {incr index} {
+        wire metal1 0.17 [px xd.g$index] [py xd.g$index] [px xd.g$index] $gy
+    }
     wire metal1 0.23 [px xd.g0] $gy [px xd.g[expr {$nf - 1}]] $gy
-    set dbar [expr {[py xd.tb] + 0.3}]
-    set sbar [expr {[py xd.tb] - 0.6}]
+    set dbar [expr {[py xd.tb] - 0.5}]
+    set sbar [expr {$dbar - 0.6}]
     for {set index 0} {$index < $count} {incr index} {
         set x [px xd.s$index]
         set y [py xd.s$index]
@@ -740,13 +789,53 @@ proc comb {name type w l nf} {
             wire metal2 0.14 $x $y $x $sbar
         }
     }
-    wire metal1 0.23 [px xd.s1] $dbar [px xd.s[expr {$count - 2}]] $dbar
-    wire metal2 0.26 $left $sbar $right $sbar
-    label_pin g metal1 [px xd.g0] $gy 1
-    label_pin d metal1 [px xd.s1] $dbar 2
-    label_pin s metal2 $left $sbar 3
-    label_pin b locali [px xd.tb] [py xd.tb] 4
-    set ::cellwidth($name) [expr {2 * abs($left) + 2.0}]
+    set dleft [expr {$left - 1.6}]
+    set last_drain [expr {($count - 1) % 2 ? $count - 1 : $count - 2}]
+    wire metal1 0.23 $dleft $dbar [px xd.s$last_drain] $dbar
+    wire metal2 0.26 $left $sbar [expr {$right + 1.6}] $sbar
+    set ::block_top [expr {[py xd.tt] + 0.8}]
+    set ::block_bottom [expr {$sbar - 1.0}]
+    set ::pin(xd.gate) [list [px xd.g[expr {$nf - 1}]] $gy metal1]
+    set ::pin(xd.drain) [list $dleft $dbar metal1]
+    set ::pin(xd.source) [list [expr {$right + 1.6}] $sbar metal2]
+    set ::pin(xd.body) [list [px xd.tl] [py xd.tl] locali]
+    block_port g xd.gate top 1
+    block_port d xd.drain bottom 2
+    block_port s xd.source bottom 3
+    block_port b xd.body top 4
+    set ::cellwidth($name) [expr {$right - $left + 6.0}]
+    set ::cellbox($name) [list $::block_bottom $::block_top]
+    save $name
+    return $name
+}
+
+# One single-finger device in its own cell, with the same edge stems: source
+# left and drain right on straps beside the guard ring.
+proc single {name type w l} {
+    set device [device $type w $w l $l nf 1 m 1 topc 1 botc 0 guard 1]
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xd 0 0
+    set half [expr {[px xd.s1] + 1.3}]
+    side_strap xd.s0 [expr {-$half}] [py xd.s0]
+    side_strap xd.s1 $half [py xd.s1]
+    gate_pad xd.g0
+    set ::block_top [expr {[py xd.tt] + 0.8}]
+    set ::block_bottom [expr {[py xd.tb] - 0.8}]
+    set ::pin(xd.gate) [list [px xd.g0] [py xd.g0] metal1]
+    set ::pin(xd.drain) [list $half [py xd.s1] metal1]
+    set ::pin(xd.source) [list [expr {-$half}] [py xd.s0] metal1]
+    set ::pin(xd.body) [list [px xd.tb] [py xd.tb] locali]
+    block_port g xd.gate top 1
+    block_port d xd.drain bottom 2
+    block_port s xd.source bottom 3
+    block_port b xd.body bottom 4
+    set ::cellwidth($name) [expr {2 * $half + 1.0}]
+    set ::cellbox($name) [list $::block_bottom $::block_top]
     save $name
     return $name
 }
@@ -763,4 +852,486 @@ proc riser {name lane groups} {
         incr index
     }
     wire metal3 0.42 $lane [tcl::mathfunc::min {*}$tracks] $lane [tcl::mathfunc::max {*}$tracks]
+}
+
+
+# High-resistance poly in its own cell, long ones folded into segments. The two
+# heads leave on stems toward the nearer edge, the body from a stub of local
+# interconnect off the ring's left side.
+proc resistor {name l {segments 1}} {
+    if {$segments > 1} {
+        set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l [expr {double($l) / $segments}] nx $segments snake 1]
+    } else {
+        set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l]
+    }
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+    place $device xr 0 0
+    set ::block_top [expr {[py xr.tt] + 1.0}]
+    set ::block_bottom [expr {[py xr.tb] - 1.0}]
+    set xb [expr {[px xr.tl] - 0.6}]
+    rect locali $xb [expr {[py xr.tl] - 0.085}] [px xr.tl] [expr {[py xr.tl] + 0.085}]
+    set ::pin(xr.body) [list $xb [py xr.tl] locali]
+    set heads [lsort -real -index 0 $::contacts($device,sd)]
+    set first [lindex $heads 0]
+    set last [lindex $heads end]
+    if {$segments > 1 && [llength $heads] > 2} {
+        set last [lindex [lsort -real -index 1 [lrange $heads end-1 end]] [expr {$segments % 2 ? "end" : 0}]]
+    }
+    foreach box [list $first $last] port {a b} index {1 2} {
+        lassign $box x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set ::pin(xr.$port) [list $x $y [expr {$segments > 1 ? "locali" : "metal1"}]]
+        block_port $port xr.$port [expr {$y < 0 ? "bottom" : "top"}] $index
+    }
+    block_port body xr.body [expr {$segments > 1 ? "top" : "bottom"}] 3
+    set ::cellwidth($name) [expr {2 * abs([px xr.tl]) + 2.0}]
+    set ::cellbox($name) [list $::block_bottom $::block_top]
+    save $name
+    return $name
+}
+
+# Cells centred on their own origin (device, resistor and composite cells with
+# edge stems) placed left to right with their lower edges on y0.
+proc centred_row {x y0 gap items} {
+    foreach {cell instance} $items {
+        lassign $::cellbox($cell) bottom top
+        set width $::cellwidth($cell)
+        if {[string index $instance end] eq "!"} {
+            leaf $cell [string range $instance 0 end-1] [expr {$x + $width / 2.0}] [expr {$y0 - $bottom}] 0 1
+        } else {
+            leaf $cell $instance [expr {$x + $width / 2.0}] [expr {$y0 - $bottom}]
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+    return $x
+}
+
+# V2T DEVICE CELLS
+# Sizes follow circuit/v2t.spice. The native units of the input and
+# compensation pairs are split for a common centroid: each input device into
+# two halves of 14 fingers, each coarse device into two halves of 3.
+set native {sky130_fd_pr__nfet_03v3_nvt 0.84 0.5}
+
+proc v2t_cells {} {
+    lassign $::native type w l
+    comb nat_half_input $type $w $l 14
+    comb nat_half_coarse $type $w $l 3
+    single nat_unit $type $w $l
+    resistor r_degeneration 2
+    resistor r_bias 450 10
+    comb tail_units sky130_fd_pr__nfet_01v8 0.42 0.5 29
+    single tail_diode sky130_fd_pr__nfet_01v8 0.42 0.5
+    single tail_switch sky130_fd_pr__nfet_01v8 6 0.15
+    single precharge sky130_fd_pr__pfet_01v8 2 0.15
+    single detector sky130_fd_pr__pfet_01v8 1 0.15
+    single detector_reset sky130_fd_pr__nfet_01v8 0.42 0.15
+    single follower sky130_fd_pr__pfet_01v8_lvt 4 0.35
+    comb mirror_lvt sky130_fd_pr__nfet_01v8_lvt 2 2 4
+    single pullup_long sky130_fd_pr__pfet_01v8 0.42 15
+    single startup_sink sky130_fd_pr__nfet_01v8_lvt 4 0.5
+    single startup sky130_fd_pr__nfet_01v8 0.42 1
+    single mirror_p sky130_fd_pr__pfet_01v8 2 2
+    single copy_p sky130_fd_pr__pfet_01v8 4 2
+}
+
+# Placement record of a block, read back when its tracks are chosen.
+proc dump_pins {file} {
+    set handle [open $file w]
+    foreach key [lsort [array names ::pin]] {
+        set edge [expr {[info exists ::pinedge($key)] ? $::pinedge($key) : "any"}]
+        puts $handle "$key $::pin($key) $edge"
+    }
+    close $handle
+}
+
+# Lower and upper edge of a row of centred cells.
+proc row_extent {items} {
+    set low 1e9
+    set high -1e9
+    foreach {cell instance} $items {
+        lassign $::cellbox($cell) bottom top
+        set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $top)}]
+    }
+    return [list $low $high]
+}
+
+# V2T BLOCK
+# Rows from the bottom: the native pair, the tail and the precharge devices,
+# the bias, the timing and bias capacitors, and the logic cells. Each row has
+# a routing channel above it; nets that span channels rise in lanes on the left.
+proc v2t_rows {} {
+    set rows {}
+    # Natives upside down: gates and bodies below, drains and sources above.
+    lappend rows {nat_unit xdummyl! nat_half_coarse xcoarsep1! nat_half_input xinputn1! nat_half_input xinputp1!
+        nat_half_coarse xcoarsen1! nat_unit xfinep! nat_unit xfinen! nat_half_coarse xcoarsen2! nat_half_input xinputp2!
+        nat_half_input xinputn2! nat_half_coarse xcoarsep2! nat_unit xdummyr!}
+    # Degeneration, precharge, detectors (upside down: gate below) and resets.
+    lappend rows {r_degeneration xdegp r_degeneration xdegn precharge xprep precharge xpren
+        detector xdetp! detector xdetn! detector_reset xclrp! detector_reset xclrn!}
+    lappend rows {tail_units xtail tail_diode xtdio tail_switch xtclk tail_switch xtstop
+        detector xref follower xfol mirror_lvt xdio mirror_lvt xsink mirror_lvt xnmir
+        pullup_long xsup1 pullup_long xsup2 startup_sink xsdn startup xstart mirror_p xpdio copy_p xpcopy}
+    return $rows
+}
+
+# MIM whose lead pins land on y = base.
+proc mim_at {instance w l x base} {
+    set cell [device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set bottom_edge 0
+    foreach box $::contacts($cell,bottom) {
+        set bottom_edge [expr {min($bottom_edge, [lindex $box 1])}]
+    }
+    mim $instance $w $l $x [expr {$base - $bottom_edge + 1.7}]
+}
+
+set v2t_channel 14.0
+
+proc place_v2t {} {
+    set y 0
+    set ::v2t_channels [list [list -14.0 0.0]]
+    set index 0
+    foreach items [v2t_rows] {
+        lassign [row_extent $items] low high
+        set x [centred_row 0 $y 1.0 $items]
+        if {$index == 1} {
+            # detector buffers and clock inverter beside the detectors
+            set ::v2t_logic_y $y
+            set ::pin(rail.vss) [list [expr {$x + 0.3}] $y metal1]
+            set ::pinedge(rail.vss) bottom
+            set ::pin(rail.vdd) [list [expr {$x + 0.3}] [expr {$y + $::row_height}] metal1]
+            set ::pinedge(rail.vdd) top
+            foreach {cell instance} {cmp_inv xbufp1 cmp_inv xbufp2 cmp_inv xbufn1 cmp_inv xbufn2 cmp_nand2 xboth cmp_inv xclkinv} {
+                leaf $cell $instance $x $y
+                set x [expr {$x + $::cellwidth($cell)}]
+            }
+            # timing pair between dummies, leads down into the channel below
+            set x [expr {$x + 8.0}]
+            foreach instance {xcapdl xcapp xcapn xcapdr} {
+                mim_at $instance 11 11 $x $y
+                set x [expr {$x + 17.0}]
+            }
+            set high [expr {$low + 17.0}]
+        }
+        set y [expr {$y + $high - $low}]
+        lappend ::v2t_channels [list $y [expr {$y + $::v2t_channel}]]
+        set y [expr {$y + $::v2t_channel}]
+        incr index
+    }
+
+    # bias resistor and capacitors
+    set x [centred_row 0 $y 1.0 {r_bias xrbias}]
+    mim_at xcdref 5 5 [expr {$x + 6.0}] $y
+    mim_at xcnbias 20 20 [expr {$x + 26.0}] $y
+    set y [expr {$y + [lindex $::cellbox(r_bias) 1] - [lindex $::cellbox(r_bias) 0]}]
+    lappend ::v2t_channels [list $y [expr {$y + $::v2t_channel}]]
+    set ::v2t_top [expr {$y + $::v2t_channel}]
+
+    # input ports on the lower edge, beside the input gates
+    foreach name {inp inn} instance {xinputp1 xinputn2} {
+        set ::pin(port.$name) [list [expr {[lindex $::pin($instance.g) 0] - 3.0}] -14.0 metal3]
+        set ::pinedge(port.$name) top
+    }
+}
+
+# A lane continued to the top edge of the block and labelled there as a port.
+proc lane_port {name lane index} {
+    set low [lindex [lsort -real [lmap key [array names ::tracks $name.*] {lindex $::tracks($key) 0}]] 0]
+    wire metal3 0.42 $lane $low $lane $::block_top
+    box [expr {$lane - 0.15}]um [expr {$::block_top - 0.15}]um [expr {$lane + 0.15}]um [expr {$::block_top + 0.15}]um
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
+}
+
+# A port labelled on its lane's lowest track, for the top cell, whose ports
+# need no edge.
+proc lane_label {name lane index} {
+    set low [lindex [lsort -real [lmap key [array names ::tracks $name.*] {lindex $::tracks($key) 0}]] 0]
+    box [expr {$lane - 0.15}]um [expr {$low - 0.15}]um [expr {$lane + 0.15}]um [expr {$low + 0.15}]um
+    label $name c metal3
+    port make $index
+}
+
+# Rails of a row taken to the supply lanes on the left.
+proc rails_to_lanes {y vss_lane vdd_lane {x 0}} {
+    wire metal1 0.48 $vss_lane $y $x $y
+    via via1 $vss_lane $y
+    via via2 $vss_lane $y
+    set top [expr {$y + $::row_height}]
+    wire metal1 0.48 $vdd_lane $top $x $top
+    via via1 $vdd_lane $top
+    via via2 $vdd_lane $top
+}
+
+# A supply lane from its lowest rail to the top edge, labelled there.
+proc supply_lane {name lane low index} {
+    wire metal3 0.42 $lane $low $lane $::block_top
+    box [expr {$lane - 0.15}]um [expr {$::block_top - 0.15}]um [expr {$lane + 0.15}]um [expr {$::block_top + 0.15}]um
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
+}
+
+proc draw_v2t_block {} {
+    set ::block_top 140.0
+    set ::block_bottom -14.0
+    begin_block v2t_block
+    place_v2t
+    set ::block_top [expr {$::v2t_top + 2.0}]
+    # TRACKS OF THE V2T BLOCK
+    net an 6.51 {xcoarsen1.d xinputn1.d xfinen.d xinputn2.d xcoarsen2.d xpren.d xcapn.top xdetn.g}
+    net ap 8.61 {xcoarsep1.d xinputp1.d xfinep.d xinputp2.d xcoarsep2.d xprep.d xcapp.top xdetp.g}
+    net clkb 18.41 {xclkinv.y xclrp.g xclrn.g}
+    net en 40.31 {xdetn.d xclrn.d xbufn1.a}
+    net enb 36.81 {xbufn1.y xbufn2.a}
+    net ep 39.61 {xdetp.d xclrp.d xbufp1.a}
+    net epb 36.81 {xbufp1.y xbufp2.a}
+    net inn -2.35 {xinputn1.g xinputn2.g port.inn}
+    net inp -3.05 {xinputp1.g xinputp2.g port.inp}
+    net sn 10.01 {xcoarsen1.s xinputn1.s xfinen.s xinputn2.s xcoarsen2.s xdegn.a}
+    net sp 7.21 {xcoarsep1.s xinputp1.s xfinep.s xinputp2.s xcoarsep2.s xdegp.a}
+    net supm 46.61 {xsup1.d xsup2.s}
+    net tail 38.91 {xdegp.b xdegn.b xtclk.d}
+    net tdrain 44.51 {xtstop.s xtail.d}
+    net tmid 43.11 {xtclk.s xtstop.d}
+    riser both_n -12.5 {41.01 {xboth.y} 65.27 {xtstop.g}}
+    riser clk -8.5 {38.21 {xclkinv.a xprep.g xpren.g} 63.17 {xtclk.g}}
+    riser dref -4.5 {47.31 {xref.d xsink.d xstart.d} 70.17 {xcdref.top} 61.07 {xfol.g}}
+    riser gref -9.5 {45.21 {xfol.s xfol.b} 69.47 {xrbias.b} 63.87 {xref.g}}
+    riser holdcn -10.5 {-3.75 {xcoarsen1.g xcoarsen2.g}}
+    riser holdcp -5.5 {-1.65 {xcoarsep1.g xcoarsep2.g}}
+    riser holdfn -16.5 {-5.15 {xfinen.g}}
+    riser holdfp -15.5 {-4.45 {xfinep.g}}
+    riser mdio -6.5 {46.61 {xfol.d xdio.d} 61.77 {xdio.g xsink.g xsdn.g xnmir.g}}
+    riser nbias -3.5 {48.01 {xtdio.d xpcopy.d} 70.87 {xcnbias.top} 60.37 {xtail.g xtdio.g}}
+    riser pbias -7.5 {45.91 {xnmir.d xpdio.d} 62.47 {xpdio.g xpcopy.g}}
+    riser sup -11.5 {43.81 {xsup2.d xsdn.d} 64.57 {xstart.g}}
+    riser tn -14.5 {42.41 {xbufn2.y xboth.b}}
+    riser tp -13.5 {41.71 {xbufp2.y xboth.a}}
+    riser vdda -2.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.27 {xrbias.a}}
+    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 48.71 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.57 {xcdref.bot xcnbias.bot} 59.67 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.8 {xrbias.body}}
+    set index 1
+    edge_label inp port.inp bottom $index
+    incr index
+    edge_label inn port.inn bottom $index
+    incr index
+    foreach {name lane} {holdcp -5.5 holdcn -10.5 holdfp -15.5 holdfn -16.5 clk -8.5 tp -13.5 tn -14.5 vdda -2.5 vssa -1.5} {
+        lane_port $name $lane $index
+        incr index
+    }
+    # END OF TRACKS
+    set ::cellbox(v2t_block) [list $::block_bottom $::block_top]
+    save v2t_block
+}
+
+# PUMP BLOCK
+# Rows from the bottom: the pump's logic cells and hold presets, the two step
+# groups mirrored about the block's centre line, and the two common-mode
+# correctors with the coarse flip-flop. Nets that span rows rise in lanes on
+# the left.
+proc pump_logic_row {} {
+    return {cmp_inv xcseli cmp_inv xdeci cmp_nand3 xgoa cmp_inv xgoai cmp_nand3 xgob cmp_inv xgobi cmp_inv xrsti
+        cmp_tgate xpresetcp cmp_tgate xpresetcn cmp_tgate xpresetfp cmp_tgate xpresetfn cmp_inv xclkb cmp_nand2 xcka
+        cmp_nand2 xckb cmp_nor2 xph1 cmp_nor2 xph2 cmp_inv xph1d1 cmp_inv xph1d2 cmp_inv xph2d1 cmp_inv xph2d2
+        cmp_inv xph1i cmp_inv xph2i cmp_nor2 xph1c cmp_nor2 xph2c cmp_inv xph1ci cmp_inv xph2ci}
+}
+
+set pump_channel {24.0 14.0 10.0}
+
+proc place_pump {} {
+    set ::pump_rows {}
+    set x 0
+    foreach {cell instance} [pump_logic_row] {
+        leaf $cell $instance $x 0
+        set x [expr {$x + $::cellwidth($cell)}]
+    }
+    lappend ::pump_rows 0
+    lassign $::pump_channel first second third
+    set ::pump_channels [list [list $::row_height [expr {$::row_height + $first}]]]
+
+    # step groups, the second one mirrored
+    lassign $::cellbox(cmp_step_group) bottom top
+    set y [expr {$::row_height + $first - $bottom}]
+    leaf cmp_step_group xgroupa 0 $y
+    leaf cmp_step_group xgroupb [expr {$::cellwidth(cmp_step_group) + 4.0}] $y 1
+    lappend ::pump_rows $y
+    set y [expr {$y + $top}]
+    lappend ::pump_channels [list $y [expr {$y + $second}]]
+
+    # correctors and the flip-flop
+    lassign $::cellbox(cmp_cm_fix) bottom top
+    set y [expr {$y + $second - $bottom}]
+    leaf cmp_cm_fix xcmcoarse 0 $y
+    leaf cmp_cm_fix xcmfine [expr {$::cellwidth(cmp_cm_fix) + 4.0}] $y
+    leaf cmp_dff xcreg [expr {2 * $::cellwidth(cmp_cm_fix) + 8.0}] [expr {$y}]
+    lappend ::pump_rows $y
+    set y [expr {$y + $top}]
+    lappend ::pump_channels [list $y [expr {$y + $third}]]
+    set ::pump_top [expr {$y + $third}]
+}
+
+proc draw_pump_block {} {
+    set ::block_top 100.0
+    set ::block_bottom -12.0
+    begin_block pump_block
+    place_pump
+    set ::block_top [expr {$::pump_top + 2.0}]
+    set right [expr {2 * $::cellwidth(cmp_step_group) + 4.0}]
+    foreach y $::pump_rows {
+        rails_to_lanes $y -1.5 -2.5 $right
+    }
+    # TRACKS OF THE PUMP BLOCK
+    net cka_n 6.05 {xcka.y xph1.a}
+    net ckb_n 6.75 {xckb.y xph2.a}
+    net clkb 6.75 {xclkb.y xckb.a}
+    net dec_n 6.75 {xdeci.y xgoa.c}
+    net goa_n 21.45 {xgoa.y xgoai.a}
+    net gob_n 6.75 {xgob.y xgobi.a}
+    net hold_rst_n 6.05 {xrsti.y xpresetcp.on_n xpresetcn.on_n xpresetfp.on_n xpresetfn.on_n}
+    net ph1d 6.75 {xph1d2.y xph2.b}
+    net ph1x 8.15 {xph1d1.y xph1d2.a}
+    net ph2d 6.05 {xph2d2.y xph1.b}
+    net ph2x 6.75 {xph2d1.y xph2d2.a}
+    riser clk -15.5 {14.45 {xclkb.a xcka.a} 53.45 {xcreg.c}}
+    riser coarse -25.5 {51.35 {xcreg.d}}
+    riser csel -4.5 {28.45 {xgroupa.csel xgroupb.csel} 6.75 {xcseli.a} 76.95 {xcreg.q}}
+    riser csel_n -5.5 {27.75 {xgroupa.csel_n xgroupb.csel_n} 7.45 {xcseli.y xph1c.b xph2c.b}}
+    riser dec -21.5 {18.65 {xdeci.a xgob.c}}
+    riser done -24.5 {20.75 {xgoa.a xgob.a}}
+    riser goa -22.5 {23.55 {xgroupa.go} 19.35 {xgoai.y}}
+    riser gob -3.5 {29.15 {xgroupb.go} 6.05 {xgobi.y}}
+    riser hold_rst -23.5 {-1.05 {xpresetcp.on xpresetcn.on xpresetfp.on xpresetfn.on} 20.05 {xrsti.a}}
+    riser holdcn -6.5 {27.05 {xgroupa.holdcd xgroupb.holdcu} 8.15 {xpresetcn.a} 58.35 {xcmcoarse.holdn}}
+    riser holdcp -7.5 {26.35 {xgroupa.holdcu xgroupb.holdcd} 8.85 {xpresetcp.a} 57.65 {xcmcoarse.holdp}}
+    riser holdfn -13.5 {24.95 {xgroupa.holdfd xgroupb.holdfu} 13.05 {xpresetfn.a} 54.85 {xcmfine.holdn}}
+    riser holdfp -14.5 {24.25 {xgroupa.holdfu xgroupb.holdfd} 13.75 {xpresetfp.a} 54.15 {xcmfine.holdp}}
+    riser ph1 -19.5 {17.25 {xph1.y xph1d1.a xph1i.a} 52.75 {xcmfine.ph1}}
+    riser ph1_n -17.5 {15.85 {xph1i.y xph1c.a} 79.05 {xcmfine.ph1_n}}
+    riser ph1c -9.5 {10.25 {xph1c.y xph1ci.a} 56.25 {xcmcoarse.ph1}}
+    riser ph1c_n -10.5 {10.95 {xph1ci.y} 77.65 {xcmcoarse.ph1_n}}
+    riser ph2 -20.5 {17.95 {xph2.y xph2d1.a xph2i.a} 52.05 {xcmfine.ph2}}
+    riser ph2_n -18.5 {16.55 {xph2i.y xph2c.a} 79.75 {xcmfine.ph2_n}}
+    riser ph2c -11.5 {11.65 {xph2c.y xph2ci.a} 55.55 {xcmcoarse.ph2}}
+    riser ph2c_n -12.5 {12.35 {xph2ci.y} 78.35 {xcmcoarse.ph2_n}}
+    riser refine -16.5 {15.15 {xgoa.b xgob.b xcka.b xckb.b}}
+    riser vcom -8.5 {25.65 {xgroupa.vcom xgroupb.vcom} 9.55 {xpresetcp.b xpresetcn.b xpresetfp.b xpresetfn.b} 56.95 {xcmcoarse.vcom xcmfine.vcom}}
+    set index 1
+    foreach {name lane} {done -24.5 dec -21.5 refine -16.5 coarse -25.5 clk -15.5 holdcp -7.5 holdcn -6.5 holdfp -14.5 holdfn -13.5 vcom -8.5 hold_rst -23.5} {
+        lane_port $name $lane $index
+        incr index
+    }
+    # END OF TRACKS
+    supply_lane vssa -1.5 0 12
+    supply_lane vdda -2.5 $::row_height 13
+    set ::cellbox(pump_block) [list $::block_bottom $::block_top]
+    set ::cellwidth(pump_block) $right
+    save pump_block
+}
+
+# COMPARATOR CORE
+# Blocks from the bottom: V2T, phase detector, pump, and the four hold
+# capacitors between dummies. Each block's ports leave its top edge (the
+# detector's clock its bottom edge) into the channel above it, and nets that
+# span channels rise in lanes on the left.
+set core_x 60.0
+set core_channel {16.0 14.0 30.0}
+
+proc place_core {} {
+    lassign $::core_channel first second third
+    set ::core_channels {}
+    lassign $::cellbox(v2t_block) bottom top
+    leaf v2t_block xv2t $::core_x [expr {-$bottom}]
+    set y [expr {$top - $bottom}]
+    lappend ::core_channels [list $y [expr {$y + $first}]]
+    set y [expr {$y + $first}]
+
+    lassign $::cellbox(pfd) bottom top
+    set ::pfd_y [expr {$y - $bottom}]
+    leaf pfd xpfd $::core_x $::pfd_y
+    set y [expr {$y + $top - $bottom}]
+    lappend ::core_channels [list $y [expr {$y + $second}]]
+    set y [expr {$y + $second}]
+
+    lassign $::cellbox(pump_block) bottom top
+    leaf pump_block xpump $::core_x [expr {$y - $bottom}]
+    set y [expr {$y + $top - $bottom}]
+    lappend ::core_channels [list $y [expr {$y + $third}]]
+    set y [expr {$y + $third}]
+
+    # hold capacitors, dummies at both ends
+    set x [expr {$::core_x + 14.0}]
+    foreach instance {xholddl xholdcp xholdcn xholdfp xholdfn xholddr} {
+        mim_at $instance 22 22 $x $y
+        set x [expr {$x + 30.0}]
+    }
+    set ::core_top [expr {$y + 30.0}]
+}
+
+proc draw_core {} {
+    set ::block_top 600.0
+    set ::block_bottom -10.0
+    begin_block comparator_core
+    place_core
+    set ::block_top $::core_top
+    rails_to_lanes $::pfd_y 31.0 30.0 $::core_x
+    # TRACKS OF THE CORE
+    riser clk_cmp 23.0 {166.5 {xpfd.clk} 155.3 {xv2t.clk} 296.8 {xpump.clk}}
+    riser coarse 19.0 {298.2 {xpump.coarse}}
+    riser dec 26.0 {178.1 {xpfd.dec} 294.7 {xpump.dec}}
+    riser done 27.0 {177.4 {xpfd.done} 294.0 {xpump.done}}
+    riser hold_rst 18.0 {298.9 {xpump.hold_rst}}
+    riser holdcn 25.0 {153.9 {xv2t.holdcn} 317.8 {xholdcn.top} 295.4 {xpump.holdcn}}
+    riser holdcp 24.0 {154.6 {xv2t.holdcp} 317.1 {xholdcp.top} 296.1 {xpump.holdcp}}
+    riser holdfn 29.0 {152.5 {xv2t.holdfn} 319.2 {xholdfn.top} 292.6 {xpump.holdfn}}
+    riser holdfp 28.0 {153.2 {xv2t.holdfp} 318.5 {xholdfp.top} 293.3 {xpump.holdfp}}
+    riser refine 20.0 {297.5 {xpump.refine}}
+    riser tn 22.0 {156.0 {xv2t.tn} 178.8 {xpfd.tn}}
+    riser tp 21.0 {156.7 {xv2t.tp} 179.5 {xpfd.tp}}
+    riser vcom 17.0 {299.6 {xpump.vcom}}
+    riser vdda 30.0 {157.4 {xv2t.vdda} 300.3 {xpump.vdda}}
+    riser vssa 31.0 {151.8 {xv2t.vssa} 319.9 {xholdcp.bot xholdcn.bot xholdfp.bot xholdfn.bot xholddl.top xholddl.bot xholddr.top xholddr.bot} 291.9 {xpump.vssa}}
+    set index 1
+    edge_label inp xv2t.inp bottom $index
+    incr index
+    edge_label inn xv2t.inn bottom $index
+    incr index
+    foreach {name lane} {vcom 17.0 clk_cmp 23.0 refine 20.0 coarse 19.0 hold_rst 18.0 dec 26.0 vdda 30.0 vssa 31.0} {
+        lane_label $name $lane $index
+        incr index
+    }
+    # END OF TRACKS
+    save comparator_core
+}
+
+
+# A port labelled at the lower or upper end of a stub that the net's track
+# already brings to the edge.
+proc edge_label {name pinname edge index} {
+    lassign $::pin($pinname) x y
+    box [expr {$x - 0.21}]um [expr {$y - 0.21}]um [expr {$x + 0.21}]um [expr {$y + 0.21}]um
+    paint metal3
+    label $name c metal3
+    port make $index
+    set ::cellpin($::current_cell,$name) [list $x $y metal3 $edge]
+}
+
+# MAIN
+# Sourced with library_only set, the script only defines its procedures.
+if {![info exists library_only]} {
+    draw_cells
+    draw_pfd
+    draw_step_group
+    draw_cm_fix
+    draw_pump_block
+    v2t_cells
+    draw_v2t_block
+    draw_core
+    quit -noprompt
 }
