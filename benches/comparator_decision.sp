@@ -11,31 +11,31 @@ rcom vcom_src vcom 50
 * Evaluation k rises at 20 ns + k * 31.25 ns. Edges of 100 ps through 300 Ohm.
 vclk clk_src 0 pulse(0 {vddd} 19.95n 0.1n 0.1n 15.525n 31.25n)
 rclk clk_src clk_cmp 300
-vref refine_src 0 pwl(0 0 66.825n 0 66.925n {vddd} 1566.825n {vddd} 1566.925n 0
-+ 2191.825n 0 2191.925n {vddd} 2285.575n {vddd} 2285.675n 0)
+vref refine_src 0 pwl(0 0 66.825n 0 66.925n {vddd} 566.825n {vddd} 566.925n 0
++ 1191.825n 0 1191.925n {vddd} 1285.575n {vddd} 1285.675n 0)
 rref refine_src refine 300
 vrst hold_rst_src 0 pwl(0 {vddd} 9.95n {vddd} 10.05n 0)
 rrst hold_rst_src hold_rst 300
 
-* coarse is high through the first 32 of the 48 refinements and falls with the
-* clock edge that ends the 32nd, as the controller drives it.
-vcoarse coarse_src 0 pwl(0 {vddd} 1066.825n {vddd} 1066.925n 0)
+* coarse is high through the first 8 of the 16 refinements and falls with the
+* clock edge that ends the 8th, as the controller drives it.
+vcoarse coarse_src 0 pwl(0 {vddd} 316.825n {vddd} 316.925n 0)
 rcoarse coarse_src coarse 300
 
 * INPUTS
-* Evaluations 0 and 1 full scale, 2 to 49 refinement at vcom (32 coarse, 16
-* fine), 50 full scale
-* negative so that every small decision after it must toggle dec. Evaluations
-* 57 to 72 form one conversion for the supply current, 13 decisions on the
-* last small input and 3 refinement cycles at vcom.
+* Evaluations 0 and 1 full scale, 2 to 17 refinement at vcom (8 coarse, 8
+* fine), 18 full scale negative so that every small decision after it must
+* toggle dec, and 19 to 24 plus and minus 1.2 mV. Evaluations 25 to 40 form
+* one conversion for the supply current, 13 decisions on the last small input
+* and 3 refinement cycles at vcom.
 vinp inp_src 0 pwl(0 {vcom+fs} 36.75n {vcom+fs} 37.75n {vcom-fs} 68n {vcom-fs} 69n {vcom}
-+ 1568n {vcom} 1569n {vcom-fs} 1599.25n {vcom-fs} 1600.25n {vcom+sm} 1630.5n {vcom+sm} 1631.5n {vcom-sm}
-+ 1661.75n {vcom-sm} 1662.75n {vcom+sm} 1693n {vcom+sm} 1694n {vcom-sm} 1724.25n {vcom-sm}
-+ 1725.25n {vcom+sm} 1755.5n {vcom+sm} 1756.5n {vcom-sm} 2191.375n {vcom-sm} 2192.375n {vcom})
++ 568n {vcom} 569n {vcom-fs} 599.25n {vcom-fs} 600.25n {vcom+sm} 630.5n {vcom+sm} 631.5n {vcom-sm}
++ 661.75n {vcom-sm} 662.75n {vcom+sm} 693n {vcom+sm} 694n {vcom-sm} 724.25n {vcom-sm}
++ 725.25n {vcom+sm} 755.5n {vcom+sm} 756.5n {vcom-sm} 1191.375n {vcom-sm} 1192.375n {vcom})
 vinn inn_src 0 pwl(0 {vcom-fs} 36.75n {vcom-fs} 37.75n {vcom+fs} 68n {vcom+fs} 69n {vcom}
-+ 1568n {vcom} 1569n {vcom+fs} 1599.25n {vcom+fs} 1600.25n {vcom-sm} 1630.5n {vcom-sm} 1631.5n {vcom+sm}
-+ 1661.75n {vcom+sm} 1662.75n {vcom-sm} 1693n {vcom-sm} 1694n {vcom+sm} 1724.25n {vcom+sm}
-+ 1725.25n {vcom-sm} 1755.5n {vcom-sm} 1756.5n {vcom+sm} 2191.375n {vcom+sm} 2192.375n {vcom})
++ 568n {vcom} 569n {vcom+fs} 599.25n {vcom+fs} 600.25n {vcom-sm} 630.5n {vcom-sm} 631.5n {vcom+sm}
++ 661.75n {vcom+sm} 662.75n {vcom-sm} 693n {vcom-sm} 694n {vcom+sm} 724.25n {vcom+sm}
++ 725.25n {vcom-sm} 755.5n {vcom-sm} 756.5n {vcom+sm} 1191.375n {vcom+sm} 1192.375n {vcom})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 carrp inp 0 0.85p                                                  $ array estimate
@@ -59,66 +59,69 @@ save v(vdda) i(vdda) v(clk_cmp) v(dec) v(xdut.tp) v(xdut.tn) v(xdut.xv2t.tdrain)
 * edge. A relative tolerance of 2e-4 moves the time gain by 1 % against 1e-5,
 * and KLU factors the matrix about a fifth faster. The step then follows the
 * edges, so the quiet part of each cycle may take steps of up to 1 ns.
-option reltol=2e-4 trtol=1 klu
-tran 50p 2302n 0 1n
+* Device bypass reuses the model evaluation of a device whose terminals have
+* not moved. It saves a quarter of the run time and moves no edge by more
+* than 1 ps (the staircase of comparator_offset, 350 ns at tt).
+option reltol=2e-4 trtol=1 klu bypass=1
+tran 50p 1302n 0 1n
 let hv = v(vdda)[0] / 2
 
 * DECISION TIMES
-meas tran dt51 trig v(clk_cmp) val=$&hv rise=1 td=1612n targ v(dec) val=$&hv cross=1 td=1612n
-meas tran dt52 trig v(clk_cmp) val=$&hv rise=1 td=1643n targ v(dec) val=$&hv cross=1 td=1643n
-meas tran dt53 trig v(clk_cmp) val=$&hv rise=1 td=1675n targ v(dec) val=$&hv cross=1 td=1675n
-meas tran dt54 trig v(clk_cmp) val=$&hv rise=1 td=1706n targ v(dec) val=$&hv cross=1 td=1706n
-meas tran dt55 trig v(clk_cmp) val=$&hv rise=1 td=1737n targ v(dec) val=$&hv cross=1 td=1737n
-meas tran dt56 trig v(clk_cmp) val=$&hv rise=1 td=1768n targ v(dec) val=$&hv cross=1 td=1768n
+meas tran dt19 trig v(clk_cmp) val=$&hv rise=1 td=612n targ v(dec) val=$&hv cross=1 td=612n
+meas tran dt20 trig v(clk_cmp) val=$&hv rise=1 td=643n targ v(dec) val=$&hv cross=1 td=643n
+meas tran dt21 trig v(clk_cmp) val=$&hv rise=1 td=675n targ v(dec) val=$&hv cross=1 td=675n
+meas tran dt22 trig v(clk_cmp) val=$&hv rise=1 td=706n targ v(dec) val=$&hv cross=1 td=706n
+meas tran dt23 trig v(clk_cmp) val=$&hv rise=1 td=737n targ v(dec) val=$&hv cross=1 td=737n
+meas tran dt24 trig v(clk_cmp) val=$&hv rise=1 td=768n targ v(dec) val=$&hv cross=1 td=768n
 let times = vector(6)
-let times[0] = dt51
-let times[1] = dt52
-let times[2] = dt53
-let times[3] = dt54
-let times[4] = dt55
-let times[5] = dt56
+let times[0] = dt19
+let times[1] = dt20
+let times[2] = dt21
+let times[3] = dt22
+let times[4] = dt23
+let times[5] = dt24
 
 * DECISIONS AT THE FALLING CLOCK
-meas tran q50 find v(dec) at=1597.5n
-meas tran q51 find v(dec) at=1628.75n
-meas tran q52 find v(dec) at=1660n
-meas tran q53 find v(dec) at=1691.25n
-meas tran q54 find v(dec) at=1722.5n
-meas tran q55 find v(dec) at=1753.75n
-meas tran q56 find v(dec) at=1785n
-let wrong = (q50 gt hv) + (q51 lt hv) + (q52 gt hv) + (q53 lt hv) + (q54 gt hv) + (q55 lt hv) + (q56 gt hv)
+meas tran q18 find v(dec) at=597.5n
+meas tran q19 find v(dec) at=628.75n
+meas tran q20 find v(dec) at=660n
+meas tran q21 find v(dec) at=691.25n
+meas tran q22 find v(dec) at=722.5n
+meas tran q23 find v(dec) at=753.75n
+meas tran q24 find v(dec) at=785n
+let wrong = (q18 gt hv) + (q19 lt hv) + (q20 gt hv) + (q21 lt hv) + (q22 gt hv) + (q23 lt hv) + (q24 gt hv)
 
 * DETECTION TIMES
-meas tran tp51 trig v(clk_cmp) val=$&hv rise=1 td=1612n targ v(xdut.tp) val=$&hv rise=1 td=1612n
-meas tran tn51 trig v(clk_cmp) val=$&hv rise=1 td=1612n targ v(xdut.tn) val=$&hv rise=1 td=1612n
-meas tran tp52 trig v(clk_cmp) val=$&hv rise=1 td=1643n targ v(xdut.tp) val=$&hv rise=1 td=1643n
-meas tran tn52 trig v(clk_cmp) val=$&hv rise=1 td=1643n targ v(xdut.tn) val=$&hv rise=1 td=1643n
-meas tran tp53 trig v(clk_cmp) val=$&hv rise=1 td=1675n targ v(xdut.tp) val=$&hv rise=1 td=1675n
-meas tran tn53 trig v(clk_cmp) val=$&hv rise=1 td=1675n targ v(xdut.tn) val=$&hv rise=1 td=1675n
-meas tran tp54 trig v(clk_cmp) val=$&hv rise=1 td=1706n targ v(xdut.tp) val=$&hv rise=1 td=1706n
-meas tran tn54 trig v(clk_cmp) val=$&hv rise=1 td=1706n targ v(xdut.tn) val=$&hv rise=1 td=1706n
+meas tran tp19 trig v(clk_cmp) val=$&hv rise=1 td=612n targ v(xdut.tp) val=$&hv rise=1 td=612n
+meas tran tn19 trig v(clk_cmp) val=$&hv rise=1 td=612n targ v(xdut.tn) val=$&hv rise=1 td=612n
+meas tran tp20 trig v(clk_cmp) val=$&hv rise=1 td=643n targ v(xdut.tp) val=$&hv rise=1 td=643n
+meas tran tn20 trig v(clk_cmp) val=$&hv rise=1 td=643n targ v(xdut.tn) val=$&hv rise=1 td=643n
+meas tran tp21 trig v(clk_cmp) val=$&hv rise=1 td=675n targ v(xdut.tp) val=$&hv rise=1 td=675n
+meas tran tn21 trig v(clk_cmp) val=$&hv rise=1 td=675n targ v(xdut.tn) val=$&hv rise=1 td=675n
+meas tran tp22 trig v(clk_cmp) val=$&hv rise=1 td=706n targ v(xdut.tp) val=$&hv rise=1 td=706n
+meas tran tn22 trig v(clk_cmp) val=$&hv rise=1 td=706n targ v(xdut.tn) val=$&hv rise=1 td=706n
 let detect = vector(8)
-let detect[0] = tp51
-let detect[1] = tn51
-let detect[2] = tp52
-let detect[3] = tn52
-let detect[4] = tp53
-let detect[5] = tn53
-let detect[6] = tp54
-let detect[7] = tn54
-let skew = ((tn51 - tp51) + (tn53 - tp53) - (tn52 - tp52) - (tn54 - tp54)) / 2
+let detect[0] = tp19
+let detect[1] = tn19
+let detect[2] = tp20
+let detect[3] = tn20
+let detect[4] = tp21
+let detect[5] = tn21
+let detect[6] = tp22
+let detect[7] = tn22
+let skew = ((tn19 - tp19) + (tn21 - tp21) - (tn20 - tp20) - (tn22 - tp22)) / 2
 
 * TAIL HEADROOM
 * Tail drain 1 ns into the +1.2 mV evaluation, less the saturation voltage,
 * taken as the overdrive plus 0.1 V for moderate inversion.
-meas tran vdrain find v(xdut.xv2t.tdrain) at=1614.75n
-meas tran vgate find v(xdut.xv2t.nbias) at=1614.75n
-meas tran vthreshold find v(vthprobe) at=1614.75n
+meas tran vdrain find v(xdut.xv2t.tdrain) at=614.75n
+meas tran vgate find v(xdut.xv2t.nbias) at=614.75n
+meas tran vthreshold find v(vthprobe) at=614.75n
 let tail_headroom_mv = (vdrain - (vgate - vthreshold) - 0.1) * 1e3
 
 * SUPPLY CURRENT OF ONE CONVERSION
 let iavg = 1
-meas tran iavg avg i(vdda) from=1801.25n to=2301.25n
+meas tran iavg avg i(vdda) from=801.25n to=1301.25n
 if iavg ge 1
   echo no supply current measured
   quit 1

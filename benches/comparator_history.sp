@@ -72,7 +72,10 @@ save v(vdda) v(clk_cmp) v(xdut.up) v(xdut.dn) v(xdut.holdcp) v(xdut.holdcn) v(xd
 * edge, while a fine step moves the skew by only a few ps. A relative
 * tolerance of 2e-4 moves the time gain by 1 % against 1e-5, and KLU factors
 * the matrix about a fifth faster.
-option reltol=2e-4 trtol=1 klu
+* Device bypass reuses the model evaluation of a device whose terminals have
+* not moved. It saves a quarter of the run time and moves no edge by more
+* than 1 ps (the staircase of comparator_offset, 350 ns at tt).
+option reltol=2e-4 trtol=1 klu bypass=1
 tran 50p 2333n 0 1n
 let hv = v(vdda)[0] / 2
 

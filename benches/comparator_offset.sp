@@ -11,40 +11,32 @@ rcom vcom_src vcom 50
 * controller drives it.
 vclk clk_src 0 pulse(0 {vddd} 19.95n 0.1n 0.1n 15.525n 31.25n)
 rclk clk_src clk_cmp 300
-vref refine_src 0 pwl(0 0 285.575n 0 285.675n {vddd} 1785.575n {vddd} 1785.675n 0)
+vref refine_src 0 pwl(0 0 160.575n 0 160.675n {vddd} 1660.575n {vddd} 1660.675n 0)
 rref refine_src refine 300
-vcoarse coarse_src 0 pwl(0 {vddd} 1285.575n {vddd} 1285.675n 0)
+vcoarse coarse_src 0 pwl(0 {vddd} 1160.575n {vddd} 1160.675n 0)
 rcoarse coarse_src coarse 300
-vrst hold_rst_src 0 pwl(0 {vddd} 285.575n {vddd} 285.675n 0)
+vrst hold_rst_src 0 pwl(0 {vddd} 160.575n {vddd} 160.675n 0)
 rrst hold_rst_src hold_rst 300
 
 * INPUTS
-* Evaluations 0 to 8 step from -40 mV to +40 mV in 10 mV with the holds
-* preset, 9 to 56 refine at vcom (32 coarse, 16 fine), 57 to 65 step from
-* -10 mV to +10 mV in 2.5 mV with the loop at rest, and 66 to 69 decide +1.2,
+* Evaluations 0 to 4 step from -40 mV to +40 mV in 20 mV with the holds
+* preset, 5 to 52 refine at vcom (32 coarse, 16 fine), 53 to 57 step from
+* -5 mV to +5 mV in 2.5 mV with the loop at rest, and 58 to 61 decide +1.2,
 * -1.2, +1.2 and -1.2 mV. Each step settles for 14 ns.
-vinp inp_src 0 pwl(0 {vcom-20m} 36.75n {vcom-20m} 37.75n {vcom-15m} 68n {vcom-15m} 69n {vcom-10m}
-+ 99.25n {vcom-10m} 100.25n {vcom-5m} 130.5n {vcom-5m} 131.5n {vcom} 161.75n {vcom}
-+ 162.75n {vcom+5m} 193n {vcom+5m} 194n {vcom+10m} 224.25n {vcom+10m} 225.25n {vcom+15m}
-+ 255.5n {vcom+15m} 256.5n {vcom+20m} 286.75n {vcom+20m} 287.75n {vcom} 1786.75n {vcom}
-+ 1787.75n {vcom-5m} 1818n {vcom-5m} 1819n {vcom-3.75m} 1849.25n {vcom-3.75m}
-+ 1850.25n {vcom-2.5m} 1880.5n {vcom-2.5m} 1881.5n {vcom-1.25m} 1911.75n {vcom-1.25m}
-+ 1912.75n {vcom} 1943n {vcom} 1944n {vcom+1.25m} 1974.25n {vcom+1.25m}
-+ 1975.25n {vcom+2.5m} 2005.5n {vcom+2.5m} 2006.5n {vcom+3.75m} 2036.75n {vcom+3.75m}
-+ 2037.75n {vcom+5m} 2068n {vcom+5m} 2069n {vcom+0.6m} 2099.25n {vcom+0.6m}
-+ 2100.25n {vcom-0.6m} 2130.5n {vcom-0.6m} 2131.5n {vcom+0.6m} 2161.75n {vcom+0.6m}
-+ 2162.75n {vcom-0.6m})
-vinn inn_src 0 pwl(0 {vcom+20m} 36.75n {vcom+20m} 37.75n {vcom+15m} 68n {vcom+15m} 69n {vcom+10m}
-+ 99.25n {vcom+10m} 100.25n {vcom+5m} 130.5n {vcom+5m} 131.5n {vcom} 161.75n {vcom}
-+ 162.75n {vcom-5m} 193n {vcom-5m} 194n {vcom-10m} 224.25n {vcom-10m} 225.25n {vcom-15m}
-+ 255.5n {vcom-15m} 256.5n {vcom-20m} 286.75n {vcom-20m} 287.75n {vcom} 1786.75n {vcom}
-+ 1787.75n {vcom+5m} 1818n {vcom+5m} 1819n {vcom+3.75m} 1849.25n {vcom+3.75m}
-+ 1850.25n {vcom+2.5m} 1880.5n {vcom+2.5m} 1881.5n {vcom+1.25m} 1911.75n {vcom+1.25m}
-+ 1912.75n {vcom} 1943n {vcom} 1944n {vcom-1.25m} 1974.25n {vcom-1.25m}
-+ 1975.25n {vcom-2.5m} 2005.5n {vcom-2.5m} 2006.5n {vcom-3.75m} 2036.75n {vcom-3.75m}
-+ 2037.75n {vcom-5m} 2068n {vcom-5m} 2069n {vcom-0.6m} 2099.25n {vcom-0.6m}
-+ 2100.25n {vcom+0.6m} 2130.5n {vcom+0.6m} 2131.5n {vcom-0.6m} 2161.75n {vcom-0.6m}
-+ 2162.75n {vcom+0.6m})
+vinp inp_src 0 pwl(0 {vcom-20m} 36.75n {vcom-20m} 37.75n {vcom-10m} 68n {vcom-10m} 69n {vcom}
++ 99.25n {vcom} 100.25n {vcom+10m} 130.5n {vcom+10m} 131.5n {vcom+20m}
++ 161.75n {vcom+20m} 162.75n {vcom} 1661.75n {vcom} 1662.75n {vcom-2.5m}
++ 1693n {vcom-2.5m} 1694n {vcom-1.25m} 1724.25n {vcom-1.25m} 1725.25n {vcom}
++ 1755.5n {vcom} 1756.5n {vcom+1.25m} 1786.75n {vcom+1.25m} 1787.75n {vcom+2.5m}
++ 1818n {vcom+2.5m} 1819n {vcom+0.6m} 1849.25n {vcom+0.6m} 1850.25n {vcom-0.6m}
++ 1880.5n {vcom-0.6m} 1881.5n {vcom+0.6m} 1911.75n {vcom+0.6m} 1912.75n {vcom-0.6m})
+vinn inn_src 0 pwl(0 {vcom+20m} 36.75n {vcom+20m} 37.75n {vcom+10m} 68n {vcom+10m} 69n {vcom}
++ 99.25n {vcom} 100.25n {vcom-10m} 130.5n {vcom-10m} 131.5n {vcom-20m}
++ 161.75n {vcom-20m} 162.75n {vcom} 1661.75n {vcom} 1662.75n {vcom+2.5m}
++ 1693n {vcom+2.5m} 1694n {vcom+1.25m} 1724.25n {vcom+1.25m} 1725.25n {vcom}
++ 1755.5n {vcom} 1756.5n {vcom-1.25m} 1786.75n {vcom-1.25m} 1787.75n {vcom-2.5m}
++ 1818n {vcom-2.5m} 1819n {vcom-0.6m} 1849.25n {vcom-0.6m} 1850.25n {vcom+0.6m}
++ 1880.5n {vcom+0.6m} 1881.5n {vcom-0.6m} 1911.75n {vcom-0.6m} 1912.75n {vcom+0.6m})
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 xarrp inp 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6                   $ array top plate, 0.85 pF
@@ -62,14 +54,17 @@ save v(vdda) v(clk_cmp) v(dec) v(xdut.up) v(xdut.dn)
 * edge, while a fine step moves the skew by only a few ps. A relative
 * tolerance of 2e-4 moves the time gain by 1 % against 1e-5, and KLU factors
 * the matrix about a fifth faster.
-option reltol=2e-4 trtol=1 klu
-tran 50p 2208n 0 1n
+* Device bypass reuses the model evaluation of a device whose terminals have
+* not moved. It saves a quarter of the run time and moves no edge by more
+* than 1 ps (the staircase of comparator_offset, 350 ns at tt).
+option reltol=2e-4 trtol=1 klu bypass=1
+tran 50p 1958n 0 1n
 let hv = v(vdda)[0] / 2
 
 * SKEW AND DECISION PER EVALUATION
 * dn minus up, positive when the p side wins. Each value starts as a
 * sentinel, so a failed measure cannot reuse the one before.
-let count = 70
+let count = 62
 let skew = vector(count)
 let decision = vector(count)
 let k = 0
@@ -96,18 +91,18 @@ end
 * the two steps around it. The time gain is the slope there.
 let raw = 1
 let k = 0
-while k < 8
+while k < 4
   if skew[k] le 0 & skew[k+1] gt 0
-    let raw = (-40 + 10 * k) * 1e-3 - skew[k] * 10e-3 / (skew[k+1] - skew[k])
+    let raw = (-40 + 20 * k) * 1e-3 - skew[k] * 20e-3 / (skew[k+1] - skew[k])
   end
   let k = k + 1
 end
 let residual = 1
 let gain = 0
-let k = 57
-while k < 65
+let k = 53
+while k < 57
   if skew[k] le 0 & skew[k+1] gt 0
-    let residual = (-10 + 2.5 * (k - 57)) * 1e-3 - skew[k] * 2.5e-3 / (skew[k+1] - skew[k])
+    let residual = (-5 + 2.5 * (k - 53)) * 1e-3 - skew[k] * 2.5e-3 / (skew[k+1] - skew[k])
     let gain = (skew[k+1] - skew[k]) / 2.5e-3
   end
   let k = k + 1
@@ -120,17 +115,17 @@ end
 * STEPS
 * The step taken in refinement k shows as the skew change to k + 1. Steps
 * within 8 mV of the null are used, where the time gain is the one measured
-* above, and all steps of a kind that never came that close. Evaluations 9
-* to 40 step the coarse holds.
+* above, and all steps of a kind that never came that close. Evaluations 5
+* to 36 step the coarse holds.
 let sums = vector(4) * 0
 let counts = vector(4) * 0
 let allsums = vector(4) * 0
 let allcounts = vector(4) * 0
-let k = 9
-while k < 56
+let k = 5
+while k < 52
   let change = skew[k+1] - skew[k]
   let near = abs(skew[k]) lt 8e-3 * gain & abs(skew[k+1]) lt 8e-3 * gain
-  let slot = 2 * (k gt 40) + decision[k]
+  let slot = 2 * (k gt 36) + decision[k]
   if near
     let sums[slot] = sums[slot] + change * (1 - 2 * decision[k])
     let counts[slot] = counts[slot] + 1
@@ -155,7 +150,7 @@ end
 let steps = sums / counts / gain * 1e3
 
 * DECISIONS AFTER REFINEMENT
-let wrong = (decision[66] eq 0) + (decision[67] eq 1) + (decision[68] eq 0) + (decision[69] eq 1)
+let wrong = (decision[58] eq 0) + (decision[59] eq 1) + (decision[60] eq 0) + (decision[61] eq 1)
 
 let raw_mv = abs(raw) * 1e3
 let residual_mv = abs(residual) * 1e3

@@ -11,7 +11,7 @@ xclkinv clk clkb vdda vssa cmp_inv
 * across a poly resistor, so the discharge time follows the detector swing and
 * leaves only the resistor and the MIM to spread over corners.
 xrbias vdda gref vssa sky130_fd_pr__res_high_po w=0.35 l=450                                        $ about 1.5 uA at tt
-xref dref gref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ detector size, same density
+xref dref gref vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ detector size, same density
 xfol mdio dref gref gref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ lvt, wide, own well, for headroom at 1.62 V
 xdio mdio mdio vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt, low overdrive, for headroom
 xsink dref mdio vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ matched to the diode
@@ -53,7 +53,7 @@ xinp ap inp sp vssa sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.5 mult=28 m=28 ad=0.2
 xcoarsep ap holdcp sp vssa sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.5 mult=6 m=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 6 units, A_c 6/28
 xfinep ap holdfp sp vssa sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.5 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one unit, A_c 1/28
 xdegp sp tail vssa sky130_fd_pr__res_high_po w=0.35 l=2                                               $ about 2.2 kOhm, 80 mV at 37 uA
-xdetp ep ap vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ as the bias reference
+xdetp ep ap vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ wide for matching, as the bias reference
 xclrp ep clkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ detector reset
 xbufp1 ep epb vdda vssa cmp_inv
 xbufp2 epb tp vdda vssa cmp_inv
@@ -65,7 +65,7 @@ xinn an inn sn vssa sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.5 mult=28 m=28 ad=0.2
 xcoarsen an holdcn sn vssa sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.5 mult=6 m=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as p side
 xfinen an holdfn sn vssa sky130_fd_pr__nfet_03v3_nvt w=0.84 l=0.5 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as p side
 xdegn sn tail vssa sky130_fd_pr__res_high_po w=0.35 l=2                                               $ as p side
-xdetn en an vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ as p side
+xdetn en an vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ as p side
 xclrn en clkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ as p side
 xbufn1 en enb vdda vssa cmp_inv
 xbufn2 enb tn vdda vssa cmp_inv
