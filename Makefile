@@ -24,15 +24,30 @@ rtl-test: build/rtl/tb_sar_controller.vvp
 dc8: rtl
 	signoff sim $(CONFIG) dc8 --corner $(CORNER)
 
-# HALF-STEP RUN
-# The bench at half its decision step, beside a run at the full step, for
-# example make half-step BENCH=dc4 CORNER=ff_hot.
+# HALF-STEP RUNS
+# Every bench and corner of the step records at the deck's step and at half of
+# it, three simulations at a time, then the codes of each pair side by side.
+# BENCH and CORNER on the command line pick one pair, for example
+# make half-step BENCH=dc4 CORNER=ff_hot.
+STEP_PAIRS ?= $(if $(filter command line,$(origin BENCH) $(origin CORNER)),$(BENCH)/$(CORNER),dc8/tt dc4/tt dc4/ss_cold dc4/ff_hot)
+STEP_JOBS ?= 3
+STEP_DIR ?= build/step
+
 half-step: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/step/$(BENCH)_$(CORNER)_full
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at step_scale=0.5 --out build/step/$(BENCH)_$(CORNER)_half
-	$(PYTHON) -m measure.dc_error --conversions $(if $(filter dc4,$(BENCH)),4,8) \
-	  --waves build/step/$(BENCH)_$(CORNER)_full/spec/$(BENCH)/$(CORNER)/codes.txt \
-	  --against build/step/$(BENCH)_$(CORNER)_half/spec/$(BENCH)/$(CORNER)*/codes.txt
+	mkdir -p $(STEP_DIR)
+	@for pair in $(STEP_PAIRS); do echo $${pair%/*} $${pair#*/} 1 full; echo $${pair%/*} $${pair#*/} 0.5 half; done | \
+	  xargs -P $(STEP_JOBS) -n 4 sh -c 'rm -rf $(STEP_DIR)/$$0_$$1_$$3; \
+	    if [ $$2 = 1 ]; then at=; else at="--at step_scale=$$2"; fi; \
+	    /usr/bin/time -f "cpu_s = %U" -o $(STEP_DIR)/$$0_$$1_$$3.time \
+	      signoff sim $(CONFIG) $$0 --corner $$1 $$at --out $(STEP_DIR)/$$0_$$1_$$3 > $(STEP_DIR)/$$0_$$1_$$3.log 2>&1; true'
+	@for pair in $(STEP_PAIRS); do bench=$${pair%/*}; corner=$${pair#*/}; \
+	  for run in full half; do \
+	    echo "$$bench $$corner $$run: $$(grep -ho 'code_error_lsb=[0-9.]*' $(STEP_DIR)/$${bench}_$${corner}_$$run.log) $$(cat $(STEP_DIR)/$${bench}_$${corner}_$$run.time | tail -n 1)"; \
+	  done; \
+	  $(PYTHON) -m measure.dc_error --conversions $$(if [ $$bench = dc4 ]; then echo 4; else echo 8; fi) \
+	    --waves $(STEP_DIR)/$${bench}_$${corner}_full/spec/$$bench/$$corner/codes.txt \
+	    --against $(STEP_DIR)/$${bench}_$${corner}_half/spec/$$bench/$${corner}_step_scale_0.5/codes.txt; \
+	done
 
 # CROSSINGS
 # Each block's shortest bench at the corners of benches/crossings.toml, outside CI.

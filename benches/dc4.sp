@@ -4,16 +4,16 @@ dc4: four DC inputs, two beyond plus and minus 0.9 V
 
 * TIME STEP THROUGH THE DECISIONS
 * A decision is the order of the tp and tn edges, which a quarter LSB puts only
-* a few ps apart. The timestep control alone crosses them in one step, so a
+* 8 to 14 ps apart. The timestep control alone crosses them in one step, so a
 * grid holds the step to eval_step from eval_begin to eval_begin + eval_window
-* after every falling clock edge, around the edges of a small input (1.8 ns at
-* ff_hot, 4.2 ns at tt). The step follows the time gain and the window the
-* discharge time of each corner, which vdd tells apart (ff_hot, ss_cold, tt).
-* Elsewhere the step may grow to 1 ns. step_scale=0.5 halves the step.
+* after every falling clock edge of an evaluation, around the edges of small
+* inputs. The step follows the time gain and the window the discharge time of
+* each corner, which vdd tells apart (ff_hot, ss_cold, tt). Elsewhere the step
+* may grow to 5 ns. step_scale=0.5 halves the step.
 .param step_scale=1
-.param eval_step={step_scale*(vdd > 1.9 ? 5p : vdd < 1.7 ? 40p : 10p)}
-.param eval_begin={vdd > 1.9 ? 1n : vdd < 1.7 ? 10n : 3.5n}
-.param eval_window={vdd > 1.9 ? 2n : vdd < 1.7 ? 4n : 2n}
+.param eval_step={step_scale*(vdd > 1.9 ? 15p : vdd < 1.7 ? 25p : 20p)}
+.param eval_begin={vdd > 1.9 ? 3.9n : vdd < 1.7 ? 8.5n : 6.1n}
+.param eval_window={vdd > 1.9 ? 0.6n : vdd < 1.7 ? 0.9n : 0.5n}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -34,11 +34,14 @@ vreset reset_ext 0 pwl(0 0 100n 0 101n {vddd})
 rreset reset_ext rst_n 1k
 
 * STEP GRID
-* The triangle sets a temporary breakpoint once a period, so the step is held
-* without the order and step cuts of a permanent breakpoint.
-vwindow window 0 pulse(0 1 {31.25n+eval_begin} 10p 10p {eval_window} 31.25n)
+* The triangle sets a temporary breakpoint at each peak and each trough, which
+* holds the step without the order and step cuts of a permanent breakpoint, so
+* it runs at half the grid rate. clk_cmp gates the window, so the sampling and
+* purge cycles run without the grid.
+vwindow window_clock 0 pulse(0 1 {31.25n+eval_begin} 10p 10p {eval_window} 31.25n)
+bwindow window 0 v=(v(window_clock) > 0.5 && v(clk_cmp) > {0.5*vddd}) ? 1 : 0
 agrid window grid step_grid
-.model step_grid triangle(cntl_array=[0 1] freq_array=[1 {1/eval_step}] out_low=0 out_high=1 duty_cycle=0.5)
+.model step_grid triangle(cntl_array=[-1 0 1] freq_array=[1 1 {0.5/eval_step}] out_low=0 out_high=1 duty_cycle=0.5)
 rgrid grid 0 1meg
 
 * INPUT
@@ -65,12 +68,12 @@ xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine coarse hold_rs
 + dec vdda 0 adc
 
 .save v(sinp) v(sinn) v(valid) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
-+ v(code3) v(code2) v(code1) v(code0) v(clk) v(dec) v(clk_cmp) v(xadc.xcomparator.tp) i(vdda) i(vrefp_source) i(vrefn_source) i(vcom_source)
++ v(code3) v(code2) v(code1) v(code0) v(clk) v(dec) v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn) i(vdda) i(vrefp_source) i(vrefn_source) i(vcom_source)
 * KLU factors this matrix about three times faster than the default solver.
 * Bypass skips the devices whose terminals have not moved, a quarter of the
 * load time.
 .options klu bypass=1
-.tran 1n 3650n
+.tran 1n 3650n 0 5n
 
 .control
 * The XSPICE bridges would cut trtol to 1 for the whole circuit. The usual
@@ -95,6 +98,7 @@ print analog_current_ua
 meas tran tp_edge when v(xadc.xcomparator.tp)=0.8 rise=1 td=1593.75n
 let edge_after_clock_ns = (tp_edge - 1593.75e-9)*1e9
 print edge_after_clock_ns
+wrdata edges.txt v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn)
 wrdata codes.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 .endc
 .end

@@ -11,6 +11,8 @@ FULL_SCALE_V = 2.4
 CODES = 1024
 LSB_V = FULL_SCALE_V / CODES
 BITS = 10
+CLOCK_PERIOD_S = 31.25e-9
+CLOSE_SKEW_S = 200e-12
 
 
 class MeasureError(Exception):
@@ -58,6 +60,62 @@ def conversions(waves):
     return found
 
 
+def vector(waves, name):
+    """A vector by its bare node name, so v(xadc.xcomparator.tp) is found as tp."""
+    for key, values in waves.items():
+        if key.removeprefix("v(").removesuffix(")").split(".")[-1] == name:
+            return values
+    raise MeasureError(f"the edge file lacks {name}")
+
+
+def rising(time, values, level, start, stop):
+    """First rising crossing of level in [start, stop), linearly interpolated, with the step that holds it."""
+    inside = np.flatnonzero((time[1:] >= start) & (time[:-1] < stop) & (values[:-1] < level) & (values[1:] >= level))
+    if len(inside) == 0:
+        return None
+    index = inside[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), time[index + 1] - time[index]
+
+
+def edges(waves):
+    """(tp edge, tn edge, step across tp, step across tn) of every evaluation, edges in seconds after the falling clock edge."""
+    time = waves["time"]
+    clock, tp, tn = vector(waves, "clk_cmp"), vector(waves, "tp"), vector(waves, "tn")
+    level = 0.5 * clock.max()
+    high = clock > level
+    starts = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    stops = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    found = []
+    for start in time[starts]:
+        later = time[stops][time[stops] > start]
+        stop = later[0] if len(later) else time[-1]
+        edge_p = rising(time, tp, 0.5 * tp.max(), start, stop)
+        edge_n = rising(time, tn, 0.5 * tn.max(), start, stop)
+        if edge_p is None or edge_n is None:
+            continue
+        clock_edge = np.floor(start / CLOCK_PERIOD_S) * CLOCK_PERIOD_S
+        found.append((edge_p[0] - clock_edge, edge_n[0] - clock_edge, edge_p[1], edge_n[1]))
+    return found
+
+
+def edge_figures(found):
+    """Spread of the close edges and the largest step across them."""
+    close = [edge for edge in found if abs(edge[0] - edge[1]) < CLOSE_SKEW_S]
+    if not close:
+        raise MeasureError("no evaluation has both edges within 200 ps")
+    times = [time for edge in close for time in edge[:2]]
+    steps = [step for edge in close for step in edge[2:]]
+    return {
+        "close_decisions": len(close),
+        "close_edge_first_ns": min(times) * 1e9,
+        "close_edge_last_ns": max(times) * 1e9,
+        "close_edge_step_max_ps": max(steps) * 1e12,
+        "edge_first_ns": min(min(edge[:2]) for edge in found) * 1e9,
+        "edge_last_ns": max(max(edge[:2]) for edge in found) * 1e9,
+    }
+
+
 def fit_error(inputs, codes):
     """Worst code error in LSB after a least-squares gain and offset fit, and the fitted gain in codes per LSB."""
     inputs, codes = np.asarray(inputs, float), np.asarray(codes, float)
@@ -91,11 +149,14 @@ def main(argv=None):
     parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt"))
     parser.add_argument("--conversions", type=int, required=True, help="conversions that the deck makes")
     parser.add_argument("--against", help="waveform file of another run of the same deck, whose codes must match")
+    parser.add_argument("--edges", help="tp, tn and clk_cmp of the same run, edges.txt beside the waveform file if it is there")
     args = parser.parse_args(argv)
+    edge_path = Path(args.edges) if args.edges else Path(args.waves).with_name("edges.txt")
     try:
         found = read_conversions(args.waves, args.conversions)
         if args.against:
             return compare(found, read_conversions(args.against, args.conversions))
+        figures = edge_figures(edges(read_waves(edge_path))) if args.edges or edge_path.is_file() else {}
         inputs, codes = zip(*found)
         worst, gain, errors = fit_error(inputs, codes)
         # A gain far from one means a broken array or a swapped polarity, which the fit must not hide.
@@ -106,6 +167,8 @@ def main(argv=None):
         return 1
     for number, (volts, code, error) in enumerate(zip(inputs, codes, errors), 1):
         print(f"conversion {number}: input {volts * 1e3:9.2f} mV  code {code:4d}  error {error:+.2f} LSB")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"gain_codes_per_lsb = {gain:.4f}")
     print(f"code_error_lsb = {worst:.3f}")
     return 0

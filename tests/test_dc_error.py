@@ -128,3 +128,58 @@ def test_other_inputs_fail(tmp_path, capsys):
     arguments = ["--waves", str(tmp_path / "step.txt"), "--against", str(tmp_path / "half.txt"), "--conversions", "4"]
     assert dc_error.main(arguments) == 1
     assert "conversion 2 has inputs" in capsys.readouterr().err
+
+
+# EDGES AND STEP
+def write_edges(path, evaluations, step=10e-12, coarse_step=1e-9):
+    """clk_cmp, tp and tn ramps, one evaluation a clock period, each (tp edge, tn edge) in seconds after the falling clock edge.
+
+    The time points are step apart within 0.5 ns of either edge and coarse_step apart elsewhere.
+    """
+    period = dc_error.CLOCK_PERIOD_S
+    times = []
+    for number, edge_times in enumerate(evaluations):
+        base = (number + 1) * period
+        marks = list(np.arange(base, base + period, coarse_step))
+        for edge in edge_times:
+            marks += list(np.arange(base + edge - 0.5e-9, base + edge + 0.5e-9, step))
+        times += marks
+    time = np.unique(np.round(np.array(times), 15))
+    rows = []
+    for moment in time:
+        number = int(np.floor(moment / period)) - 1
+        offset = moment - (number + 1) * period
+        tp_edge, tn_edge = evaluations[number]
+        clock = 1.8 if 0.3e-9 <= offset < 15e-9 else 0.0
+        tp = 1.8 if offset >= tp_edge and clock else 0.0
+        tn = 1.8 if offset >= tn_edge and clock else 0.0
+        rows.append([moment, clock, tp, tn])
+    lines = ["time v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn)"]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_close_edges_and_their_step(tmp_path):
+    write_edges(tmp_path / "edges.txt", [(6.10e-9, 6.12e-9), (5.0e-9, 7.5e-9), (6.20e-9, 6.05e-9)])
+    figures = dc_error.edge_figures(dc_error.edges(dc_error.read_waves(tmp_path / "edges.txt")))
+    assert figures["close_decisions"] == 2
+    assert figures["close_edge_first_ns"] == pytest.approx(6.05, abs=0.011)
+    assert figures["close_edge_last_ns"] == pytest.approx(6.20, abs=0.011)
+    assert figures["close_edge_step_max_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["edge_first_ns"] == pytest.approx(5.0, abs=0.011)
+    assert figures["edge_last_ns"] == pytest.approx(7.5, abs=0.011)
+
+
+def test_edges_printed_beside_the_codes(tmp_path, capsys):
+    write_waves(tmp_path / "codes.txt", strobes([(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]))
+    write_edges(tmp_path / "edges.txt", [(6.10e-9, 6.12e-9)], step=20e-12)
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 0
+    output = capsys.readouterr().out
+    assert "close_decisions = 1" in output
+    assert "close_edge_step_max_ps = 20.0" in output
+
+
+def test_no_close_edges_fails(tmp_path):
+    write_edges(tmp_path / "edges.txt", [(5.0e-9, 7.5e-9)])
+    with pytest.raises(MeasureError, match="within 200 ps"):
+        dc_error.edge_figures(dc_error.edges(dc_error.read_waves(tmp_path / "edges.txt")))
