@@ -71,7 +71,10 @@ xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine coarse hold_rs
 * KLU factors this matrix about three times faster than the default solver.
 * Bypass skips the devices whose terminals have not moved, a quarter of the
 * load time.
-.options klu bypass=1
+* The boosted gate of the sampler leaves nodes that float in hold, which took
+* about 30 Newton iterations a point in front_end. A 1e15 Ohm shunt from every
+* node (under 1 aC a sample) brings that to about 4.
+.options klu bypass=1 rshunt=1e15
 .tran 1n 5650n 0 5n
 
 .control

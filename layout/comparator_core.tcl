@@ -929,7 +929,7 @@ proc v2t_cells {} {
     single tail_diode sky130_fd_pr__nfet_01v8 0.42 0.5
     single tail_switch sky130_fd_pr__nfet_01v8 6 0.15
     single precharge sky130_fd_pr__pfet_01v8 2 0.15
-    single detector sky130_fd_pr__pfet_01v8 1 0.15
+    single detector sky130_fd_pr__pfet_01v8 6 0.15
     single detector_reset sky130_fd_pr__nfet_01v8 0.42 0.15
     single follower sky130_fd_pr__pfet_01v8_lvt 4 0.35
     comb mirror_lvt sky130_fd_pr__nfet_01v8_lvt 2 2 4
@@ -1101,22 +1101,22 @@ proc draw_v2t_block {} {
     net tail 38.91 {xdegp.b xdegn.b xtclk.d}
     net tdrain 44.51 {xtstop.s xtail.d}
     net tmid 43.11 {xtclk.s xtstop.d}
-    riser both_n -12.5 {41.01 {xboth.y} 65.27 {xtstop.g}}
-    riser clk -8.5 {38.21 {xclkinv.a xprep.g xpren.g} 63.17 {xtclk.g}}
-    riser dref -4.5 {47.31 {xref.d xsink.d xstart.d} 70.17 {xcdref.top} 61.07 {xfol.g}}
-    riser gref -9.5 {45.21 {xfol.s xfol.b} 69.47 {xrbias.b} 63.87 {xref.g}}
+    riser both_n -12.5 {41.01 {xboth.y} 65.32 {xtstop.g}}
+    riser clk -8.5 {38.21 {xclkinv.a xprep.g xpren.g} 63.22 {xtclk.g}}
+    riser dref -4.5 {47.31 {xref.d xsink.d xstart.d} 70.22 {xcdref.top} 61.12 {xfol.g}}
+    riser gref -9.5 {45.21 {xfol.s xfol.b} 69.52 {xrbias.b} 63.92 {xref.g}}
     riser holdcn -10.5 {-3.75 {xcoarsen1.g xcoarsen2.g}}
     riser holdcp -5.5 {-1.65 {xcoarsep1.g xcoarsep2.g}}
     riser holdfn -16.5 {-5.15 {xfinen.g}}
     riser holdfp -15.5 {-4.45 {xfinep.g}}
-    riser mdio -6.5 {46.61 {xfol.d xdio.d} 61.77 {xdio.g xsink.g xsdn.g xnmir.g}}
-    riser nbias -3.5 {48.01 {xtdio.d xpcopy.d} 70.87 {xcnbias.top} 60.37 {xtail.g xtdio.g}}
-    riser pbias -7.5 {45.91 {xnmir.d xpdio.d} 62.47 {xpdio.g xpcopy.g}}
-    riser sup -11.5 {43.81 {xsup2.d xsdn.d} 64.57 {xstart.g}}
+    riser mdio -6.5 {46.61 {xfol.d xdio.d} 61.82 {xdio.g xsink.g xsdn.g xnmir.g}}
+    riser nbias -3.5 {48.01 {xtdio.d xpcopy.d} 70.92 {xcnbias.top} 60.42 {xtail.g xtdio.g}}
+    riser pbias -7.5 {45.91 {xnmir.d xpdio.d} 62.52 {xpdio.g xpcopy.g}}
+    riser sup -11.5 {43.81 {xsup2.d xsdn.d} 64.62 {xstart.g}}
     riser tn -14.5 {42.41 {xbufn2.y xboth.b}}
     riser tp -13.5 {41.71 {xbufp2.y xboth.a}}
-    riser vdda -2.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.27 {xrbias.a}}
-    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 48.71 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.57 {xcdref.bot xcnbias.bot} 59.67 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.8 {xrbias.body}}
+    riser vdda -2.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.32 {xrbias.a}}
+    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 48.71 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.62 {xcdref.bot xcnbias.bot} 59.72 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.85 {xrbias.body}}
     set index 1
     edge_label inp port.inp bottom $index
     incr index
@@ -1282,21 +1282,21 @@ proc draw_core {} {
     set ::block_top $::core_top
     rails_to_lanes $::pfd_y 31.0 30.0 $::core_x
     # TRACKS OF THE CORE
-    riser clk_cmp 23.0 {166.5 {xpfd.clk} 155.3 {xv2t.clk} 296.8 {xpump.clk}}
-    riser coarse 19.0 {298.2 {xpump.coarse}}
-    riser dec 26.0 {178.1 {xpfd.dec} 294.7 {xpump.dec}}
-    riser done 27.0 {177.4 {xpfd.done} 294.0 {xpump.done}}
-    riser hold_rst 18.0 {298.9 {xpump.hold_rst}}
-    riser holdcn 25.0 {153.9 {xv2t.holdcn} 317.8 {xholdcn.top} 295.4 {xpump.holdcn}}
-    riser holdcp 24.0 {154.6 {xv2t.holdcp} 317.1 {xholdcp.top} 296.1 {xpump.holdcp}}
-    riser holdfn 29.0 {152.5 {xv2t.holdfn} 319.2 {xholdfn.top} 292.6 {xpump.holdfn}}
-    riser holdfp 28.0 {153.2 {xv2t.holdfp} 318.5 {xholdfp.top} 293.3 {xpump.holdfp}}
-    riser refine 20.0 {297.5 {xpump.refine}}
-    riser tn 22.0 {156.0 {xv2t.tn} 178.8 {xpfd.tn}}
-    riser tp 21.0 {156.7 {xv2t.tp} 179.5 {xpfd.tp}}
-    riser vcom 17.0 {299.6 {xpump.vcom}}
-    riser vdda 30.0 {157.4 {xv2t.vdda} 300.3 {xpump.vdda}}
-    riser vssa 31.0 {151.8 {xv2t.vssa} 319.9 {xholdcp.bot xholdcn.bot xholdfp.bot xholdfn.bot xholddl.top xholddl.bot xholddr.top xholddr.bot} 291.9 {xpump.vssa}}
+    riser clk_cmp 23.0 {166.55 {xpfd.clk} 155.35 {xv2t.clk} 296.85 {xpump.clk}}
+    riser coarse 19.0 {298.25 {xpump.coarse}}
+    riser dec 26.0 {178.15 {xpfd.dec} 294.75 {xpump.dec}}
+    riser done 27.0 {177.45 {xpfd.done} 294.05 {xpump.done}}
+    riser hold_rst 18.0 {298.95 {xpump.hold_rst}}
+    riser holdcn 25.0 {153.95 {xv2t.holdcn} 317.85 {xholdcn.top} 295.45 {xpump.holdcn}}
+    riser holdcp 24.0 {154.65 {xv2t.holdcp} 317.15 {xholdcp.top} 296.15 {xpump.holdcp}}
+    riser holdfn 29.0 {152.55 {xv2t.holdfn} 319.25 {xholdfn.top} 292.65 {xpump.holdfn}}
+    riser holdfp 28.0 {153.25 {xv2t.holdfp} 318.55 {xholdfp.top} 293.35 {xpump.holdfp}}
+    riser refine 20.0 {297.55 {xpump.refine}}
+    riser tn 22.0 {156.05 {xv2t.tn} 178.85 {xpfd.tn}}
+    riser tp 21.0 {156.75 {xv2t.tp} 179.55 {xpfd.tp}}
+    riser vcom 17.0 {299.65 {xpump.vcom}}
+    riser vdda 30.0 {157.45 {xv2t.vdda} 300.35 {xpump.vdda}}
+    riser vssa 31.0 {151.85 {xv2t.vssa} 319.95 {xholdcp.bot xholdcn.bot xholdfp.bot xholdfn.bot xholddl.top xholddl.bot xholddr.top xholddr.bot} 291.95 {xpump.vssa}}
     set index 1
     edge_label inp xv2t.inp bottom $index
     incr index
