@@ -10,7 +10,7 @@ Each side discharges a 250 fF MIM timing capacitor (11 x 11 um) from VDDA throug
 
 Each timing node drives a pfet_01v8 common-source detector (6 x 0.15 um) whose output is reset while clk_cmp is low, followed by two inverters to tp and tn. The detector is wide because its threshold mismatch reaches the input multiplied by V_eff over the detector swing (about 0.6 at ff_hot), and a 1 x 0.15 um detector gave raw offsets up to 33 mV in ten samples. The channel stays at 0.15 um, because a longer pfet_01v8 has a threshold 0.2 to 0.3 V higher and would raise the swing and the reference current with it.
 
-The tail current is referenced to the threshold of the detector device. A pfet_01v8 of the detector's size (6 x 0.15 um) sets its source-gate voltage across 450 um of res_high_po (about 1.5 uA), a wide pfet_01v8_lvt follower in its own well carries that current into an nfet_01v8_lvt diode, and long mirrors copy it, doubled, into a one-unit tail diode. The discharge time is then C times the detector swing over a current that follows the same swing, so only the MIM and the resistor spread over corners. A weak pull-up (two 0.42 x 15 um devices) and a start-up device pull the reference drain low until the mirror diode conducts.
+The tail current is referenced to the threshold of the detector device. A pfet_01v8 of the detector's size (6 x 0.15 um) sets its source-gate voltage across 450 um of res_high_po (about 1.4 uA), a wide pfet_01v8_lvt follower in its own well carries that current into an nfet_01v8_lvt diode, and long mirrors copy it, doubled, into a one-unit tail diode. The discharge time is then C times the detector swing over a current that follows the same swing, so only the MIM and the resistor spread over corners. A weak pull-up (two 0.42 x 15 um devices) and a start-up device pull the reference drain low until the mirror diode conducts.
 
 We found that the tail drain falls to ground in every precharge and that its channel charge lifts the tail gate by 20 to 35 mV when the drain returns to saturation. With 35 large tail units that doubled the evaluation current at every corner and decoupled it from the bias. The tail is therefore built from small units (about 6 um2 of gate in all) and its gate carries an 830 fF MIM, which keeps the lift near 4 mV.
 
@@ -116,7 +116,58 @@ Nominal figures, one run per corner, with the 6 x 0.15 um detectors and the benc
      - 36.7
      - 30.0
      -
-NOMINAL_REST
+   * - comparator_noise noise_mv (estimate from .noise)
+     - 0.206
+     - 0.159
+     - 0.296
+     - at most 0.45
+   * - v2t_bias_startup bias_current_ua
+     - 6.90
+     - 7.43
+     - 7.32
+     - 4 to 12
+   * - comparator_history history_difference_mv
+     - 0.014
+     - 0.044
+     - 0.012
+     - at most 0.1
+   * - comparator_history early_hold_movement_mv (hold pair difference)
+     - 0.023
+     - 0.027
+     - 0.015
+     -
+   * - comparator_hold_cm residual_high_mv, residual_low_mv
+     - 0.231, 0.112
+     - not run
+     - not run
+     - row 2.0
+   * - comparator_offset raw_mv, residual_mv (`--samples 0`)
+     - 0.055, 0.137
+     - 0.045, 0.194
+     - 0.088, 0.074
+     -
+   * - comparator_offset k_t_ps_per_mv
+     - 22.2
+     - 27.9
+     - 14.8
+     -
+   * - comparator_offset coarse up, down (mV)
+     - 1.29, 1.28
+     - 1.47, 1.45
+     - 1.18, 1.17
+     - 1 to 2.5
+   * - comparator_offset fine up, down (mV)
+     - 0.222, 0.217
+     - 0.253, 0.245
+     - 0.198, 0.192
+     - 0.1 to 0.25
+   * - comparator_offset ratio, up/down, step over imbalance
+     - 5.86, 1.024, 42.3
+     - 5.86, 1.029, 34.7
+     - 6.03, 1.028, 36.1
+     - 4 to 10, 1.5, 5
+
+In comparator_hold_cm the coarse pair keeps its 150 mV common mode, because its correction runs only while coarse is set and the bench never sets it. The fine pair returns to within 2 mV of Vcom.
 
 The wider detectors add about 10 fF of gate to each timing node and lower the detector's current density, so t_d rose by 2 to 6 % and k_t by 16 to 20 %.
 
@@ -179,7 +230,7 @@ With the 1 x 0.15 um detectors the same seeds gave raw offsets up to 30.5 mV at 
 Run time
 --------
 
-The benches were shortened by fewer evaluations where a figure does not need them, and by device bypass in ngspice. Each change was checked on the previous schematic at tt against the figures of the longer bench.
+The benches were shortened by fewer evaluations where a figure does not need them, and by device bypass in ngspice. Each change was checked at tt against the figures of the longer bench, by running the shortened bench in ngspice on the netlist that `signoff sim` had written for the previous schematic.
 
 .. list-table:: Evaluations and CPU time of one run
    :header-rows: 1
@@ -192,7 +243,7 @@ The benches were shortened by fewer evaluations where a figure does not need the
    * - comparator_offset (one sample)
      - 70, 62
      - about 210
-     - CPU_OFF
+     - 153 to 186 nominal, 179 to 208 a sample
      - 90
    * - comparator_decision
      - 73, 41
@@ -202,12 +253,12 @@ The benches were shortened by fewer evaluations where a figure does not need the
    * - comparator_history
      - 74, 74
      - 180 to 270
-     - CPU_HIST
+     - 218 to 225
      - 100
    * - comparator_hold_cm (two cores)
-     - 73 and 312 idle cycles, 65 and 20 idle cycles
+     - 73 and 260 idle cycles, 65 and 20 idle cycles
      - 685
-     - CPU_HOLD
+     - 461
      - 120
 
 The CPU times after were taken with seven of the machine's eight hardware threads busy, which inflates them. On that load the previous schematic took 271 s for the shortened comparator_offset without bypass and 797 s for the shortened comparator_hold_cm without bypass. Bypass alone cut a 350 ns piece of comparator_offset from 48.1 s to 36.0 s with the same number of Newton iterations.
@@ -287,5 +338,5 @@ Open issues
 - **Fine step and step ratio.** The fine step still spreads from 0.12 to 0.37 mV over the samples and corners, and the coarse-to-fine ratio from 3.3 to 11.5. Two causes add up. The fine pair is one native unit of 0.42 um2, whose threshold mismatch is about 16 mV, and the 1.4 x 1.4 um step capacitor carries the MIM edge term (0.055, 0.15 and 0.245 um at the low, nominal and high capacitor corners), so the ratio of step to hold capacitance moves by 1.28 between ss_cold and ff_hot while the 22 um hold moves by 1.7 %. That is why the nominal fine step is 0.25 mV at ss_cold and 0.19 mV at ff_hot. Building each hold from units of the step capacitor's size (mult and m of about 200) removes the corner term, and a fine pair of two units with 12 coarse and 56 input units halves the mismatch term, at twice the input-pair load on the top plates and about 20 fF more on each timing node.
 - **Raw offset and time gain spread.** The wider detectors brought the worst raw offset from 33 mV down to 24 mV, still well above what the detectors, the input pair and the coarse pair explain (about 6 mV of sigma together). The 2.2 kOhm degeneration resistors (0.35 x 2 um, about 2 % mismatch) are the next suspect. The time gain is lowest in the samples with the largest raw offset, and ff_hot sample 3 (raw offset 21.7 mV) gives 7.3 ps/mV against 10.
 - **Coarse up and down steps at the hold extremes.** The up-to-down ratio reaches 1.56 at ss_cold (sample 3) and 1.52 at ff_hot (sample 10) against 1.5, in samples whose raw offset of 22.5 and 24 mV puts the coarse holds about 50 mV from Vcom. A smaller raw offset is the cure, as above.
-- **History at ss_cold.** HIST_TEXT
+- **History resolution.** The history difference at ss_cold is 0.044 mV with device bypass and 0.014 mV without it on the same schematic, so the figure resolves about 0.03 mV. It meets the 0.1 mV row at every corner, but more bursts would be needed to read a real dependence on the signal decision below that.
 - **Run time.** comparator_offset, comparator_history and comparator_hold_cm stay above their targets. Each evaluation costs about 1500 Newton iterations, mostly at steps of about 10 ps through the whole discharge, and none of the tolerances above shortens it without moving the skews.
