@@ -59,11 +59,20 @@ Second comparator core
 - **Bench slips.** ngspice's `vector(n)` holds 0 to n-1, not zeros (fix: `vector(n) * 0`); a decision level of -4e-8 V tripped a missing-value test (fix: threshold at -0.5 V); an L = 30 um PMOS lies outside the model's range (fix: two of 15 um in series).
 - **Run time.** At reltol 1e-4 the comparator benches took 6 to 7 minutes a run. KLU and reltol 2e-4 brought them to 3.5 to 5 minutes, which moves k_t by about 1 % against reltol 1e-5.
 
+- **Shortened history bench.** Cutting the power-up of comparator_history to 4 coarse and 8 fine refinements made the history difference at ss_cold 0.38 mV against 0.014 mV with the full sequence, because the loop had not reached its null before the bursts. Fix: 8 coarse and 16 fine refinements kept.
+- **A longer detector raised the swing.** A pfet_01v8 at L = 0.3 um has |Vsg| 0.94 V against 0.71 V at L = 0.15 um (tt, 1.5 uA, operating point), which would raise the swing and the reference current. Fix: the detectors and the reference widened to 6 um at L = 0.15 um, which cut the raw offset from 33 to 24 mV at worst (comparator_offset, ten samples at ff_hot).
+- **Looser tolerances moved the skew.** On 350 ns of comparator_offset at tt, reltol 1e-3, chgtol 1e-13, trtol 2 and reltol 5e-4 moved a detector skew by 3 to 16 ps, against a fine step of about 4 ps, so none was kept; device bypass moved it by 0.8 ps at most and cut the CPU by a quarter.
+
 Front end
 ---------
 
 - **The bow was first blamed on the comparator load alone.** With a native stand-in for the comparator (scratch copies of front_end) the bow stayed, and runs that removed one load at a time showed that it follows the main PMOS of the sampling gate, whose channel charge exists only above its threshold. Dummies on the top plate only move the pedestal, because they are on again when the charge is read at Vcom, and dummies on the input side need the NMOS to conduct. Fix: the bootstrapped switch of the sampler plan.
 - **Bench slips.** Parameter arithmetic inside braces of a long behavioural expression was substituted wrongly and shifted the sine by one slot (fix: single-name parameters); a fast gate edge on the charge sense switch left 0.1 % of the charge to the first-order step after a breakpoint (fix: a 4 ns edge); the default reltol moved the handed charges by 0.06 % (fix: reltol 1e-4); a 1 um sense switch did not settle the full-scale step in 13 ns (fix: 2 um and 17 ns).
+
+- **Bootstrapped switch, top PMOS on at the start of hold.** Its drive rose after the gate pull-down had started and was held low through the bottom-plate NMOS, so the boost capacitor dragged its bottom plate and the drive to -0.5 V and a device saw 2.32 V (sampler_switch at tt). Fix: the drive pull-up straight from samp, a weak 0.42/1 NMOS from drive to bottom plate, and the gate pull-down three stages later.
+- **Drive node kicked at the start of tracking.** It floated between its pull-up turning off and its pull-down turning on, and samp kicked it to 2.17 V at ff_hot. Fix: the start-of-tracking pull-down also gated by samp.
+- **Gate resistance from a DC sweep.** The boost charge exists only in a transient, so a DC sweep read the gate off. Fix: a transient probe pair with opposite 50 uA test currents.
+- **front_end did not finish with the boosted switch.** It took about 30 Newton iterations a point. Fix: a 1e15 Ohm shunt from every node (ngspice rshunt, under 1 aC a sample), which brings it to about 4; the DC decks take the same option.
 
 DC decks
 --------
@@ -77,3 +86,10 @@ Layout
 
 - **The first drawn core was 60 % slower than its schematic.** The decision at tt went from 6.3 to 11.5 ns and no decision came at ss_cold (comparator_core configuration, extracted). The timing nodes carried 100 fF of wiring because the native drains, the precharge device, the timing capacitor and the detector sat in four channels joined through a lane. Fix: the natives are placed upside down, so their drains face the row of precharge devices, detectors and timing capacitors, and each timing node runs on one track (48 fF), and the detector buffers sit beside the detectors.
 - **Script slips met while drawing.** A procedure named port hid Magic's own command; a generated device saved by loading it left Magic in that cell; the drain bar of a device with an odd number of fingers missed its last drain; a gate bar over tall source and drain pads shorted them; stubs of one net closer than the metal 3 spacing needed a bridge; a MIM lead needs 1.2 um to the bottom plate; the wide PMOS wells of the NOR cell left a notch below the n-well band between neighbours.
+
+Rows still missed after three recorded attempts
+-----------------------------------------------
+
+- **decision_time on the extracted core at ss_cold** (`signoff run signoff/comparator_core.toml`): first layout, no decision at ss_cold (tt 11.45 ns); natives upside down with one-track timing nodes and the timing capacitors beside the detectors, no decision at ss_cold (t_d 12.0 ns, tt 10.37 ns); detector buffers beside the detectors, 13.60 ns (tt 9.82, ff_hot 7.06). The layout adds about 3 ns of t_d and doubles the core current through wiring on the source, tail and logic nets; the next step is a denser native array and more tail current, so the schematic keeps more than 15 % of margin.
+- **sampler_terminal_voltage** (largest voltage across two terminals of a sampler device, 1.98 V): 2.32 V at tt in the first bootstrapped switch, 2.23 V at ff_hot with the drive pulled up straight from samp, 2.18 V at ff_hot with a long clamp device. The worst pairs are the drive node against the p-well and the middle of the gate pull-down on the n side at the start of hold; about 15 more pairs reach 2.03 to 2.17 V through inverter outputs that overshoot a rail on fast edges.
+- **Fine offset step and coarse/fine ratio** (comparator_offset, ten samples): a 0.42 um native unit gave fine steps of 0.126 to 0.355 mV; a 0.84 um unit 0.10 to 0.31 mV; wider detectors and reference 0.113 to 0.365 mV, with ratios of 3.3 to 11.5. The fine pair is one native unit with about 16 mV of threshold sigma, and the edge term of the 1.4 um step capacitor moves its value 1.28 times between the capacitor corners while the hold moves 1.7 %. Holds built from units of the step capacitor's size and a fine pair of two units are the next step.

@@ -1,34 +1,35 @@
 # BaudlineSar
 
-BaudlineSar is a 10-bit, 2 MS/s differential SAR ADC on SKY130 for the column-shared readout of a CMOS image sensor. The input is sampled on the top plates of two split capacitor arrays with merged (Vcom-based) switching. A differential voltage-to-time (V2T) comparator makes each decision, and its offset is cancelled on chip: a phase-frequency detector (PFD) and a charge pump set two hold capacitors on an offset-compensation pair. The comparator has no preamplifier, so it draws no static current, and no offset trim is needed at test.
+BaudlineSar is a 10-bit, 2 MS/s differential SAR ADC on SKY130 for the column-shared readout of a CMOS image sensor. The input is sampled on the top plates of two split capacitor arrays with merged (Vcom-based) switching, through a bootstrapped switch per side. A differential voltage-to-time (V2T) comparator makes each decision: a native input pair on a bias-set tail discharges two timing capacitors, and a phase-frequency detector (PFD) picks the side that fired first. Its offset is cancelled on chip by a decision-driven loop: in every refinement cycle a switched capacitor steps the hold capacitors of a coarse and a fine offset-compensation pair by a fixed charge, whose sign is that cycle's decision. The comparator has no preamplifier, and no offset trim is needed at test.
 
-Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles before it asserts ready.
+Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair.
 
 ## Block diagram
 
 ```
-            samp, rst_top                dac_en, dac_p           clk_cmp, refine, hold_rst
-                 |                            |                              |
- vinp --2k--+-> +---------+  topp  +----------------+      +-----------------v--------------------+
-            |   | sampler |------->| cdac (p side)  |--+-->| comparator_core                      |
- vinn --2k--+-> |         |------->| cdac (n side)  |--+-->|  v2t -> pfd -> decision latch -> dec |---+
-                +---------+  topn  +----------------+      |   pfd -> charge_pump -> hold caps    |   |
-                                          ^                |   hold caps -> compensation pair     |   |
-                                          |                +--------------------------------------+   |
-                                  dac_en, dac_n                                                       |
-                                                                                                      |
-            clk (32 MHz), rst_n --> sar_controller (SystemVerilog) <---------------------------------+
-                                          |
-                                          +--> code[9:0], valid, ready
+          samp, rst_top                 dac_en, dac_p               clk_cmp, refine, coarse, hold_rst
+               |                             |                                 |
+ vinp --2k--+-> +------------+  topp  +----------------+     +------------------v----------------------------+
+            |   | sampler    |------->| cdac (p side)  |--+->| comparator_core                                |
+ vinn --2k--+-> | (boosted   |------->| cdac (n side)  |--+->|  v2t: native pair, tail, bias -> tp, tn         |
+                |  switches) |  topn  +----------------+     |  pfd: TSPC flip-flops, arbiter, latch -> dec     |
+                +------------+               ^               |  charge_pump: switched-capacitor steps onto     |
+                                             |               |   coarse and fine hold pairs, presets,         |
+                                      dac_en, dac_n          |   common-mode correction                        |
+                                                             +------------------------------------------+-----+
+                                                                                                        | dec
+           clk (32 MHz), rst_n --> sar_controller (SystemVerilog) <---------------------------------------+
+                                         |
+                                         +--> code[9:0], valid, ready
 ```
 
 | Block | Source | Content |
 |---|---|---|
-| sampler | circuit/sampler.spice | Transmission gates with switched bodies and half-size dummies, top-plate reset to Vcom, local drivers |
+| sampler | circuit/sampler.spice | Bootstrapped NMOS switch per side with its body switched to the input, top-plate reset to Vcom, local drivers |
 | cdac | circuit/cdac.spice | One side of the 5+5 split array (Cu = 40 fF), bridge capacitor and its purge switch, break-before-make bottom-plate switches |
-| comparator_core | circuit/comparator_core.spice | V2T (circuit/v2t.spice), PFD and decision latch (circuit/pfd.spice), charge pump with hold common-mode control (circuit/charge_pump.spice), two 1 pF hold capacitors |
+| comparator_core | circuit/comparator_core.spice | V2T and its threshold-referenced bias (circuit/v2t.spice), PFD and decision latch (circuit/pfd.spice), switched-capacitor offset loop (circuit/charge_pump.spice), four 1 pF hold capacitors; drawn by layout/comparator_core.tcl |
 | adc | circuit/adc.spice | Top level: sampler, two cdac and the comparator core with estimated wire loads |
-| sar_controller | rtl/sar_controller.sv | Sequencer, successive-approximation register, power-up refinement |
+| sar_controller | rtl/sar_controller.sv | Sequencer, successive-approximation register, power-up refinement with its coarse output |
 
 ## Results
 
