@@ -754,6 +754,17 @@ proc draw_cm_fix {} {
 }
 set cm_cap 3
 
+# DEVICE CELLS
+# A cell of one generated device or resistor, drawn from empty.
+proc begin_device_cell {name} {
+    array unset ::stubs
+    array set ::stubs {}
+    set ::current_cell $name
+    load $name
+    select top cell
+    erase
+}
+
 # MULTI-FINGER DEVICES
 # A device of nf fingers in its own cell, with its gates joined on metal 1
 # above, its drains on a metal 1 bar below and its sources on a metal 2 bar
@@ -762,12 +773,7 @@ set cm_cap 3
 # from outside the cell.
 proc comb {name type w l nf} {
     set device [device $type w $w l $l nf $nf m 1 topc 1 botc 0 guard 1]
-    array unset ::stubs
-    array set ::stubs {}
-    set ::current_cell $name
-    load $name
-    select top cell
-    erase
+    begin_device_cell $name
     place $device xd 0 0
     set count [llength $::contacts($device,sd)]
     set left [px xd.s0]
@@ -813,12 +819,7 @@ proc comb {name type w l nf} {
 # left and drain right on straps beside the guard ring.
 proc single {name type w l} {
     set device [device $type w $w l $l nf 1 m 1 topc 1 botc 0 guard 1]
-    array unset ::stubs
-    array set ::stubs {}
-    set ::current_cell $name
-    load $name
-    select top cell
-    erase
+    begin_device_cell $name
     place $device xd 0 0
     set half [expr {[px xd.s1] + 1.3}]
     side_strap xd.s0 [expr {-$half}] [py xd.s0]
@@ -864,12 +865,7 @@ proc resistor {name l {segments 1}} {
     } else {
         set device [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l]
     }
-    array unset ::stubs
-    array set ::stubs {}
-    set ::current_cell $name
-    load $name
-    select top cell
-    erase
+    begin_device_cell $name
     place $device xr 0 0
     set ::block_top [expr {[py xr.tt] + 1.0}]
     set ::block_bottom [expr {[py xr.tb] - 1.0}]
