@@ -33,36 +33,74 @@ Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 
 
 ## Results
 
-Each figure is from the schematic with estimated wire loads, from `signoff sim signoff/baudlinesar.toml BENCH --corner C`, except the ten-sample offset figures, which come from `signoff run signoff/baudlinesar.toml` as CI runs it (seeds 1 to 10).
+Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/baudlinesar.toml` and `signoff run signoff/comparator_core.toml`, seeds 1 to 10 for the ten-sample rows), on the schematic with estimated wire loads unless a row says extracted. The extracted figures come from the drawn core (comparator_core configuration). The full tables are in build/signoff/*/spec/table.md after a run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| dc_typical, code error after a gain and offset fit | 2 LSB | 1.42 LSB | | | dc8 | met |
-| analog_current, VDDA and references while converting | 80 uA | 26.4 uA | | | dc8 | met |
-| dc_corners, code error after a gain and offset fit | 4 LSB | 1.03 LSB | 0.52 LSB | 4.92 LSB | dc4 | open at ff_hot |
-| decision_time, 1.2 mV of either sign | 12 ns | 3.96 ns | 10.8 ns | 1.63 ns | comparator_decision | met |
+| dc_typical, code error after a gain and offset fit | 2 LSB | 20.6 LSB | | | dc8 | missed (one wrong decision of weight 16, regressed) |
+| analog_current, VDDA and references while converting | 80 uA | 35.5 uA | | | dc8 | met |
+| dc_corners, code error after a gain and offset fit | 4 LSB | 0.35 LSB | no value (transfer broken) | 0.26 LSB | dc4 | missed at ss_cold |
+| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.42 ns | 9.04 ns | 3.99 ns | comparator_decision | met |
+| decision_time, extracted core (1 um detectors) | 12 ns | 9.82 ns | 13.60 ns | 7.06 ns | comparator_decision (comparator_core) | missed at ss_cold; with the 6 um detectors no decision at ss_cold |
 | decision_errors, 1.2 mV of either sign | 0 | 0 | 0 | 0 | comparator_decision | met |
-| offset_residual, after 48 refinement cycles, worst of ten samples | 2 mV | 3.77 mV | 1.03 mV | 4.06 mV, and two samples beyond the 3 mV staircase | comparator_offset | open at tt and ff_hot |
-| offset_raw, cancellation held off, range of ten samples | reported | 0.12 to 7.9 mV | 1.0 to 7.0 mV | 1.3 to 8.7 mV | comparator_offset | reported |
-| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.34 mV | 0.20 mV | 0.58 mV | comparator_noise | printed |
-| residual with both holds started 150 mV high, low | 2 mV | 0.010, 0.011 mV | 0.003, 0.004 mV | 0.013, 0.015 mV | comparator_hold_cm | met |
-| enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, model_dc | not built |
+| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.42 mV at worst over all corners | | | comparator_offset | met |
+| offset_raw, cancellation held off, worst of ten samples | reported | 15.0 mV | | 24.5 mV at worst over all corners | comparator_offset | reported |
+| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.210 mV | 0.162 mV | 0.303 mV | comparator_noise | met |
+| enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, dc4 | not built |
 | logic rows (bench, reset, slack, routing) | | | | | logic_bench, logic_flow | not built |
 
-Other figures of the same runs: the V2T discharge time t_d is 3.5, 10.2 and 1.24 ns and its time gain k_t is 17, 98 and 3.2 ps/mV at tt, ss_cold and ff_hot (comparator_decision), against plan budgets of 9 ns at ss_cold and 15 ps/mV at ff_hot. The comparator core draws 21 uA at tt (core_current_ua of comparator_decision). The sampling gate peaks at 257, 458 and 214 Ohm over 0 to 1.2 V (sampler_switch, `--samples 0`). With 40 fF units the array settles to 0.25 LSB in 4.8, 8.8 and 3.1 ns, its step weights are within 0.02 LSB after the common gain, and the bridge node carries 0.07, 0.06 and 0.08 Cu (cdac_steps, `--samples 0`). A whole dc8 run takes about 19 minutes of one core, and `bash .ci/run` on a clean clone with an empty HOME took 31 and 37 minutes on 8 cores in two runs, ending in `SIGNOFF OPEN` with every failing item in signoff/pending.
+Rows of the project's configuration:
+
+| Row | Limit | Worst over the corners (and ten samples) | Status |
+|---|---|---|---|
+| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.081 LSB, 82.3 dB, 1.155 V, 3.9 % | met |
+| Fine step up and down | 0.1 to 0.25 mV | 0.112 to 0.336 mV | missed |
+| Coarse step up and down | 1 to 2.5 mV | 1.007 to 1.922 mV | met |
+| Coarse over fine | 4 to 10 | 3.75 to 10.7 | missed |
+| Larger over smaller of up and down steps | 1.5 | 1.47 | met |
+| Step charge over its switches' imbalance | 5 | 4.18 | missed in one sample |
+| Wrong decisions after refinement | 0 | 0 | met |
+| Offset history after signal decisions of either sign | 0.1 mV | 0.069 mV | met |
+| V2T bias current after start-up | 4 to 12 uA | 6.9 to 7.4 uA | met |
+| Residual with all holds started 150 mV high, low | 2 mV | 0.15, 0.18 mV | met |
+| Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
+
+Other figures of the same runs (comparator_decision, schematic): t_d is 6.01, 8.41 and 3.68 ns and k_t 21.5, 26.1 and 14.6 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 88 and 355 mV of headroom; the comparator core draws 30.1 uA at tt. On the extracted core the core draws about 63 uA at tt and t_d is 8.46 ns. The comparator core is drawn in 75,770 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
-The comparator core is not drawn yet, so the rows that the specification holds after extraction are judged on the schematic for now.
+### CPU time of the benches
+
+Each figure is the user time of one run of one core, from `signoff sim signoff/baudlinesar.toml BENCH --corner C` on this machine while other simulations shared its 8 cores, so they overstate an idle machine.
+
+| Bench | Runs in CI | CPU time a run |
+|---|---|---|
+| comparator_offset | 3 corners by 10 samples | 180 to 210 s |
+| comparator_decision | 3 (models) + 3 extracted (comparator_core) + 3 (planted fault) | 145 s; about 500 s extracted |
+| comparator_history | 3 | 220 s |
+| comparator_hold_cm | 3 | 460 s |
+| comparator_noise | 3 | 10 to 15 s |
+| v2t_bias_startup | 3 | 7 to 10 s |
+| front_end | 3 | 210 to 265 s |
+| sampler_switch | 3 | 160 to 205 s |
+| dc8 | 1 | about 1500 s |
+| dc4 | 3 | about 1200 to 1750 s |
+| cdac_steps, controller_smoke | not run (no row reads them) | 120 s, 140 s |
+
+The whole run is listed under ci_time in signoff/pending while it stays above the project's 45 minutes on 8 cores.
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this workplace), ngspice with XSPICE and the Icarus co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this workplace), ngspice with XSPICE and the Icarus co-simulation library, Icarus Verilog, Magic, Python 3 with numpy and pytest, GNU make, and the SKY130 PDK under `$PDK_ROOT`; the layout picture also needs the klayout module of `$PYTHON_EXE`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the controller and converts the eight DC inputs of dc8 at tt on transistors, printing each code |
-| `make test` | What CI runs: builds the controller, runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | What CI runs: builds the controller and the core's layout, runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | Draws the comparator core into build/layout with layout/comparator_core.tcl |
+| `make layout-plot` | Writes the layout picture of the documents |
+| `make half-step` | Runs dc8 at tt and dc4 at every corner at the deck's time step and at half of it, and prints the codes side by side |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI |
 | `make CORNER=ss_cold dc8` | The same conversion at another corner |
 
 `.ci/run` installs what the tests import and then runs `make test`.
@@ -72,9 +110,10 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | Folder | Content |
 |---|---|
 | circuit/ | Hand-written SPICE subcircuits, one block a file |
+| layout/ | The Magic script that draws the comparator core |
 | rtl/ | Controller, its d_cosim wrapper and an Icarus testbench |
-| benches/ | ngspice decks, one per bench, and the controller harness for the decks |
-| measure/ | Python measurement code (code error after a gain and offset fit) |
-| signoff/ | Sign-off configuration, the copy of the locked limits, and the open items |
-| tests/ | Python tests, with test inputs the project writes in tests/cases/ |
-| doc/ | Design review table and design notes |
+| benches/ | ngspice decks, one per bench, the controller harness for the decks, and the crossing corners |
+| measure/ | Python measurement code (code error after a gain and offset fit, front-end transfer and sine fit) |
+| signoff/ | Sign-off configurations, the copies of the locked limits, and the open items |
+| tests/ | Python tests; planted faults in tests/faults/, test inputs the project writes in tests/cases/ |
+| doc/ | Design review table, design notes, notes on the comparator core, the front end, the layout and the DC deck time steps, and the layout picture with its script |
