@@ -87,7 +87,7 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 | dc4 | 3 | about 1200 to 1750 s |
 | cdac_steps, controller_smoke | not run (no row reads them) | 120 s, 140 s |
 
-The whole run is listed under ci_time in signoff/pending while it stays above the project's 45 minutes on 8 cores.
+`bash .ci/run` on a clean clone with an empty HOME took 49 minutes on 8 cores and 220 CPU minutes, with three other simulations sharing the machine; it stays listed under ci_time in signoff/pending while it is above the project's 45 minutes.
 
 ## Running it
 
