@@ -111,3 +111,8 @@ Run time
 The step grid does not make dc8 cheaper. The 20 ps grid puts about 230 points a cycle into the window, twice the grid, because each temporary breakpoint sets the integration order to one and the truncation-error control then takes smaller steps through the edges. dc8 at tt took 1289 s at 20 ps and 1476 s at 10 ps, against 1490 s before, with bypass on (load time per iteration down from 5.8 to 4.5 ms in a 400 ns slice). That is far above the 10 minutes that the run-time plan allows, and a core with at least 10 ps/mV at ff_hot (about 50 ps/mV at tt) would allow a step several times larger.
 
 A grid that keeps the order was tried in dc8 at tt: two 1 pF capacitors driven in quadrature while the window is high, which hold the step near eval_step through the truncation-error control (factor 0.9/eval_step at xtrtol 7). It took 789 s with 33,526 points, but read codes 15, 160, 301, 447, 590, 735, 879, 1004 and 3.377 LSB, so it was not kept.
+
+Present converter
+-----------------
+
+The runs above predate the second comparator core and the bootstrapped sampler. With both, and the windows retuned to the new detector edges (6.45 ns at tt, 9.34 ns at ss_cold, 3.94 ns at ff_hot after the falling clock edge), `bash .ci/run` read dc4 at 0.35 LSB at tt and 0.26 LSB at ff_hot, dc8 at 20.6 LSB at tt (one wrong decision of weight 16 in the conversion of 165 mV) and no usable transfer from dc4 at ss_cold. The half-step records of the present converter are still to be made (`make half-step`).
