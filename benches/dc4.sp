@@ -8,10 +8,14 @@ dc4: four DC inputs, two beyond plus and minus 0.9 V
 * grid holds the step to eval_step from eval_begin to eval_begin + eval_window
 * after every falling clock edge of an evaluation, around the edges of small
 * inputs. The step follows the time gain and the window the discharge time of
-* each corner, which vdd tells apart (ff_hot, ss_cold, tt). Elsewhere the step
-* may grow to 5 ns. step_scale=0.5 halves the step.
+* each corner, which vdd tells apart (ff_hot, ss_cold, tt). The rest of each
+* evaluation keeps a step of eval_coarse, because a longer step carries a
+* detector edge into the phase detector's dynamic flip-flops in one jump and
+* drops its charge. Outside the evaluations the step may grow to 5 ns.
+* step_scale=0.5 halves both steps.
 .param step_scale=1
 .param eval_step={step_scale*(vdd > 1.9 ? 15p : vdd < 1.7 ? 25p : 20p)}
+.param eval_coarse={step_scale*100p}
 .param eval_begin={vdd > 1.9 ? 3.9n : vdd < 1.7 ? 8.5n : 6.1n}
 .param eval_window={vdd > 1.9 ? 0.6n : vdd < 1.7 ? 0.9n : 0.5n}
 
@@ -39,9 +43,9 @@ rreset reset_ext rst_n 1k
 * it runs at half the grid rate. clk_cmp gates the window, so the sampling and
 * purge cycles run without the grid.
 vwindow window_clock 0 pulse(0 1 {31.25n+eval_begin} 10p 10p {eval_window} 31.25n)
-bwindow window 0 v=(v(window_clock) > 0.5 && v(clk_cmp) > {0.5*vddd}) ? 1 : 0
+bwindow window 0 v=v(clk_cmp) > {0.5*vddd} ? (v(window_clock) > 0.5 ? 1 : 0.5) : 0
 agrid window grid step_grid
-.model step_grid triangle(cntl_array=[-1 0 1] freq_array=[1 1 {0.5/eval_step}] out_low=0 out_high=1 duty_cycle=0.5)
+.model step_grid triangle(cntl_array=[-1 0 0.5 1] freq_array=[1 1 {0.5/eval_coarse} {0.5/eval_step}] out_low=0 out_high=1 duty_cycle=0.5)
 rgrid grid 0 1meg
 
 * INPUT
