@@ -36,6 +36,9 @@ Comparator core
 - **Default tolerances blurred the skew between the two detector edges.** With the default reltol the same input gave skews of 11.5 and 20.8 ps in one comparator_offset run. Fix: the offset, decision and hold benches run with reltol 1e-4 and trtol 1.
 - **A faster PFD reset broke the arbiter.** Plain inverters in the reset delay cut the residual at ff_hot, but in comparator_decision at ff_hot the decision latch closed before the arbiter resolved a 4 ps skew, and dec never set. The longer delay was kept.
 
+- **Hold leakage read as 1 pA.** An operating point of comparator_leakage at tt with the holds driven gave about 2.5 pA into every hold at the default gmin of 1e-12 S, against 19 fA at 1e-18 S and below. The kit's junction models put gmin across every junction. Lower gmin fails the operating point at ss_cold (below 1e-15 S not even source stepping converges). Fix: the bench reads the currents at 2e-15 and 1e-15 S and takes them back to no gmin, which agrees with a direct 1e-21 S run within 0.1 % at tt and ff_hot.
+- **The offset benches could not be halved by tolerances.** On the first 350 ns of comparator_offset at tt (scratch copies, nominal), each evaluation takes about 300 accepted and 120 rejected time points at about 4 Newton iterations, clustered on the clock edges, the detector and PFD edges and the pump sequence, while the quiet parts already run at the 1 ns step limit. trtol 2, 3 and 7 cut the CPU by 1.3 to 2 times but moved the skews at the staircase ends by 22 to 32 ps, where the second detector edge falls into one long step, and a full run with trtol 2 moved the coarse steps by 3 % and the step over imbalance from 40 to 162. Gear integration, rshunt, itl4, abstol, vntol and reltol 1e-3 with trtol 0.2 left the iteration count within 3 %. ngspice takes an option changed during a stopped run only at the next analysis, so tolerances cannot differ between windows of one transient. The benches keep their settings.
+
 First comparator core
 ---------------------
 
