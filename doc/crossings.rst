@@ -1,0 +1,131 @@
+Crossing corners
+================
+
+The specification's corners move process, supply, temperature and the resistor and capacitor corners together. We also run each block's shortest bench once at four corners that cross them, to find a block that only works because two of them move together. The corners are defined in benches/crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Temperature
+     - Supply
+     - Resistors and capacitors
+   * - ss_cold_nominal_rc
+     - ss
+     - -20 C
+     - 1.62 V
+     - nominal
+   * - ff_hot_low_supply
+     - ff
+     - 85 C
+     - 1.62 V
+     - low
+   * - ss_low_rc
+     - ss
+     - -20 C
+     - 1.62 V
+     - low
+   * - ff_high_rc
+     - ff
+     - 85 C
+     - 1.98 V
+     - high
+
+Every figure below comes from one run of `make crossings` on the schematic blocks (sampler, array and comparator core as committed with the DC decks' bounded evaluation step, controller through the co-simulation), which writes build/crossings. The run is outside CI. No mismatch is applied.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - ss_cold_nominal_rc
+     - ff_hot_low_supply
+     - ss_low_rc
+     - ff_high_rc
+   * - comparator_decision decision_ns
+     - 12 (10.2 with the schematic margin)
+     - 7.30
+     - 4.75
+     - 5.77
+     - 5.43
+   * - comparator_decision wrong_decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_decision k_t_ps_per_mv
+     - at least 10
+     - 20.2
+     - 16.5
+     - 15.7
+     - 20.1
+   * - v2t_bias_startup bias_current_ua
+     - 4 to 12
+     - 8.51
+     - 5.87
+     - 10.06
+     - 7.39
+   * - front_end static_deviation_lsb
+     - 0.5
+     - 0.053
+     - 0.029
+     - 0.050
+     - 0.034
+   * - front_end sndr_db
+     - at least 63
+     - 82.9
+     - 79.4
+     - 79.8
+     - 81.5
+   * - front_end input_range_v
+     - at least 1.10
+     - 1.159
+     - 1.155
+     - 1.155
+     - 1.167
+   * - front_end top_parasitic_pct
+     - 9
+     - 3.50
+     - 3.91
+     - 3.91
+     - 2.83
+   * - sampler_switch terminal_max_v
+     - 1.98
+     - 1.90
+     - 1.80
+     - 1.90
+     - **2.18**
+   * - cdac_steps weight_error_lsb
+     - (plan budget)
+     - 0.017
+     - 0.019
+     - 0.020
+     - 0.014
+   * - cdac_steps settle_ns
+     -
+     - 7.86
+     - 3.12
+     - 7.03
+     - 3.84
+   * - controller_smoke code_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+What we found
+-------------
+
+- Every block works at every crossing corner, and every row but one holds.
+- The sampler's largest terminal voltage is 2.18 V at ff_high_rc, the same figure and the same device pairs as at ff_hot. It follows the 1.98 V supply, not the resistor and capacitor corner, and with a 1.62 V supply at ff_hot_low_supply it reads 1.80 V. It stays listed under sampler_terminal_voltage in signoff/pending, and the crossing adds no new case.
+- The decision time is longest at ss_cold_nominal_rc (7.30 ns) and shorter than at ss_cold (9.04 ns in the CI run), because the high-resistance corner of ss_cold raises the degeneration and lowers the bias current. The high resistors therefore belong with slow transistors for this row, which is what the specification's ss_cold does.
+- The bias current is highest at ss_low_rc (10.06 uA), inside its 4 to 12 uA range, because the low resistors raise the threshold-referenced current.
+- The array settles slowest at the slow corners (7.86 ns at ss_cold_nominal_rc), well inside the 31.25 ns cycle.
+
+Nothing was mended after these runs, so no row was added to the project's configuration.
