@@ -4,6 +4,11 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum
 .ends cmp_inv
 
+.subckt cmp_inv2 a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94             $ twice cmp_inv, for long wires
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ twice cmp_inv
+.ends cmp_inv2
+
 .subckt cmp_inv_slow a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ long channel for delay
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ long channel for delay
@@ -90,7 +95,7 @@ xsetp winp lock_n set_n vdda vssa cmp_nand2
 xsetn winn lock_n clr_n vdda vssa cmp_nand2
 xlatp set_n decb decq vdda vssa cmp_nand2
 xlatn clr_n decq decb vdda vssa cmp_nand2
-xdecbuf decb dec vdda vssa cmp_inv
+xdecbuf decb dec vdda vssa cmp_inv2
 
 * DECIDED FLAG
 * Set by the lock pulse, so both edges are in and the latch is closed, and

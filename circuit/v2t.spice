@@ -56,7 +56,7 @@ xdegp sp tail vssa sky130_fd_pr__res_high_po w=0.35 l=2                         
 xdetp ep ap vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ wide for matching, as the bias reference
 xclrp ep clkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ detector reset
 xbufp1 ep epb vdda vssa cmp_inv
-xbufp2 epb tp vdda vssa cmp_inv
+xbufp2 epb tp vdda vssa cmp_inv2
 
 * N SIDE
 xpren an clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ as p side
@@ -68,7 +68,7 @@ xdegn sn tail vssa sky130_fd_pr__res_high_po w=0.35 l=2                         
 xdetn en an vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ as p side
 xclrn en clkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ as p side
 xbufn1 en enb vdda vssa cmp_inv
-xbufn2 enb tn vdda vssa cmp_inv
+xbufn2 enb tn vdda vssa cmp_inv2
 
 
 .ends v2t

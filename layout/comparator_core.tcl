@@ -284,6 +284,25 @@ proc draw_inverter {name l} {
     end_cell $name
 }
 
+# Two inverters in parallel, outputs joined in the middle gap and gates on
+# a metal 2 jumper.
+proc draw_inverter2 {} {
+    begin_cell cmp_inv2 [cell_width 2]
+    bands {{xn1 0.42 0.15} {xn2 0.42 0.15}} {{xp1 0.84 0.15} {xp2 0.84 0.15}}
+    gate_strap xn1 xp1
+    gate_strap xn2 xp2
+    jumper [px xn1.g0] [py xn1.g0] [px xn2.g0] [py xn2.g0] [py xn1.g0]
+    to_rail xn1.s0 0.35 vss
+    to_rail xn2.s1 [right_edge 2] vss
+    to_rail xp1.s0 0.35 vdd
+    to_rail xp2.s1 [right_edge 2] vdd
+    band_strap xn1.s1 xn2.s0
+    band_strap xp1.s1 xp2.s0
+    wire metal1 0.17 [gap 0] [py xn1.s1] [gap 0] [py xp1.s1]
+    ports cmp_inv2 [list a [px xn1.g0] 2.8 y [gap 0] 2.8]
+    end_cell cmp_inv2
+}
+
 # ARBITER FILTER
 proc draw_mefilter {} {
     begin_cell cmp_mefilter 2.8
@@ -432,6 +451,7 @@ proc draw_cells {} {
     draw_tgate
     draw_inverter cmp_inv 0.15
     draw_inverter cmp_inv_slow 0.5
+    draw_inverter2
     draw_mefilter
     draw_nand2
     draw_nand3
@@ -482,6 +502,7 @@ proc row {x items} {
 
 array set stubs {}
 array set tracks {}
+set shields 900
 
 # A net on one metal 4 track at height track, reaching each pin through a
 # metal 3 stub. Stubs and tracks of other nets may not come too close.
@@ -612,7 +633,7 @@ proc draw_pfd {} {
     begin_block pfd
     set width [row 0 {cmp_tspc xffp cmp_tspc xffn cmp_nand2 xboth cmp_inv_slow xdel1 cmp_inv_slow xdel2
         cmp_nand2 xrst cmp_nand2 xmutp cmp_nand2 xmutn cmp_mefilter xfilp cmp_mefilter xfiln cmp_nand2 xsetp
-        cmp_nand2 xsetn cmp_nand2 xlatp cmp_nand2 xlatn cmp_inv xdecbuf cmp_nand2 xdoneset cmp_nand2 xdoneclr}]
+        cmp_nand2 xsetn cmp_nand2 xlatp cmp_nand2 xlatn cmp_inv2 xdecbuf cmp_nand2 xdoneset cmp_nand2 xdoneclr}]
     set ::cellwidth(pfd) $width
     net rst 0.3 {xffp.r xffn.r xrst.y}
     net gn 0.3 {xmutn.y xmutp.b xfiln.g xfilp.other}
@@ -856,6 +877,21 @@ proc riser {name lane groups} {
 }
 
 
+# A ground track with no pins, from a supply lane to x2, that screens a hold
+# track from its switching neighbours.
+proc shield {name track lane x2} {
+    foreach key [array names ::tracks] {
+        lassign $::tracks($key) ty tleft tright
+        if {[regsub {\.[0-9]+$} $key ""] ne $name && abs($ty - $track) < 0.62 && $tleft < $x2 + 0.65 && $tright > $lane - 0.65} {
+            error "shield at $track comes too close to the track of $key"
+        }
+    }
+    set ::tracks($name.[incr ::shields]) [list $track $lane $x2]
+    via via3 $lane $track
+    wire metal4 0.34 $lane $track $x2 $track
+}
+
+
 # High-resistance poly in its own cell, long ones folded into segments. The two
 # heads leave on stems toward the nearer edge, the body from a stub of local
 # interconnect off the ring's left side.
@@ -1003,7 +1039,7 @@ proc place_v2t {} {
             set ::pinedge(rail.vss) bottom
             set ::pin(rail.vdd) [list [expr {$x + 0.3}] [expr {$y + $::row_height}] metal1]
             set ::pinedge(rail.vdd) top
-            foreach {cell instance} {cmp_inv xbufp1 cmp_inv xbufp2 cmp_inv xbufn1 cmp_inv xbufn2 cmp_nand2 xboth cmp_inv xclkinv} {
+            foreach {cell instance} {cmp_inv xbufp1 cmp_inv2 xbufp2 cmp_inv xbufn1 cmp_inv2 xbufn2 cmp_nand2 xboth cmp_inv xclkinv} {
                 leaf $cell $instance $x $y
                 set x [expr {$x + $::cellwidth($cell)}]
             }
@@ -1036,14 +1072,22 @@ proc place_v2t {} {
     }
 }
 
-# A lane continued to the top edge of the block and labelled there as a port.
-proc lane_port {name lane index} {
-    set low [lindex [lsort -real [lmap key [array names ::tracks $name.*] {lindex $::tracks($key) 0}]] 0]
-    wire metal3 0.42 $lane $low $lane $::block_top
-    box [expr {$lane - 0.15}]um [expr {$::block_top - 0.15}]um [expr {$lane + 0.15}]um [expr {$::block_top + 0.15}]um
+# A lane continued to the top or bottom edge of the block and labelled there
+# as a port.
+proc lane_port {name lane index {edge top}} {
+    set heights [lsort -real [lmap key [array names ::tracks $name.*] {lindex $::tracks($key) 0}]]
+    if {$edge eq "top"} {
+        set from [lindex $heights 0]
+        set end $::block_top
+    } else {
+        set from [lindex $heights end]
+        set end $::block_bottom
+    }
+    wire metal3 0.42 $lane $from $lane $end
+    box [expr {$lane - 0.15}]um [expr {$end - 0.15}]um [expr {$lane + 0.15}]um [expr {$end + 0.15}]um
     label $name c metal3
     port make $index
-    set ::cellpin($::current_cell,$name) [list $lane $::block_top metal3 top]
+    set ::cellpin($::current_cell,$name) [list $lane $end metal3 $edge]
 }
 
 # A port labelled on its lane's lowest track, for the top cell, whose ports
@@ -1082,44 +1126,46 @@ proc draw_v2t_block {} {
     place_v2t
     set ::block_top [expr {$::v2t_top + 2.0}]
     # TRACKS OF THE V2T BLOCK
-    net an 6.51 {xcoarsen1.d xinputn1.d xfinen.d xinputn2.d xcoarsen2.d xpren.d xcapn.top xdetn.g}
+    net an 10.01 {xcoarsen1.d xinputn1.d xfinen.d xinputn2.d xcoarsen2.d xpren.d xcapn.top xdetn.g}
     net ap 8.61 {xcoarsep1.d xinputp1.d xfinep.d xinputp2.d xcoarsep2.d xprep.d xcapp.top xdetp.g}
     net clkb 18.41 {xclkinv.y xclrp.g xclrn.g}
-    net en 40.31 {xdetn.d xclrn.d xbufn1.a}
+    net en 31.4 {xdetn.d xclrn.d xbufn1.a}
     net enb 36.81 {xbufn1.y xbufn2.a}
-    net ep 39.61 {xdetp.d xclrp.d xbufp1.a}
+    net ep 30.0 {xdetp.d xclrp.d xbufp1.a}
     net epb 36.81 {xbufp1.y xbufp2.a}
-    net inn -2.35 {xinputn1.g xinputn2.g port.inn}
-    net inp -3.05 {xinputp1.g xinputp2.g port.inp}
-    net sn 10.01 {xcoarsen1.s xinputn1.s xfinen.s xinputn2.s xcoarsen2.s xdegn.a}
+    net inn -1.65 {xinputn1.g xinputn2.g port.inn}
+    net inp -2.35 {xinputp1.g xinputp2.g port.inp}
+    net sn 11.41 {xcoarsen1.s xinputn1.s xfinen.s xinputn2.s xcoarsen2.s xdegn.a}
     net sp 7.21 {xcoarsep1.s xinputp1.s xfinep.s xinputp2.s xcoarsep2.s xdegp.a}
     net supm 46.61 {xsup1.d xsup2.s}
     net tail 38.91 {xdegp.b xdegn.b xtclk.d}
-    net tdrain 44.51 {xtstop.s xtail.d}
+    net tdrain 48.71 {xtstop.s xtail.d}
     net tmid 43.11 {xtclk.s xtstop.d}
-    riser both_n -12.5 {41.01 {xboth.y} 65.32 {xtstop.g}}
-    riser clk -8.5 {38.21 {xclkinv.a xprep.g xpren.g} 63.22 {xtclk.g}}
-    riser dref -4.5 {47.31 {xref.d xsink.d xstart.d} 70.22 {xcdref.top} 61.12 {xfol.g}}
-    riser gref -9.5 {45.21 {xfol.s xfol.b} 69.52 {xrbias.b} 63.92 {xref.g}}
-    riser holdcn -10.5 {-3.75 {xcoarsen1.g xcoarsen2.g}}
-    riser holdcp -5.5 {-1.65 {xcoarsep1.g xcoarsep2.g}}
-    riser holdfn -16.5 {-5.15 {xfinen.g}}
-    riser holdfp -15.5 {-4.45 {xfinep.g}}
-    riser mdio -6.5 {46.61 {xfol.d xdio.d} 61.82 {xdio.g xsink.g xsdn.g xnmir.g}}
-    riser nbias -3.5 {48.01 {xtdio.d xpcopy.d} 70.92 {xcnbias.top} 60.42 {xtail.g xtdio.g}}
-    riser pbias -7.5 {45.91 {xnmir.d xpdio.d} 62.52 {xpdio.g xpcopy.g}}
-    riser sup -11.5 {43.81 {xsup2.d xsdn.d} 64.62 {xstart.g}}
-    riser tn -14.5 {42.41 {xbufn2.y xboth.b}}
-    riser tp -13.5 {41.71 {xbufp2.y xboth.a}}
-    riser vdda -2.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.32 {xrbias.a}}
-    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 48.71 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.62 {xcdref.bot xcnbias.bot} 59.72 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.85 {xrbias.body}}
+    riser both_n -15.5 {41.71 {xboth.y} 64.62 {xtstop.g}}
+    riser clk -14.5 {38.21 {xclkinv.a xprep.g xpren.g} 65.32 {xtclk.g}}
+    riser dref -3.5 {47.31 {xref.d xsink.d xstart.d} 70.22 {xcdref.top} 60.42 {xfol.g}}
+    riser gref -2.5 {45.21 {xfol.s xfol.b} 69.52 {xrbias.b} 62.52 {xref.g}}
+    riser holdcn -11.5 {-4.45 {xcoarsen1.g xcoarsen2.g}}
+    riser holdcp -8.5 {-3.75 {xcoarsep1.g xcoarsep2.g}}
+    riser holdfn -10.5 {-5.85 {xfinen.g}}
+    riser holdfp -9.5 {-5.15 {xfinep.g}}
+    riser mdio -4.5 {46.61 {xfol.d xdio.d} 61.12 {xdio.g xsink.g xsdn.g xnmir.g}}
+    riser nbias -7.5 {48.01 {xtdio.d xpcopy.d} 70.92 {xcnbias.top} 63.92 {xtail.g xtdio.g}}
+    riser pbias -5.5 {45.91 {xnmir.d xpdio.d} 61.82 {xpdio.g xpcopy.g}}
+    riser sup -6.5 {44.51 {xsup2.d xsdn.d} 63.22 {xstart.g}}
+    riser tn -16.5 {42.41 {xbufn2.y xboth.b}}
+    riser tp -13.5 {41.01 {xbufp2.y xboth.a}}
+    riser vdda -12.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.32 {xrbias.a}}
+    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 43.81 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.62 {xcdref.bot xcnbias.bot} 59.72 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.85 {xrbias.body}}
     set index 1
     edge_label inp port.inp bottom $index
     incr index
     edge_label inn port.inn bottom $index
     incr index
-    foreach {name lane} {holdcp -5.5 holdcn -10.5 holdfp -15.5 holdfn -16.5 clk -8.5 tp -13.5 tn -14.5 vdda -2.5 vssa -1.5} {
-        lane_port $name $lane $index
+    # Ports leave the lower edge, which faces the phase detector once the core
+    # places the block upside down.
+    foreach {name lane} {holdcp -8.5 holdcn -11.5 holdfp -9.5 holdfn -10.5 clk -14.5 tp -13.5 tn -16.5 vdda -12.5 vssa -1.5} {
+        lane_port $name $lane $index bottom
         incr index
     }
     # END OF TRACKS
@@ -1181,7 +1227,7 @@ proc draw_pump_block {} {
     set ::block_top [expr {$::pump_top + 2.0}]
     set right [expr {2 * $::cellwidth(cmp_step_group) + 4.0}]
     foreach y $::pump_rows {
-        rails_to_lanes $y -1.5 -2.5 $right
+        rails_to_lanes $y -1.5 -7.5 $right
     }
     # TRACKS OF THE PUMP BLOCK
     net cka_n 6.05 {xcka.y xph1.a}
@@ -1195,37 +1241,43 @@ proc draw_pump_block {} {
     net ph1x 8.15 {xph1d1.y xph1d2.a}
     net ph2d 6.05 {xph2d2.y xph1.b}
     net ph2x 6.75 {xph2d1.y xph2d2.a}
-    riser clk -15.5 {14.45 {xclkb.a xcka.a} 53.45 {xcreg.c}}
-    riser coarse -25.5 {51.35 {xcreg.d}}
-    riser csel -4.5 {28.45 {xgroupa.csel xgroupb.csel} 6.75 {xcseli.a} 76.95 {xcreg.q}}
-    riser csel_n -5.5 {27.75 {xgroupa.csel_n xgroupb.csel_n} 7.45 {xcseli.y xph1c.b xph2c.b}}
+    riser clk -15.5 {14.45 {xclkb.a xcka.a} 52.75 {xcreg.c}}
+    riser coarse -25.5 {50.65 {xcreg.d}}
+    riser csel -13.5 {22.85 {xgroupa.csel xgroupb.csel} 6.75 {xcseli.a} 76.95 {xcreg.q}}
+    riser csel_n -14.5 {22.15 {xgroupa.csel_n xgroupb.csel_n} 7.45 {xcseli.y xph1c.b xph2c.b}}
     riser dec -21.5 {18.65 {xdeci.a xgob.c}}
     riser done -24.5 {20.75 {xgoa.a xgob.a}}
     riser goa -22.5 {23.55 {xgroupa.go} 19.35 {xgoai.y}}
-    riser gob -3.5 {29.15 {xgroupb.go} 6.05 {xgobi.y}}
+    riser gob -8.5 {29.15 {xgroupb.go} 6.05 {xgobi.y}}
     riser hold_rst -23.5 {-1.05 {xpresetcp.on xpresetcn.on xpresetfp.on xpresetfn.on} 20.05 {xrsti.a}}
-    riser holdcn -6.5 {27.05 {xgroupa.holdcd xgroupb.holdcu} 8.15 {xpresetcn.a} 58.35 {xcmcoarse.holdn}}
-    riser holdcp -7.5 {26.35 {xgroupa.holdcu xgroupb.holdcd} 8.85 {xpresetcp.a} 57.65 {xcmcoarse.holdp}}
-    riser holdfn -13.5 {24.95 {xgroupa.holdfd xgroupb.holdfu} 13.05 {xpresetfn.a} 54.85 {xcmfine.holdn}}
-    riser holdfp -14.5 {24.25 {xgroupa.holdfu xgroupb.holdfd} 13.75 {xpresetfp.a} 54.15 {xcmfine.holdp}}
-    riser ph1 -19.5 {17.25 {xph1.y xph1d1.a xph1i.a} 52.75 {xcmfine.ph1}}
+    riser holdcn -3.5 {27.75 {xgroupa.holdcd xgroupb.holdcu} 10.95 {xpresetcn.a} 58.35 {xcmcoarse.holdn}}
+    riser holdcp -2.5 {27.05 {xgroupa.holdcu xgroupb.holdcd} 10.25 {xpresetcp.a} 57.65 {xcmcoarse.holdp}}
+    riser holdfn -6.5 {25.65 {xgroupa.holdfd xgroupb.holdfu} 8.85 {xpresetfn.a} 56.25 {xcmfine.holdn}}
+    riser holdfp -5.5 {24.95 {xgroupa.holdfu xgroupb.holdfd} 8.15 {xpresetfp.a} 55.55 {xcmfine.holdp}}
+    riser ph1 -19.5 {17.25 {xph1.y xph1d1.a xph1i.a} 52.05 {xcmfine.ph1}}
     riser ph1_n -17.5 {15.85 {xph1i.y xph1c.a} 79.05 {xcmfine.ph1_n}}
-    riser ph1c -9.5 {10.25 {xph1c.y xph1ci.a} 56.25 {xcmcoarse.ph1}}
-    riser ph1c_n -10.5 {10.95 {xph1ci.y} 77.65 {xcmcoarse.ph1_n}}
-    riser ph2 -20.5 {17.95 {xph2.y xph2d1.a xph2i.a} 52.05 {xcmfine.ph2}}
+    riser ph1c -9.5 {13.05 {xph1c.y xph1ci.a} 54.15 {xcmcoarse.ph1}}
+    riser ph1c_n -10.5 {13.75 {xph1ci.y} 77.65 {xcmcoarse.ph1_n}}
+    riser ph2 -20.5 {17.95 {xph2.y xph2d1.a xph2i.a} 51.35 {xcmfine.ph2}}
     riser ph2_n -18.5 {16.55 {xph2i.y xph2c.a} 79.75 {xcmfine.ph2_n}}
-    riser ph2c -11.5 {11.65 {xph2c.y xph2ci.a} 55.55 {xcmcoarse.ph2}}
+    riser ph2c -11.5 {11.65 {xph2c.y xph2ci.a} 53.45 {xcmcoarse.ph2}}
     riser ph2c_n -12.5 {12.35 {xph2ci.y} 78.35 {xcmcoarse.ph2_n}}
     riser refine -16.5 {15.15 {xgoa.b xgob.b xcka.b xckb.b}}
-    riser vcom -8.5 {25.65 {xgroupa.vcom xgroupb.vcom} 9.55 {xpresetcp.b xpresetcn.b xpresetfp.b xpresetfn.b} 56.95 {xcmcoarse.vcom xcmfine.vcom}}
+    riser vcom -4.5 {26.35 {xgroupa.vcom xgroupb.vcom} 9.55 {xpresetcp.b xpresetcn.b xpresetfp.b xpresetfn.b} 56.95 {xcmcoarse.vcom xcmfine.vcom}}
     set index 1
-    foreach {name lane} {done -24.5 dec -21.5 refine -16.5 coarse -25.5 clk -15.5 holdcp -7.5 holdcn -6.5 holdfp -14.5 holdfn -13.5 vcom -8.5 hold_rst -23.5} {
-        lane_port $name $lane $index
+    # The phase detector's nets leave the lower edge, which faces it.
+    foreach {name lane edge} {done -24.5 bottom dec -21.5 bottom refine -16.5 bottom coarse -25.5 top clk -15.5 bottom
+        holdcp -2.5 top holdcn -3.5 top holdfp -5.5 top holdfn -6.5 top vcom -4.5 top hold_rst -23.5 bottom} {
+        lane_port $name $lane $index $edge
         incr index
     }
     # END OF TRACKS
+    # ground tracks beside the hold tracks
+    foreach y {24.25 28.45 54.85} {
+        shield vssa $y -1.5 $right
+    }
     supply_lane vssa -1.5 0 12
-    supply_lane vdda -2.5 $::row_height 13
+    supply_lane vdda -7.5 $::row_height 13
     set ::cellbox(pump_block) [list $::block_bottom $::block_top]
     set ::cellwidth(pump_block) $right
     save pump_block
@@ -1243,7 +1295,9 @@ proc place_core {} {
     lassign $::core_channel first second third
     set ::core_channels {}
     lassign $::cellbox(v2t_block) bottom top
-    leaf v2t_block xv2t $::core_x [expr {-$bottom}]
+    # V2T upside down, so that tp, tn and the hold lines start next to the
+    # phase detector
+    leaf v2t_block xv2t $::core_x [expr {-$bottom}] 0 1
     set y [expr {$top - $bottom}]
     lappend ::core_channels [list $y [expr {$y + $first}]]
     set y [expr {$y + $first}]
@@ -1276,29 +1330,29 @@ proc draw_core {} {
     begin_block comparator_core
     place_core
     set ::block_top $::core_top
-    rails_to_lanes $::pfd_y 31.0 30.0 $::core_x
+    rails_to_lanes $::pfd_y 31.0 26.0 $::core_x
     # TRACKS OF THE CORE
-    riser clk_cmp 23.0 {166.55 {xpfd.clk} 155.35 {xv2t.clk} 296.85 {xpump.clk}}
-    riser coarse 19.0 {298.25 {xpump.coarse}}
-    riser dec 26.0 {178.15 {xpfd.dec} 294.75 {xpump.dec}}
-    riser done 27.0 {177.45 {xpfd.done} 294.05 {xpump.done}}
-    riser hold_rst 18.0 {298.95 {xpump.hold_rst}}
-    riser holdcn 25.0 {153.95 {xv2t.holdcn} 317.85 {xholdcn.top} 295.45 {xpump.holdcn}}
-    riser holdcp 24.0 {154.65 {xv2t.holdcp} 317.15 {xholdcp.top} 296.15 {xpump.holdcp}}
-    riser holdfn 29.0 {152.55 {xv2t.holdfn} 319.25 {xholdfn.top} 292.65 {xpump.holdfn}}
-    riser holdfp 28.0 {153.25 {xv2t.holdfp} 318.55 {xholdfp.top} 293.35 {xpump.holdfp}}
-    riser refine 20.0 {297.55 {xpump.refine}}
-    riser tn 22.0 {156.05 {xv2t.tn} 178.85 {xpfd.tn}}
-    riser tp 21.0 {156.75 {xv2t.tp} 179.55 {xpfd.tp}}
-    riser vcom 17.0 {299.65 {xpump.vcom}}
-    riser vdda 30.0 {157.45 {xv2t.vdda} 300.35 {xpump.vdda}}
-    riser vssa 31.0 {151.85 {xv2t.vssa} 319.95 {xholdcp.bot xholdcn.bot xholdfp.bot xholdfn.bot xholddl.top xholddl.bot xholddr.top xholddr.bot} 291.95 {xpump.vssa}}
+    riser clk_cmp 20.0 {166.55 {xpfd.clk} 152.55 {xv2t.clk} 183.05 {xpump.clk}}
+    riser coarse 23.0 {294.75 {xpump.coarse}}
+    riser dec 22.0 {181.65 {xpfd.dec xpump.dec}}
+    net done 180.25 {xpfd.done xpump.done}
+    riser hold_rst 25.0 {184.45 {xpump.hold_rst}}
+    riser holdcn 28.0 {154.65 {xv2t.holdcn} 317.85 {xholdcn.top} 298.25 {xpump.holdcn}}
+    riser holdcp 27.0 {155.35 {xv2t.holdcp} 317.15 {xholdcp.top} 297.55 {xpump.holdcp}}
+    riser holdfn 30.0 {156.75 {xv2t.holdfn} 319.25 {xholdfn.top} 299.65 {xpump.holdfn}}
+    riser holdfp 29.0 {156.05 {xv2t.holdfp} 318.55 {xholdfp.top} 298.95 {xpump.holdfp}}
+    riser refine 24.0 {183.75 {xpump.refine}}
+    riser tn 19.0 {151.85 {xv2t.tn} 178.85 {xpfd.tn}}
+    riser tp 17.0 {153.25 {xv2t.tp} 177.45 {xpfd.tp}}
+    riser vcom 18.0 {296.15 {xpump.vcom}}
+    riser vdda 26.0 {153.95 {xv2t.vdda} 296.85 {xpump.vdda}}
+    riser vssa 31.0 {157.45 {xv2t.vssa} 319.95 {xholdcp.bot xholdcn.bot xholdfp.bot xholdfn.bot xholddl.top xholddl.bot xholddr.top xholddr.bot} 300.35 {xpump.vssa}}
     set index 1
     edge_label inp xv2t.inp bottom $index
     incr index
     edge_label inn xv2t.inn bottom $index
     incr index
-    foreach {name lane} {vcom 17.0 clk_cmp 23.0 refine 20.0 coarse 19.0 hold_rst 18.0 dec 26.0 vdda 30.0 vssa 31.0} {
+    foreach {name lane} {vcom 18.0 clk_cmp 20.0 refine 24.0 coarse 23.0 hold_rst 25.0 dec 22.0 vdda 26.0 vssa 31.0} {
         lane_label $name $lane $index
         incr index
     }
