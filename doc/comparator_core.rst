@@ -8,7 +8,7 @@ V2T
 
 Each side discharges a 250 fF MIM timing capacitor (11 x 11 um) from VDDA through a native input device (sky130_fd_pr__nfet_03v3_nvt, L = 0.5 um). Input, coarse and fine compensation devices are built from one 0.84 x 0.5 um unit with m = 28, 6 and 1 (mult equal to m), and share drain and source on their side. Each source reaches a common tail node through 2.2 kOhm of res_high_po. The tail is 29 units of a 0.42 x 0.5 um nfet_01v8 with a static gate. Two switches sit in series with its drain: one closed by clk_cmp and one opened once both detectors have fired, so the side that fires first keeps discharging and the skew is not halved.
 
-Each timing node drives a pfet_01v8 common-source detector (6 x 0.15 um) whose output is reset while clk_cmp is low, followed by two inverters to tp and tn. The detector is wide because its threshold mismatch reaches the input multiplied by V_eff over the detector swing (about 0.6 at ff_hot), and a 1 x 0.15 um detector gave raw offsets up to 33 mV in ten samples. The channel stays at 0.15 um, because a longer pfet_01v8 has a threshold 0.2 to 0.3 V higher and would raise the swing and the reference current with it.
+Each timing node drives a pfet_01v8 common-source detector (6 x 0.15 um) whose output is reset while clk_cmp is low, followed by two inverters to tp and tn. The second inverter, like the one that drives dec, is of double strength (cmp_inv2), because tp, tn and dec each carry 35 to 45 fF of wiring in the drawn core. The detector is wide because its threshold mismatch reaches the input multiplied by V_eff over the detector swing (about 0.6 at ff_hot), and a 1 x 0.15 um detector gave raw offsets up to 33 mV in ten samples. The channel stays at 0.15 um, because a longer pfet_01v8 has a threshold 0.2 to 0.3 V higher and would raise the swing and the reference current with it.
 
 The tail current is referenced to the threshold of the detector device. A pfet_01v8 of the detector's size (6 x 0.15 um) sets its source-gate voltage across 450 um of res_high_po (about 1.4 uA), a wide pfet_01v8_lvt follower in its own well carries that current into an nfet_01v8_lvt diode, and long mirrors copy it, doubled, into a one-unit tail diode. The discharge time is then C times the detector swing over a current that follows the same swing, so only the MIM and the resistor spread over corners. A weak pull-up (two 0.42 x 15 um devices) and a start-up device pull the reference drain low until the mirror diode conducts.
 

@@ -86,10 +86,58 @@ Layout
 
 - **The first drawn core was 60 % slower than its schematic.** The decision at tt went from 6.3 to 11.5 ns and no decision came at ss_cold (comparator_core configuration, extracted). The timing nodes carried 100 fF of wiring because the native drains, the precharge device, the timing capacitor and the detector sat in four channels joined through a lane. Fix: the natives are placed upside down, so their drains face the row of precharge devices, detectors and timing capacitors, and each timing node runs on one track (48 fF), and the detector buffers sit beside the detectors.
 - **Script slips met while drawing.** A procedure named port hid Magic's own command; a generated device saved by loading it left Magic in that cell; the drain bar of a device with an odd number of fingers missed its last drain; a gate bar over tall source and drain pads shorted them; stubs of one net closer than the metal 3 spacing needed a bridge; a MIM lead needs 1.2 um to the bottom plate; the wide PMOS wells of the NOR cell left a notch below the n-well band between neighbours.
+- **The clock kicked the V2T bias.** The gref and pbias lanes ran beside the clock lane of the V2T block (6.8 and 6.0 fF). In comparator_decision at ss_cold on the extracted core (a scratch copy of the bench that saves the inner nodes, not committed), each rising clock edge lifted gref by up to 240 mV and pbias by 110 mV. The reference never settled (gref 1.04 V against 0.84 V on the schematic, dref 0.60 V against 0.31 V), and pbias relaxed through every evaluation, so the copy into the tail gate sagged and the timing nodes reached 0.75 V 1.55 ns later than on the schematic. Fix: the bias lanes and tracks sit between ground and nbias, away from clk, both_n and the tail drain. The reference then holds its schematic operating point, and the delay to 0.75 V drops to 0.68 ns.
+- **Hold lines beside switching nets.** holdcn ran beside dec (10.4 fF) and csel_n (17.1 fF), and holdcp and holdfp beside clk_cmp (18.4 and 17.4 fF). A dec edge moves holdcn by about 14 mV, or 3 mV at the input through the coarse pair, so each decision pushed the next one. The csel_n edge at the end of the coarse phase moves holdcn by about 23 mV (5 mV at the input), which the fine steps cannot take back. At ss_cold the -1.2 mV decision that follows a +1.2 mV one came out wrong, so dec stayed high and the measure reported no decision. Fix: each hold lane and track has only a hold line, ground, the supply or vcom beside it, and the pump channels carry ground tracks between the hold tracks and the step-group controls. tp and tn no longer run side by side either (24 fF between them before, 7 fF after). No wrong decision has come out since.
+- **The logic between the timing nodes and dec was three times slower than on the schematic.** With the lanes fixed, the chain from a timing node at 0.75 V to dec took 4.07 ns against 1.14 ns (table below). Every stage is a minimum gate that drives wiring, and the long nets were tp and tn (53 and 50 fF), dec (64 fF) and the detector outputs (14 fF each). Fix: the detector outputs run inside the detector row (9 fF), the phase detector's nets leave the pump on the edge that faces it (dec 35 fF, done 38 fF), tp, tn and dec are driven by double-strength inverters, and the V2T block is placed upside down so that tp, tn and the hold lines leave it toward the phase detector (tp 45 fF).
+- **The extracted core draws about twice the schematic's current** (61 to 65 uA against 29 to 35 uA in comparator_decision at the three corners). The kicked bias was not the cause, because the current stayed at 65 uA once the bias held its operating point. The nets that toggle in every evaluation (tp, tn, done, both_n, the detector outputs and buffers, the clock inverters and the phase detector's nets) carry about 280 fF of wiring, which costs 16 uA at 1.8 V and 32 MHz, and the wiring of the two timing nodes (94 fF) recharged in every precharge costs about 3 uA more. We expect the remaining 11 uA to be short-circuit current in the slower edges, but did not separate it.
+- **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV.
+- **Up and down steps differ on the extracted core (open).** The run above reads coarse steps of 1.94 mV up and 1.33 mV down and fine steps of 0.328 and 0.251 mV (step over imbalance 3.77), where the schematic reads 1.30 and 1.29 mV and 0.222 and 0.218 mV. The two step groups are mirror images, so the cause must lie outside them. Candidates are the go nets of the two groups, which carry 26 and 43 fF, and the later decision of the drawn core, which leaves the step sequence about 2 ns less before the clock falls. Neither has been traced.
+
+.. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
+   :header-rows: 1
+
+   * - Edge
+     - Schematic
+     - First extracted
+     - Lanes reordered
+     - V2T upside down
+   * - ap at 0.75 V
+     - 7.91
+     - 9.46
+     - 8.59
+     - 8.59
+   * - ep at half supply
+     - 8.04
+     - 10.35
+     - 9.44
+     - 9.24
+   * - tp
+     - 8.39
+     - 11.44
+     - 10.54
+     - 10.10
+   * - dec
+     - 9.05
+     - 13.50
+     - 12.66
+     - 11.72
+
+Attempts on decision_time, extracted
+------------------------------------
+
+The row is the decision of comparator_decision on the extracted core at every corner, at most 12 ns. The schematic reads 6.41, 9.01 and 3.98 ns at tt, ss_cold and ff_hot (`signoff sim signoff/baudlinesar.toml comparator_decision`), so it keeps 25 % of margin at ss_cold. The first three attempts and the last ran `signoff run signoff/comparator_core.toml`, the others `signoff sim` of the scratch copy that saves the inner nodes, with the core's layout.
+
+#. The first layout gave no decision at ss_cold and 11.45 ns at tt.
+#. Natives upside down, one track for each timing node and the timing capacitors beside the detectors gave no decision at ss_cold (t_d 12.0 ns) and 10.37 ns at tt.
+#. Detector buffers beside the detectors gave 13.60 ns at ss_cold with 1 um detector reference devices (9.82 ns at tt, 7.06 ns at ff_hot), and no decision at ss_cold with the present 6 um ones.
+#. Lanes and tracks reordered around the hold lines, the bias nets, tp and tn gave 12.62 ns at ss_cold and no wrong decision.
+#. Detector outputs inside the detector row and the phase detector's nets on the pump's lower edge gave 12.16 ns at ss_cold.
+#. Double-strength inverters on tp, tn and dec (schematic and layout) gave 11.73 ns at ss_cold.
+#. The V2T block upside down gave 11.68 ns at ss_cold, 8.46 ns at tt and 5.78 ns at ff_hot.
+#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met.
 
 Rows still missed after three recorded attempts
 -----------------------------------------------
 
-- **decision_time on the extracted core at ss_cold** (`signoff run signoff/comparator_core.toml`): first layout, no decision at ss_cold (tt 11.45 ns); natives upside down with one-track timing nodes and the timing capacitors beside the detectors, no decision at ss_cold (t_d 12.0 ns, tt 10.37 ns); detector buffers beside the detectors, 13.60 ns (tt 9.82, ff_hot 7.06). The layout adds about 3 ns of t_d and doubles the core current through wiring on the source, tail and logic nets; the next step is a denser native array and more tail current, so the schematic keeps more than 15 % of margin.
 - **sampler_terminal_voltage** (largest voltage across two terminals of a sampler device, 1.98 V): 2.32 V at tt in the first bootstrapped switch, 2.23 V at ff_hot with the drive pulled up straight from samp, 2.18 V at ff_hot with a long clamp device. The worst pairs are the drive node against the p-well and the middle of the gate pull-down on the n side at the start of hold; about 15 more pairs reach 2.03 to 2.17 V through inverter outputs that overshoot a rail on fast edges.
 - **Fine offset step and coarse/fine ratio** (comparator_offset, ten samples): a 0.42 um native unit gave fine steps of 0.126 to 0.355 mV; a 0.84 um unit 0.10 to 0.31 mV; wider detectors and reference 0.113 to 0.365 mV, with ratios of 3.3 to 11.5. The fine pair is one native unit with about 16 mV of threshold sigma, and the edge term of the 1.4 um step capacitor moves its value 1.28 times between the capacitor corners while the hold moves 1.7 %. Holds built from units of the step capacitor's size and a fine pair of two units are the next step.
