@@ -89,9 +89,9 @@ Layout
 - **The clock kicked the V2T bias.** The gref and pbias lanes ran beside the clock lane of the V2T block (6.8 and 6.0 fF). In comparator_decision at ss_cold on the extracted core (a scratch copy of the bench that saves the inner nodes, not committed), each rising clock edge lifted gref by up to 240 mV and pbias by 110 mV. The reference never settled (gref 1.04 V against 0.84 V on the schematic, dref 0.60 V against 0.31 V), and pbias relaxed through every evaluation, so the copy into the tail gate sagged and the timing nodes reached 0.75 V 1.55 ns later than on the schematic. Fix: the bias lanes and tracks sit between ground and nbias, away from clk, both_n and the tail drain. The reference then holds its schematic operating point, and the delay to 0.75 V drops to 0.68 ns.
 - **Hold lines beside switching nets.** holdcn ran beside dec (10.4 fF) and csel_n (17.1 fF), and holdcp and holdfp beside clk_cmp (18.4 and 17.4 fF). A dec edge moves holdcn by about 14 mV, or 3 mV at the input through the coarse pair, so each decision pushed the next one. The csel_n edge at the end of the coarse phase moves holdcn by about 23 mV (5 mV at the input), which the fine steps cannot take back. At ss_cold the -1.2 mV decision that follows a +1.2 mV one came out wrong, so dec stayed high and the measure reported no decision. Fix: each hold lane and track has only a hold line, ground, the supply or vcom beside it, and the pump channels carry ground tracks between the hold tracks and the step-group controls. tp and tn no longer run side by side either (24 fF between them before, 7 fF after). No wrong decision has come out since.
 - **The logic between the timing nodes and dec was three times slower than on the schematic.** With the lanes fixed, the chain from a timing node at 0.75 V to dec took 4.07 ns against 1.14 ns (table below). Every stage is a minimum gate that drives wiring, and the long nets were tp and tn (53 and 50 fF), dec (64 fF) and the detector outputs (14 fF each). Fix: the detector outputs run inside the detector row (9 fF), the phase detector's nets leave the pump on the edge that faces it (dec 35 fF, done 38 fF), tp, tn and dec are driven by double-strength inverters, and the V2T block is placed upside down so that tp, tn and the hold lines leave it toward the phase detector (tp 45 fF).
-- **The extracted core draws about twice the schematic's current** (61 to 65 uA against 29 to 35 uA in comparator_decision at the three corners). The kicked bias was not the cause, because the current stayed at 65 uA once the bias held its operating point. The nets that toggle in every evaluation (tp, tn, done, both_n, the detector outputs and buffers, the clock inverters and the phase detector's nets) carry about 280 fF of wiring, which costs 16 uA at 1.8 V and 32 MHz, and the wiring of the two timing nodes (94 fF) recharged in every precharge costs about 3 uA more. We expect the remaining 11 uA to be short-circuit current in the slower edges, but did not separate it.
+- **The extracted core draws about twice the schematic's current** (61 to 64 uA against 29 to 35 uA in comparator_decision at the three corners). The kicked bias was not the cause, because the current stayed at 65 uA once the bias held its operating point. The nets that toggle in every evaluation (tp, tn, done, both_n, the detector outputs and buffers, the clock inverters and the phase detector's nets) carry about 280 fF of wiring, which costs 16 uA at 1.8 V and 32 MHz, and the wiring of the two timing nodes (94 fF) recharged in every precharge costs about 3 uA more. We expect the remaining 11 uA to be short-circuit current in the slower edges, but did not separate it.
 - **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV.
-- **Up and down steps differ on the extracted core (open).** The run above reads coarse steps of 1.94 mV up and 1.33 mV down and fine steps of 0.328 and 0.251 mV (step over imbalance 3.77), where the schematic reads 1.30 and 1.29 mV and 0.222 and 0.218 mV. The two step groups are mirror images, so the cause must lie outside them. Candidates are the go nets of the two groups, which carry 26 and 43 fF, and the later decision of the drawn core, which leaves the step sequence about 2 ns less before the clock falls. Neither has been traced.
+- **Up and down steps differ on the extracted core (open).** The run above reads coarse steps of 1.94 mV up and 1.33 mV down and fine steps of 0.328 and 0.251 mV (step over imbalance 3.77), where the schematic reads 1.30 and 1.29 mV and 0.222 and 0.218 mV. The two step groups are mirror images, so the cause is more likely outside them. Candidates are the go nets of the two groups, which carry 26 and 43 fF, and the later decision of the drawn core, which leaves the step sequence about 2 ns less before the clock falls. Neither has been traced.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1
@@ -135,6 +135,67 @@ The row is the decision of comparator_decision on the extracted core at every co
 #. Double-strength inverters on tp, tn and dec (schematic and layout) gave 11.73 ns at ss_cold.
 #. The V2T block upside down gave 11.68 ns at ss_cold, 8.46 ns at tt and 5.78 ns at ff_hot.
 #. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met.
+
+The double-strength inverters change the schematic, so its rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml` with comparator_decision, comparator_noise and comparator_offset, ten samples for the offset rows). Every row keeps the status it had. The fine step, the step ratio and the step over imbalance were missed before and still are, with ranges that moved by a few percent, which is about the run-to-run scatter of a 2 ps skew step.
+
+.. list-table:: Schematic rows after the double-strength inverters (worst or range over ten samples for the offset rows)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - decision_ns
+     - 6.41
+     - 9.01
+     - 3.98
+     - at most 12
+   * - k_t_ps_per_mv
+     - 21.5
+     - 26.7
+     - 14.5
+     - at least 10 at ff_hot
+   * - noise_mv
+     - 0.209
+     - 0.161
+     - 0.302
+     - at most 0.45
+   * - residual_mv
+     - 0.369
+     - 0.511
+     - 0.309
+     - at most 2
+   * - coarse steps (mV)
+     - 1.107 to 1.642
+     - 1.056 to 1.889
+     - 1.012 to 1.619
+     - 1 to 2.5
+   * - fine steps (mV)
+     - 0.120 to 0.316
+     - 0.132 to 0.342
+     - 0.106 to 0.289
+     - 0.1 to 0.25 (missed)
+   * - coarse over fine
+     - 3.95 to 10.2
+     - 3.67 to 10.1
+     - 4.24 to 11.4
+     - 4 to 10 (missed)
+   * - up over down
+     - 1.39
+     - 1.47
+     - 1.44
+     - at most 1.5
+   * - step over imbalance
+     - 6.58
+     - 4.38
+     - 9.42
+     - at least 5 (missed at ss_cold)
+   * - wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
 
 Rows still missed after three recorded attempts
 -----------------------------------------------
