@@ -1250,8 +1250,8 @@ proc draw_pump_block {} {
     riser goa -22.5 {23.55 {xgroupa.go} 19.35 {xgoai.y}}
     riser gob -8.5 {29.15 {xgroupb.go} 6.05 {xgobi.y}}
     riser hold_rst -23.5 {-1.05 {xpresetcp.on xpresetcn.on xpresetfp.on xpresetfn.on} 20.05 {xrsti.a}}
-    riser holdcn -3.5 {27.75 {xgroupa.holdcd xgroupb.holdcu} 10.95 {xpresetcn.a} 58.35 {xcmcoarse.holdn}}
-    riser holdcp -2.5 {27.05 {xgroupa.holdcu xgroupb.holdcd} 10.25 {xpresetcp.a} 57.65 {xcmcoarse.holdp}}
+    riser holdcn -3.5 {27.75 {xgroupa.holdcd xgroupb.holdcu} 10.25 {xpresetcn.a} 58.35 {xcmcoarse.holdn}}
+    riser holdcp -2.5 {27.05 {xgroupa.holdcu xgroupb.holdcd} 9.55 {xpresetcp.a} 57.65 {xcmcoarse.holdp}}
     riser holdfn -6.5 {25.65 {xgroupa.holdfd xgroupb.holdfu} 8.85 {xpresetfn.a} 56.25 {xcmfine.holdn}}
     riser holdfp -5.5 {24.95 {xgroupa.holdfu xgroupb.holdfd} 8.15 {xpresetfp.a} 55.55 {xcmfine.holdp}}
     riser ph1 -19.5 {17.25 {xph1.y xph1d1.a xph1i.a} 52.05 {xcmfine.ph1}}
@@ -1263,7 +1263,7 @@ proc draw_pump_block {} {
     riser ph2c -11.5 {11.65 {xph2c.y xph2ci.a} 53.45 {xcmcoarse.ph2}}
     riser ph2c_n -12.5 {12.35 {xph2ci.y} 78.35 {xcmcoarse.ph2_n}}
     riser refine -16.5 {15.15 {xgoa.b xgob.b xcka.b xckb.b}}
-    riser vcom -4.5 {26.35 {xgroupa.vcom xgroupb.vcom} 9.55 {xpresetcp.b xpresetcn.b xpresetfp.b xpresetfn.b} 56.95 {xcmcoarse.vcom xcmfine.vcom}}
+    riser vcom -4.5 {26.35 {xgroupa.vcom xgroupb.vcom} 10.95 {xpresetcp.b xpresetcn.b xpresetfp.b xpresetfn.b} 56.95 {xcmcoarse.vcom xcmfine.vcom}}
     set index 1
     # The phase detector's nets leave the lower edge, which faces it.
     foreach {name lane edge} {done -24.5 bottom dec -21.5 bottom refine -16.5 bottom coarse -25.5 top clk -15.5 bottom
