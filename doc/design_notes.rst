@@ -90,8 +90,9 @@ Layout
 - **Hold lines beside switching nets.** holdcn ran beside dec (10.4 fF) and csel_n (17.1 fF), and holdcp and holdfp beside clk_cmp (18.4 and 17.4 fF). A dec edge moves holdcn by about 14 mV, or 3 mV at the input through the coarse pair, so each decision pushed the next one. The csel_n edge at the end of the coarse phase moves holdcn by about 23 mV (5 mV at the input), which the fine steps cannot take back. At ss_cold the -1.2 mV decision that follows a +1.2 mV one came out wrong, so dec stayed high and the measure reported no decision. Fix: each hold lane and track has only a hold line, ground, the supply or vcom beside it, and the pump channels carry ground tracks between the hold tracks and the step-group controls. tp and tn no longer run side by side either (24 fF between them before, 7 fF after). No wrong decision has come out since.
 - **The logic between the timing nodes and dec was three times slower than on the schematic.** With the lanes fixed, the chain from a timing node at 0.75 V to dec took 4.07 ns against 1.14 ns (table below). Every stage is a minimum gate that drives wiring, and the long nets were tp and tn (53 and 50 fF), dec (64 fF) and the detector outputs (14 fF each). Fix: the detector outputs run inside the detector row (9 fF), the phase detector's nets leave the pump on the edge that faces it (dec 35 fF, done 38 fF), tp, tn and dec are driven by double-strength inverters, and the V2T block is placed upside down so that tp, tn and the hold lines leave it toward the phase detector (tp 45 fF).
 - **The extracted core draws about twice the schematic's current** (61 to 64 uA against 29 to 35 uA in comparator_decision at the three corners). The kicked bias was not the cause, because the current stayed at 65 uA once the bias held its operating point. The nets that toggle in every evaluation (tp, tn, done, both_n, the detector outputs and buffers, the clock inverters and the phase detector's nets) carry about 280 fF of wiring, which costs 16 uA at 1.8 V and 32 MHz, and the wiring of the two timing nodes (94 fF) recharged in every precharge costs about 3 uA more. We expect the remaining 11 uA to be short-circuit current in the slower edges, but did not separate it.
-- **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV.
-- **Up and down steps differ on the extracted core (open).** The run above reads coarse steps of 1.94 mV up and 1.33 mV down and fine steps of 0.328 and 0.251 mV (step over imbalance 3.77), where the schematic reads 1.30 and 1.29 mV and 0.222 and 0.218 mV. The two step groups are mirror images, so the cause is more likely outside them. Candidates are the go nets of the two groups, which carry 26 and 43 fF, and the later decision of the drawn core, which leaves the step sequence about 2 ns less before the clock falls. Neither has been traced.
+- **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV of raw offset and 0.79 mV of residual.
+- **A corrector phase beside a coarse hold pumped charge into it.** In the pump's lowest channel the holdcn preset track ran beside ph2c (3.6 fF), which toggles in every coarse refinement. A scratch copy of comparator_offset that saves the holds (tt, extracted, `--samples 0`) showed holdcn dropping 6 mV at each rising clock edge against 2 mV for holdcp. Fix: vcom runs between the coarse preset tracks and ph2c. The clock edge now moves both holds by 1.6 to 1.8 mV, and comparator_offset (tt, extracted, `--samples 0`) reads fine steps of 0.290 and 0.249 mV (0.328 and 0.251 before), a step over imbalance of 6.55 (3.77 before) and 0.69 mV of residual.
+- **Coarse up and down steps differ on the extracted core (open).** The same run reads coarse steps of 1.94 mV up and 1.33 mV down, where the schematic reads 1.30 and 1.29 mV. Both step groups move their holds by the same 6.9 mV when the bottom plates swing, so the groups themselves are balanced. At the end of every coarse refinement, while the clock is low, holdcn then falls about 1.8 mV more than holdcp whichever group has stepped, so the difference drifts by about 1.8 mV a cycle toward the p side. The coarse common-mode corrector runs in that phase, and its capacitor plates carry about 10 fF of wiring each, but the drift has not been traced to one coupling yet.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1
@@ -134,7 +135,7 @@ The row is the decision of comparator_decision on the extracted core at every co
 #. Detector outputs inside the detector row and the phase detector's nets on the pump's lower edge gave 12.16 ns at ss_cold.
 #. Double-strength inverters on tp, tn and dec (schematic and layout) gave 11.73 ns at ss_cold.
 #. The V2T block upside down gave 11.68 ns at ss_cold, 8.46 ns at tt and 5.78 ns at ff_hot.
-#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met.
+#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met. The corrector fix below the holds left these figures unchanged.
 
 The double-strength inverters change the schematic, so its rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml` with comparator_decision, comparator_noise and comparator_offset, ten samples for the offset rows). Every row keeps the status it had. The fine step, the step ratio and the step over imbalance were missed before and still are, with ranges that moved by a few percent, which is about the run-to-run scatter of a 2 ps skew step.
 

@@ -30,7 +30,7 @@ Neighbours
 
 Lanes and tracks are ordered so that a sensitive net never runs beside a net that switches.
 
-- Each hold line (holdcp, holdcn, holdfp, holdfn) has only another hold line, ground, the supply or vcom beside it, in every lane and track of the V2T, the pump and the core. The pump channels carry ground tracks between the hold tracks and the step-group controls. A net that switches at one phase of the loop only (dec, csel_n, coarse, refine) would shift a hold by a step that the loop cannot take back.
+- Each hold line (holdcp, holdcn, holdfp, holdfn) has only another hold line, ground, the supply or vcom beside it, in every lane and track of the V2T, the pump and the core. The pump channels carry ground tracks between the hold tracks and the step-group controls. A net that switches at one phase of the loop only (dec, csel_n, coarse, refine) would shift a hold by a step that the loop cannot take back, and a corrector phase that toggles in every refinement pumps charge into a hold beside it.
 - The bias nets of the V2T (gref, dref, mdio, pbias, sup) run between ground and nbias, away from clk, both_n and the tail drain.
 - tp and tn are separated by clk, both_n or an empty lane.
 - Over the native row the timing nodes run side by side between their own source nodes (sp, ap, an, sn, 1.4 um apart). The source nodes step down by about 0.4 V at the start of every evaluation, and the two timing nodes then take nearly the same kick.
@@ -64,18 +64,18 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
      - 0
      - 0
    * - t_d_ns, extracted
-     - 7.43
+     - 7.42
      - 9.98
      - 5.08
      -
    * - k_t_ps_per_mv, extracted
-     - 23.3
-     - 25.6
-     - 19.8
+     - 23.2
+     - 26.9
+     - 19.7
      -
    * - core_current_ua, extracted
-     - 60.9
-     - 63.8
+     - 60.8
+     - 63.7
      - 61.5
      -
    * - core_current_ua, schematic
@@ -91,7 +91,7 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
 
 The extracted core spends its extra time in the wiring of the timing nodes (47 and 44 fF beside each 250 fF timing capacitor) and in the logic from the detectors to dec, whose gates drive 9 to 45 fF of wiring each. Its current is about twice the schematic's, mostly from the wiring of the nets that toggle in every evaluation. The design notes give the edge times and the current in detail.
 
-The offset loop on the extracted core was run at tt without mismatch (`signoff sim` of comparator_offset with `--samples 0`, on a scratch copy of the models configuration that takes the core's layout). It reads 0.75 mV of raw offset and 0.79 mV of residual, where the schematic reads 0.06 and 0.13 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt --samples 0`), and the first drawn core read 12.3 and 5.8 mV. Its up and down steps still differ (coarse 1.94 and 1.33 mV), which the design notes list as open.
+The offset loop on the extracted core was run at tt without mismatch (`signoff sim` of comparator_offset with `--samples 0`, on a scratch copy of the models configuration that takes the core's layout). It reads 0.75 mV of raw offset and 0.69 mV of residual, where the schematic reads 0.06 and 0.13 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt --samples 0`), and the first drawn core read 12.3 and 5.8 mV. Its coarse up and down steps still differ (1.94 and 1.33 mV against 1.30 and 1.29 mV on the schematic), which the design notes list as open.
 
 Matching
 --------
