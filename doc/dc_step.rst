@@ -62,7 +62,7 @@ and `make half-step BENCH=dc4 CORNER=ff_hot` runs both steps under build/step/ a
 Runs
 ----
 
-Each run is `signoff sim signoff/baudlinesar.toml BENCH --corner C` with the `--at` given, one thread, on a machine shared by other runs; `make half-step` makes the same runs under build/step/. CPU time is the user time of the whole command. The converter is the present one: bootstrapped sampler, second comparator core, and the deck with the bounded step through every evaluation.
+`make half-step STEP_JOBS=8` runs each bench and corner with `signoff sim signoff/baudlinesar.toml BENCH --corner C`, once at the deck's step and once with `--at step_scale=0.5`, under build/step/, and prints the codes of each pair side by side. Each run has one thread, on a machine shared by other runs, and the CPU time is the user time of the whole command. The converter is the present one: bootstrapped sampler, second comparator core with double-strength inverters on tp, tn and dec, and the deck with the bounded step through every evaluation.
 
 .. list-table::
    :header-rows: 1
@@ -78,58 +78,58 @@ Each run is `signoff sim signoff/baudlinesar.toml BENCH --corner C` with the `--
      -
      - 50, 184, 317, 451, 584, 718, 851, 973
      - 0.477
-     - 1490 s
+     - 1431 s
    * - dc8
      - tt
      - step_scale=0.5
      - 50, 184, 317, 451, 584, 718, 851, 973
      - 0.477
-     - 2061 s
+     - 1990 s
    * - dc4
      - tt
      -
      - 84, 372, 637, 930
      - 0.350
-     - 947 s
+     - 1014 s
    * - dc4
      - tt
      - step_scale=0.5
-     - 84, 371, 637, 930
-     - 0.503
-     - 1473 s
+     - 84, 372, 637, 930
+     - 0.350
+     - 1340 s
    * - dc4
      - ss_cold
      -
-     - 85, 372, 637, 928
-     - 0.325
-     - 988 s
+     - 86, 372, 637, 928
+     - 0.375
+     - 1000 s
    * - dc4
      - ss_cold
      - step_scale=0.5
-     - 85, 372, 637, 928
-     - 0.325
-     - 1397 s
+     - 86, 372, 637, 928
+     - 0.375
+     - 1375 s
    * - dc4
      - ff_hot
      -
      - 81, 371, 638, 932
      - 0.262
-     - 1086 s
+     - 1027 s
    * - dc4
      - ff_hot
      - step_scale=0.5
      - 81, 371, 638, 932
      - 0.262
-     - 1423 s
+     - 1363 s
 
-The codes do not move in dc8 at tt and in dc4 at ss_cold and ff_hot. In dc4 at tt one code moves by one, in the conversion of -318 mV. Its decision of weight 4 had a skew of 2 ps (tp first) at the deck's step and 5 ps (tn first) at half of it, which is 0.1 to 0.25 mV at 21 ps/mV, below the comparator's own noise of about 0.2 mV. That input lies within a tenth of an LSB of a code transition, so either code is a correct conversion of it, and we take the deck's step as resolved.
+No code moves at any corner. The same pairs made just before the double-strength inverters went in differed in one code only, by one, in dc4 at tt (conversion of -318 mV), where a decision of weight 4 had a skew of 2 to 5 ps, or 0.1 to 0.25 mV.
 
 The first core's records (dc8 at tt with 20 and 10 ps, dc4 at ff_hot with 10 and 5 ps) differed by up to 3 codes and set the window's use. They were made with a deck that let the step grow to 1 ns between the windows, so they are not repeated here.
 
 Run time
 --------
 
-dc8 takes about 1490 s of one core at tt and dc4 about 950 to 1090 s, above the 10 minutes that the run-time plan allows for dc8. A run of dc4 at ss_cold has about 330 time points a clock cycle in the evaluations, about 85 of them in the window, and each point costs about 28 ms of Newton iterations over roughly 800 devices. The bounded step through the rest of the evaluation is needed for correct codes and did not raise the CPU time much over the earlier deck (dc4 was listed at 1200 to 1750 s a run before it, measured on a busier machine).
+dc8 takes about 1430 to 1490 s of one core at tt and dc4 about 950 to 1090 s, above the 10 minutes that the run-time plan allows for dc8. A run of dc4 at ss_cold has about 330 time points a clock cycle in the evaluations, about 85 of them in the window, and each point costs about 28 ms of Newton iterations over roughly 800 devices. The bounded step through the rest of the evaluation is needed for correct codes and did not raise the CPU time much over the earlier deck (dc4 was listed at 1200 to 1750 s a run before it, measured on a busier machine).
 
 We tried three ways to make it faster:
 

@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The DC decks crossed each evaluation in 100 ps steps while the V2T gave 3.2 ps/mV at ff_hot, so dc4 read 4.92 LSB from wrong decisions at residues of a few mV.
      - High
      - Every deck in which the comparator decides limits its time step through each evaluation, and a half-step run per corner shows the codes unmoved. The time-gain budget at ff_hot rises to 10 ps/mV.
-     - dc8 and dc4 with their step limits, bounded through the whole evaluation. Half-step runs of the present converter (Time step of the DC decks, section Runs): no code moves in dc8 at tt or dc4 at ss_cold and ff_hot, and one code moves by one in dc4 at tt, where a decision's skew was 2 ps.
+     - dc8 and dc4 with their step limits, bounded through the whole evaluation. Half-step runs of the present converter (Time step of the DC decks, section Runs): no code moves in dc8 at tt or in dc4 at any corner.
    * - C1
      - The threshold-referenced V2T bias with two standard-threshold drops and a saturation voltage needs 1.63 to 1.76 V at ss_cold against 1.62 V, so the bias current falls and t_d passes 9 ns.
      - High

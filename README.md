@@ -2,7 +2,7 @@
 
 BaudlineSar is a 10-bit, 2 MS/s differential SAR ADC on SKY130 for the column-shared readout of a CMOS image sensor. The input is sampled on the top plates of two split capacitor arrays with merged (Vcom-based) switching, through a bootstrapped switch per side. A differential voltage-to-time (V2T) comparator makes each decision: a native input pair on a bias-set tail discharges two timing capacitors, and a phase-frequency detector (PFD) picks the side that fired first. Its offset is cancelled on chip by a decision-driven loop: in every refinement cycle a switched capacitor steps the hold capacitors of a coarse and a fine offset-compensation pair by a fixed charge, whose sign is that cycle's decision. The comparator has no preamplifier, and no offset trim is needed at test.
 
-Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 990 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot, worst of ten mismatch samples, `signoff sim signoff/baudlinesar.toml comparator_leakage --corner ff_hot --samples 10`).
+Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 939 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot, worst of ten mismatch samples, from `bash .ci/run`).
 
 ## Block diagram
 
@@ -37,15 +37,15 @@ Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff r
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| dc_typical, code error after a gain and offset fit | 2 LSB | 20.6 LSB | | | dc8 | missed (one wrong decision of weight 16, regressed) |
-| analog_current, VDDA and references while converting | 80 uA | 35.5 uA | | | dc8 | met |
-| dc_corners, code error after a gain and offset fit | 4 LSB | 0.35 LSB | no value (transfer broken) | 0.26 LSB | dc4 | missed at ss_cold |
-| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.42 ns | 9.04 ns | 3.99 ns | comparator_decision | met |
-| decision_time, extracted core (1 um detectors) | 12 ns | 9.82 ns | 13.60 ns | 7.06 ns | comparator_decision (comparator_core) | missed at ss_cold; with the 6 um detectors no decision at ss_cold |
-| decision_errors, 1.2 mV of either sign | 0 | 0 | 0 | 0 | comparator_decision | met |
-| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.42 mV at worst over all corners | | | comparator_offset | met |
-| offset_raw, cancellation held off, worst of ten samples | reported | 15.0 mV | | 24.5 mV at worst over all corners | comparator_offset | reported |
-| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.210 mV | 0.162 mV | 0.303 mV | comparator_noise | met |
+| dc_typical, code error after a gain and offset fit | 2 LSB | 0.477 LSB | | | dc8 | met |
+| analog_current, VDDA and references while converting | 80 uA | 35.3 uA | | | dc8 | met |
+| dc_corners, code error after a gain and offset fit | 4 LSB | 0.350 LSB | 0.375 LSB | 0.262 LSB | dc4 | met |
+| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.41 ns | 9.01 ns | 3.98 ns | comparator_decision | met |
+| decision_time, extracted core | 12 ns | 8.41 ns | 11.60 ns | 5.77 ns | comparator_decision (comparator_core) | met |
+| decision_errors, 1.2 mV of either sign, schematic and extracted | 0 | 0 | 0 | 0 | comparator_decision | met |
+| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.51 mV at worst over all corners (ss_cold sample 2) | | | comparator_offset | met |
+| offset_raw, cancellation held off, worst of ten samples | reported | 24.1 mV at worst over all corners | | | comparator_offset | reported |
+| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.209 mV | 0.161 mV | 0.302 mV | comparator_noise | met |
 | enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, dc4 | not built |
 | logic rows (bench, reset, slack, routing) | | | | | logic_bench, logic_flow | not built |
 
@@ -53,19 +53,20 @@ Rows of the project's configuration:
 
 | Row | Limit | Worst over the corners (and ten samples) | Status |
 |---|---|---|---|
-| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.081 LSB, 82.3 dB, 1.155 V, 3.9 % | met |
-| Fine step up and down | 0.1 to 0.25 mV | 0.112 to 0.336 mV | missed |
-| Coarse step up and down | 1 to 2.5 mV | 1.007 to 1.922 mV | met |
-| Coarse over fine | 4 to 10 | 3.75 to 10.7 | missed |
+| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.082 LSB, 82.4 dB, 1.155 V, 3.9 % | met |
+| Fine step up and down | 0.1 to 0.25 mV | 0.106 to 0.342 mV | missed |
+| Coarse step up and down | 1 to 2.5 mV | 1.012 to 1.889 mV | met |
+| Coarse over fine | 4 to 10 | 3.67 to 11.4 | missed |
 | Larger over smaller of up and down steps | 1.5 | 1.47 | met |
-| Step charge over its switches' imbalance | 5 | 4.18 | missed in one sample |
+| Step charge over its switches' imbalance | 5 | 4.38 (ss_cold sample 8) | missed in one sample |
 | Wrong decisions after refinement | 0 | 0 | met |
-| Offset history after signal decisions of either sign | 0.1 mV | 0.069 mV | met |
+| Offset history after signal decisions of either sign | 0.1 mV | 0.012 mV | met |
+| Coarse hold leakage: time until the drift uses up the fine range, ff_hot | 10 ms | 939 ms | met |
 | V2T bias current after start-up | 4 to 12 uA | 6.9 to 7.4 uA | met |
-| Residual with all holds started 150 mV high, low | 2 mV | 0.15, 0.18 mV | met |
+| Residual with all holds started 150 mV high, low | 2 mV | 0.23, 0.15 mV | met |
 | Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
 
-Other figures of the same runs (comparator_decision, schematic): t_d is 6.01, 8.41 and 3.68 ns and k_t 21.5, 26.1 and 14.6 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 88 and 355 mV of headroom; the comparator core draws 30.1 uA at tt. On the extracted core the core draws about 63 uA at tt and t_d is 8.46 ns. The comparator core is drawn in 75,770 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration.
+Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.45 and 3.69 ns and k_t 21.5, 26.7 and 14.5 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 355 mV of headroom; the comparator core draws 30.5 uA at tt. On the extracted core t_d is 7.42, 9.98 and 5.08 ns, k_t 23.2, 26.9 and 19.7 ps/mV, and the core draws 60.8 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
@@ -80,14 +81,15 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 | comparator_history | 3 | 220 s |
 | comparator_hold_cm | 3 | 460 s |
 | comparator_noise | 3 | 10 to 15 s |
+| comparator_leakage | 10 (ff_hot) | about 17 s (169 s for the ten samples) |
 | v2t_bias_startup | 3 | 7 to 10 s |
 | front_end | 3 | 210 to 265 s |
 | sampler_switch | 3 | 160 to 205 s |
-| dc8 | 1 | about 1500 s |
-| dc4 | 3 | about 1200 to 1750 s |
+| dc8 | 1 | 1430 to 1490 s |
+| dc4 | 3 | 950 to 1090 s |
 | cdac_steps, controller_smoke | not run (no row reads them) | 120 s, 140 s |
 
-`bash .ci/run` on a clean clone with an empty HOME took 49 minutes on 8 cores and 220 CPU minutes, with three other simulations sharing the machine; it stays listed under ci_time in signoff/pending while it is above the project's 45 minutes.
+`bash .ci/run` on a clean clone with an empty HOME took 41 minutes on 8 cores and 249 CPU minutes (user time of the whole command); it stays listed under ci_time in signoff/pending while it is above the project's 240 CPU minutes.
 
 ## Running it
 
@@ -99,8 +101,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make test` | What CI runs: builds the controller and the core's layout, runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | Draws the comparator core into build/layout with layout/comparator_core.tcl |
 | `make layout-plot` | Writes the layout picture of the documents |
-| `make half-step` | Runs dc8 at tt and dc4 at every corner at the deck's time step and at half of it, and prints the codes side by side |
-| `make crossings` | Runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI |
+| `make half-step` | Runs dc8 at tt and dc4 at every corner at the deck's time step and at half of it, and prints the codes side by side, see Time step of the DC decks |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI, see Crossing corners |
 | `make CORNER=ss_cold dc8` | The same conversion at another corner |
 
 `.ci/run` installs what the tests import and then runs `make test`.
