@@ -32,7 +32,7 @@ The specification's corners move process, supply, temperature and the resistor a
      - 1.98 V
      - high
 
-Every figure below comes from one run of `make crossings` on the schematic blocks (sampler, array and comparator core as committed with the DC decks' bounded evaluation step, controller through the co-simulation), which writes build/crossings. The run is outside CI. No mismatch is applied.
+Every figure below comes from `make crossings` on the schematic blocks (controller through the co-simulation), which writes build/crossings, outside CI and without mismatch. comparator_decision was run again (`make crossings CROSSING_BENCHES=comparator_decision`) after the double-strength inverters went into the comparator core, and its rows below are from that run. The other benches do not contain those inverters.
 
 Results
 -------
@@ -48,10 +48,10 @@ Results
      - ff_high_rc
    * - comparator_decision decision_ns
      - 12 (10.2 with the schematic margin)
-     - 7.30
-     - 4.75
-     - 5.77
-     - 5.43
+     - 7.28
+     - 4.74
+     - 5.72
+     - 5.42
    * - comparator_decision wrong_decisions
      - 0
      - 0
@@ -60,10 +60,10 @@ Results
      - 0
    * - comparator_decision k_t_ps_per_mv
      - at least 10
-     - 20.2
+     - 20.5
      - 16.5
-     - 15.7
-     - 20.1
+     - 15.3
+     - 20.0
    * - v2t_bias_startup bias_current_ua
      - 4 to 12
      - 8.51
@@ -124,7 +124,7 @@ What we found
 
 - Every block works at every crossing corner, and every row but one holds.
 - The sampler's largest terminal voltage is 2.18 V at ff_high_rc, the same figure and the same device pairs as at ff_hot. It follows the 1.98 V supply, not the resistor and capacitor corner, and with a 1.62 V supply at ff_hot_low_supply it reads 1.80 V. It stays listed under sampler_terminal_voltage in signoff/pending, and the crossing adds no new case.
-- The decision time is longest at ss_cold_nominal_rc (7.30 ns) and shorter than at ss_cold (9.04 ns in the CI run), because the high-resistance corner of ss_cold raises the degeneration and lowers the bias current. The high resistors therefore belong with slow transistors for this row, which is what the specification's ss_cold does.
+- The decision time is longest at ss_cold_nominal_rc (7.28 ns) and shorter than at ss_cold (9.01 ns in the CI run), because the high-resistance corner of ss_cold raises the degeneration and lowers the bias current. The high resistors therefore belong with slow transistors for this row, which is what the specification's ss_cold does.
 - The bias current is highest at ss_low_rc (10.06 uA), inside its 4 to 12 uA range, because the low resistors raise the threshold-referenced current.
 - The array settles slowest at the slow corners (7.86 ns at ss_cold_nominal_rc), well inside the 31.25 ns cycle.
 
