@@ -32,7 +32,7 @@ The specification's corners move process, supply, temperature and the resistor a
      - 1.98 V
      - high
 
-Every figure below comes from `make crossings` on the schematic blocks (controller through the co-simulation), which writes build/crossings, outside CI and without mismatch. comparator_decision was run again (`make crossings CROSSING_BENCHES=comparator_decision`) after the double-strength inverters went into the comparator core, and its rows below are from that run. The other benches do not contain those inverters.
+Every figure below comes from `make crossings` on the schematic blocks (controller through the co-simulation), which writes build/crossings, outside CI and without mismatch. comparator_decision and v2t_bias_startup were run again (`make crossings CROSSING_BENCHES=...`) after the double-strength inverters went into the comparator core, and their rows below are from those runs. The other benches do not contain the comparator core.
 
 Results
 -------
@@ -67,9 +67,9 @@ Results
    * - v2t_bias_startup bias_current_ua
      - 4 to 12
      - 8.51
-     - 5.87
+     - 5.91
      - 10.06
-     - 7.39
+     - 7.48
    * - front_end static_deviation_lsb
      - 0.5
      - 0.053
