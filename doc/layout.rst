@@ -93,6 +93,34 @@ The extracted core spends its extra time in the wiring of the timing nodes (47 a
 
 The offset loop on the extracted core was run at tt without mismatch (`signoff sim` of comparator_offset with `--samples 0`, on a scratch copy of the models configuration that takes the core's layout). It reads 0.75 mV of raw offset and 0.69 mV of residual, where the schematic reads 0.06 and 0.13 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt --samples 0`), and the first drawn core read 12.3 and 5.8 mV. Its coarse up and down steps still differ (1.94 and 1.33 mV against 1.30 and 1.29 mV on the schematic), which the design notes list as open.
 
+With mismatch, ten samples a corner were run outside CI on the extracted core (`signoff sim` of comparator_offset with `--samples 10`, same scratch configuration, about 5 to 6 CPU minutes a run):
+
+.. list-table:: comparator_offset on the extracted core, ten samples a corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Samples with a figure
+     - 10
+     - 5
+     - 9
+   * - Residual, worst (mV, row 2 mV)
+     - 1.81
+     - 1.93
+     - 1.84
+   * - Raw offset, largest (mV)
+     - 22.5
+     - 11.9
+     - 13.5
+   * - Wrong decisions after refinement
+     - 0
+     - 0
+     - 0
+
+The samples without a figure stop in the bench because one kind of coarse step never occurs in the 32 coarse cycles, so the loop does not reach its null in the coarse phase there. At tt the coarse steps up and down differ by up to 4.1 times (1.61 to 2.95 mV up, 0.71 to 1.74 mV down), far from the schematic's 1.47 at worst. Both point at the step sequence of the drawn pump, which we have not traced yet, so the offset rows stay judged on the schematic in CI and listed as open.
+
 Matching
 --------
 

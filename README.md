@@ -66,7 +66,7 @@ Rows of the project's configuration:
 | Residual with all holds started 150 mV high, low | 2 mV | 0.23, 0.15 mV | met |
 | Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
 
-Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.45 and 3.69 ns and k_t 21.5, 26.7 and 14.5 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 355 mV of headroom; the comparator core draws 30.5 uA at tt. On the extracted core t_d is 7.42, 9.98 and 5.08 ns, k_t 23.2, 26.9 and 19.7 ps/mV, and the core draws 60.8 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
+Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.45 and 3.69 ns and k_t 21.5, 26.7 and 14.5 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 355 mV of headroom; the comparator core draws 30.5 uA at tt. On the extracted core t_d is 7.42, 9.98 and 5.08 ns, k_t 23.2, 26.9 and 19.7 ps/mV, and the core draws 60.8 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner, reads a residual of at most 1.93 mV where it settles, but six of the thirty samples do not reach the null in the coarse phase; the layout note gives the figures, and signoff/pending lists it. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
