@@ -96,7 +96,7 @@ Layout
 - **The extracted core draws about twice the schematic's current** (61 to 64 uA against 29 to 35 uA in comparator_decision at the three corners). The kicked bias was not the cause, because the current stayed at 65 uA once the bias held its operating point. The nets that toggle in every evaluation (tp, tn, done, both_n, the detector outputs and buffers, the clock inverters and the phase detector's nets) carry about 280 fF of wiring, which costs 16 uA at 1.8 V and 32 MHz, and the wiring of the two timing nodes (94 fF) recharged in every precharge costs about 3 uA more. We expect the remaining 11 uA to be short-circuit current in the slower edges, but did not separate it.
 - **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV of raw offset and 0.79 mV of residual.
 - **A corrector phase beside a coarse hold pumped charge into it.** In the pump's lowest channel the holdcn preset track ran beside ph2c (3.6 fF), which toggles in every coarse refinement. A scratch copy of comparator_offset that saves the holds (tt, extracted, `--samples 0`) showed holdcn dropping 6 mV at each rising clock edge against 2 mV for holdcp. Fix: vcom runs between the coarse preset tracks and ph2c. The clock edge now moves both holds by 1.6 to 1.8 mV, and comparator_offset (tt, extracted, `--samples 0`) reads fine steps of 0.290 and 0.249 mV (0.328 and 0.251 before), a step over imbalance of 6.55 (3.77 before) and 0.69 mV of residual.
-- **Coarse up and down steps differ on the extracted core (open).** The same run reads coarse steps of 1.94 mV up and 1.33 mV down, where the schematic reads 1.30 and 1.29 mV. Both step groups move their holds by the same 6.9 mV when the bottom plates swing, so the groups themselves are balanced. At the end of every coarse refinement, while the clock is low, holdcn then falls about 1.8 mV more than holdcp whichever group has stepped, so the difference drifts by about 1.8 mV a cycle toward the p side. The coarse common-mode corrector runs in that phase, and its capacitor plates carry about 10 fF of wiring each, but the drift has not been traced to one coupling yet.
+- **Coarse up and down steps differ on the extracted core (open).** The same run reads coarse steps of 1.94 mV up and 1.33 mV down, where the schematic reads 1.30 and 1.29 mV. Both step groups move their holds by the same 6.9 mV when the bottom plates swing, so the groups themselves are balanced. At the end of every coarse refinement, while the clock is low, holdcn then falls about 1.8 mV more than holdcp whichever group has stepped, so the difference drifts by about 1.8 mV a cycle toward the p side. The coarse common-mode corrector runs in that phase, and its capacitor plates carry about 10 fF of wiring each, but the drift has not been traced to one coupling yet. With mismatch the drift matters more: ten samples a corner on the extracted core (outside CI, see the layout note) give coarse steps that differ by up to 4.1 times at tt, and in five ss_cold samples and one ff_hot sample one kind of coarse step never occurs in the 32 coarse cycles, so the loop does not reach its null before the fine phase.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1
