@@ -5,9 +5,9 @@ dc8: eight DC inputs across full scale at the typical corner
 * TIME STEP THROUGH THE DECISIONS
 * A decision is the order of the tp and tn edges, which a quarter LSB puts only
 * 11 ps apart at tt. The timestep control alone crosses them in one step, so a
-* grid holds the step to eval_step from eval_begin to eval_begin + eval_window
+* grid holds the step to twice eval_step from eval_begin to eval_begin + eval_window
 * after every falling clock edge of an evaluation, around the edges of small
-* inputs. The rest of each evaluation keeps a step of eval_coarse, because a
+* inputs. The rest of each evaluation keeps a step of twice eval_coarse, because a
 * longer step carries a detector edge into the phase detector's dynamic
 * flip-flops in one jump and drops its charge. Outside the evaluations the step
 * may grow to 5 ns. step_scale=0.5 halves both steps.
@@ -35,9 +35,10 @@ vreset reset_ext 0 pwl(0 0 100n 0 101n {vddd})
 rreset reset_ext rst_n 1k
 
 * STEP GRID
-* The triangle sets a temporary breakpoint at each peak and each trough, which
-* holds the step without the order and step cuts of a permanent breakpoint, so
-* it runs at half the grid rate. clk_cmp gates the window, so the sampling and
+* The triangle sets one temporary breakpoint a period, which holds the step
+* without the order and step cuts of a permanent breakpoint. Its period is
+* twice the grid parameter, so the largest step is twice it (measured in the
+* CI runs of dc4). clk_cmp gates the window, so the sampling and
 * purge cycles run without the grid.
 vwindow window_clock 0 pulse(0 1 {31.25n+eval_begin} 10p 10p {eval_window} 31.25n)
 bwindow window 0 v=v(clk_cmp) > {0.5*vddd} ? (v(window_clock) > 0.5 ? 1 : 0.5) : 0

@@ -6,7 +6,7 @@ The comparator decides by the order of the tp and tn edges. A quarter LSB (0.59 
 How the step is held
 --------------------
 
-The window is a bench pulse source (`vwindow`), high from `eval_begin` to `eval_begin + eval_window` after every falling clock edge. A behavioural source (`bwindow`) reads it together with clk_cmp and drives the control input of an XSPICE triangle oscillator (`agrid`, model `step_grid`): 1 inside the window, 0.5 in the rest of the evaluation and 0 outside it. The oscillator sets one temporary breakpoint every `eval_step` inside the window, every `eval_coarse` in the rest of the evaluation, and none otherwise, where the step may grow to 5 ns. Permanent breakpoints (a PWL source) were not used, because ngspice cuts the step after each of them to a tenth of the spacing.
+The window is a bench pulse source (`vwindow`), high from `eval_begin` to `eval_begin + eval_window` after every falling clock edge. A behavioural source (`bwindow`) reads it together with clk_cmp and drives the control input of an XSPICE triangle oscillator (`agrid`, model `step_grid`): 1 inside the window, 0.5 in the rest of the evaluation and 0 outside it. The oscillator sets one temporary breakpoint a period, and its period is twice `eval_step` inside the window and twice `eval_coarse` in the rest of the evaluation. It sets none otherwise, where the step may grow to 5 ns. The largest step is therefore twice each parameter: 40, 50 and 30 ps in the window and 200 ps in the rest of the evaluation at tt, ss_cold and ff_hot, with a median of 8.8, 13.2 and 6.3 ps in the window (time points of edges.txt from the dc4 runs of `bash .ci/run`). The half-step records below were made with this grid, so they apply to these steps. Permanent breakpoints (a PWL source) were not used, because ngspice cuts the step after each of them to a tenth of the spacing.
 
 The bound through the rest of the evaluation matters for large inputs. Without it a detector edge far from the window was crossed in one step of up to 1.8 ns, the dynamic node of a phase-detector flip-flop lost its charge inside that step, and decisions of large residues came out inverted (see the design notes).
 
@@ -24,12 +24,12 @@ The window is placed on the edges of a small input, which arrive at an almost fi
      - 20 ps
      - 15 ps
      - 25 ps
-     - Largest step inside the window, times step_scale
+     - Half the largest step inside the window, times step_scale
    * - eval_coarse
      - 100 ps
      - 100 ps
      - 100 ps
-     - Largest step in the rest of the evaluation, times step_scale
+     - Half the largest step in the rest of the evaluation, times step_scale
    * - eval_begin
      - 6.1 ns
      - 3.9 ns
@@ -41,10 +41,10 @@ The window is placed on the edges of a small input, which arrive at an almost fi
      - 0.9 ns
      - Length of the window
    * - edge_after_clock_ns
-     - 6.41 ns (dc4), 6.46 ns (dc8)
-     - 3.92 ns (dc4)
-     - 9.35 ns (dc4)
-     - Measured edge
+     - 6.46 ns (dc4), 6.43 ns (dc8)
+     - 3.94 ns (dc4)
+     - 9.36 ns (dc4)
+     - Measured edge in `bash .ci/run`
 
 dc8 runs at tt only and holds the tt values. dc4 picks each corner's values from vdd.
 

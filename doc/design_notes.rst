@@ -83,7 +83,8 @@ DC decks
 - **dc4 read 4.92 LSB at ff_hot.** The print step of 0.1 ns also set the largest time step, so tp and tn switched inside one step. Fix: a step grid through each evaluation window (0.631 LSB at 5 ps).
 - **A window from the clock edge missed the decision.** A 4 ns window from the falling edge ended before the edges at about 4.4 ns at tt. Fix: the window start is a parameter and every run prints the edge time.
 - **The grid cost twice its nominal points,** because each temporary breakpoint drops the integration order to 1. A grid of capacitors driven in quadrature avoided that but gave wrong codes (3.38 LSB at tt), so it was not kept.
-- **dc4 at ss_cold came out broken and dc8 read 20.6 LSB.** Once the grid was in, the step could grow to 5 ns everywhere else, so a detector edge far from the window (a large residue) was crossed in one step of up to 1.8 ns. In that step the dynamic node of the phase detector's flip-flop fell from 1.66 V to 0.73 V, a charge loss no device can cause, and the flip-flop never set. The other side set the decision latch later, so every large-residue decision could come out inverted (a scratch copy of the CI run of dc4 at ss_cold, conversion 1, saving the flip-flop nodes). Fix: the step stays at 100 ps or less through the whole evaluation, so dc4 at ss_cold reads 0.325 LSB (`signoff sim signoff/baudlinesar.toml dc4 --corner ss_cold`).
+- **dc4 at ss_cold came out broken and dc8 read 20.6 LSB.** Once the grid was in, the step could grow to 5 ns everywhere else, so a detector edge far from the window (a large residue) was crossed in one step of up to 1.8 ns. In that step the dynamic node of the phase detector's flip-flop fell from 1.66 V to 0.73 V, a charge loss no device can cause, and the flip-flop never set. The other side set the decision latch later, so every large-residue decision could come out inverted (a scratch copy of the CI run of dc4 at ss_cold, conversion 1, saving the flip-flop nodes). Fix: the step stays at 200 ps or less through the whole evaluation (a grid parameter of 100 ps, whose oscillator sets one breakpoint every 200 ps), so dc4 at ss_cold reads 0.325 LSB (`signoff sim signoff/baudlinesar.toml dc4 --corner ss_cold`).
+- **The grid's steps were twice what the decks said.** The time points of the CI runs of dc4 show a largest step of 40, 50 and 30 ps in the window at tt, ss_cold and ff_hot and 200 ps in the rest of the evaluation, twice eval_step and eval_coarse, because the triangle sets one breakpoint a period and not one at each peak and trough. The codes are unchanged at half those steps, so the decks keep their values. Fix: the deck comments and Time step of the DC decks give the steps as measured.
 
 Layout
 ------

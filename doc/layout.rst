@@ -51,7 +51,7 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
    * - decision_ns, extracted
      - 8.41
      - 11.60
-     - 5.78
+     - 5.77
      - at most 12
    * - decision_ns, schematic
      - 6.41
