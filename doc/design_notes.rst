@@ -140,7 +140,7 @@ The row is the decision of comparator_decision on the extracted core at every co
 #. Detector outputs inside the detector row and the phase detector's nets on the pump's lower edge gave 12.16 ns at ss_cold.
 #. Double-strength inverters on tp, tn and dec (schematic and layout) gave 11.73 ns at ss_cold.
 #. The V2T block upside down gave 11.68 ns at ss_cold, 8.46 ns at tt and 5.78 ns at ff_hot.
-#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met. The corrector fix below the holds left these figures unchanged.
+#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot (5.77 ns in `bash .ci/run`) with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met. The corrector fix below the holds left these figures unchanged.
 
 The double-strength inverters change the schematic, so its rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml` with comparator_decision, comparator_noise and comparator_offset, ten samples for the offset rows). Every row keeps the status it had. The fine step, the step ratio and the step over imbalance were missed before and still are, with ranges that moved by a few percent, which is about the run-to-run scatter of a 2 ps skew step.
 
