@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= dc8
 PYTHON ?= python3
 
-.PHONY: all rtl rtl-test layout layout-plot dc8 half-step crossings test pytest signoff clean
+.PHONY: all rtl rtl-test layout layout-plot dc8 half-step crossings extracted test pytest signoff clean
 
 all: dc8
 
@@ -80,6 +80,22 @@ crossings: rtl
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
 	    > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed, see build/crossings/$$0-$$1.log"'
 	@grep -h "^[a-z_0-9]* [a-z_0-9]*: " build/crossings/*.log
+
+# EXTRACTED OFFSET LOOP
+# comparator_offset on the extracted core with ten mismatch samples at each
+# corner (benches/extracted.toml), outside CI; each log ends with the rows.
+EXTRACTED_CORNERS := tt ss_cold ff_hot
+
+extracted: layout
+	mkdir -p build/extracted
+	@for corner in $(EXTRACTED_CORNERS); do \
+	  rm -rf build/extracted/$$corner; \
+	  /usr/bin/time -f "cpu_s = %U" -o build/extracted/$$corner.time \
+	    signoff sim benches/extracted.toml comparator_offset --corner $$corner --samples 10 \
+	      --out build/extracted/$$corner > build/extracted/$$corner.log 2>&1 || \
+	    echo "comparator_offset at $$corner failed, see build/extracted/$$corner.log"; \
+	  grep -h "^row \|runs failed" build/extracted/$$corner.log; \
+	done
 
 # CI
 test: rtl rtl-test layout pytest signoff

@@ -1,4 +1,4 @@
-comparator_decision: full-scale decisions, refinement, 1.2 mV decisions of both signs, then one conversion's current
+comparator_decision: full-scale decisions, refinement, 1.2 mV decisions of both signs, and the current of one conversion
 
 .param fs=0.6 sm=0.6m
 
@@ -11,8 +11,7 @@ rcom vcom_src vcom 50
 * Evaluation k rises at 20 ns + k * 31.25 ns. Edges of 100 ps through 300 Ohm.
 vclk clk_src 0 pulse(0 {vddd} 19.95n 0.1n 0.1n 15.525n 31.25n)
 rclk clk_src clk_cmp 300
-vref refine_src 0 pwl(0 0 66.825n 0 66.925n {vddd} 566.825n {vddd} 566.925n 0
-+ 1191.825n 0 1191.925n {vddd} 1285.575n {vddd} 1285.675n 0)
+vref refine_src 0 pwl(0 0 66.825n 0 66.925n {vddd} 566.825n {vddd} 566.925n 0)
 rref refine_src refine 300
 vrst hold_rst_src 0 pwl(0 {vddd} 9.95n {vddd} 10.05n 0)
 rrst hold_rst_src hold_rst 300
@@ -25,17 +24,15 @@ rcoarse coarse_src coarse 300
 * INPUTS
 * Evaluations 0 and 1 full scale, 2 to 17 refinement at vcom (8 coarse, 8
 * fine), 18 full scale negative so that every small decision after it must
-* toggle dec, and 19 to 24 plus and minus 1.2 mV. Evaluations 25 to 40 form
-* one conversion for the supply current, 13 decisions on the last small input
-* and 3 refinement cycles at vcom.
+* toggle dec, and 19 to 24 plus and minus 1.2 mV.
 vinp inp_src 0 pwl(0 {vcom+fs} 36.75n {vcom+fs} 37.75n {vcom-fs} 68n {vcom-fs} 69n {vcom}
 + 568n {vcom} 569n {vcom-fs} 599.25n {vcom-fs} 600.25n {vcom+sm} 630.5n {vcom+sm} 631.5n {vcom-sm}
 + 661.75n {vcom-sm} 662.75n {vcom+sm} 693n {vcom+sm} 694n {vcom-sm} 724.25n {vcom-sm}
-+ 725.25n {vcom+sm} 755.5n {vcom+sm} 756.5n {vcom-sm} 1191.375n {vcom-sm} 1192.375n {vcom})
++ 725.25n {vcom+sm} 755.5n {vcom+sm} 756.5n {vcom-sm})
 vinn inn_src 0 pwl(0 {vcom-fs} 36.75n {vcom-fs} 37.75n {vcom+fs} 68n {vcom+fs} 69n {vcom}
 + 568n {vcom} 569n {vcom+fs} 599.25n {vcom+fs} 600.25n {vcom-sm} 630.5n {vcom-sm} 631.5n {vcom+sm}
 + 661.75n {vcom+sm} 662.75n {vcom-sm} 693n {vcom-sm} 694n {vcom+sm} 724.25n {vcom+sm}
-+ 725.25n {vcom-sm} 755.5n {vcom-sm} 756.5n {vcom+sm} 1191.375n {vcom+sm} 1192.375n {vcom})
++ 725.25n {vcom-sm} 755.5n {vcom-sm} 756.5n {vcom+sm})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 carrp inp 0 0.85p                                                  $ array estimate
@@ -63,7 +60,7 @@ save v(vdda) i(vdda) v(clk_cmp) v(dec) v(xdut.tp) v(xdut.tn) v(xdut.xv2t.tdrain)
 * not moved. It saves a quarter of the run time and moves no edge by more
 * than 1 ps (the staircase of comparator_offset, 350 ns at tt).
 option reltol=2e-4 trtol=1 klu bypass=1
-tran 50p 1302n 0 1n
+tran 50p 802n 0 1n
 let hv = v(vdda)[0] / 2
 
 * DECISION TIMES
@@ -120,12 +117,20 @@ meas tran vthreshold find v(vthprobe) at=614.75n
 let tail_headroom_mv = (vdrain - (vgate - vthreshold) - 0.1) * 1e3
 
 * SUPPLY CURRENT OF ONE CONVERSION
-let iavg = 1
-meas tran iavg avg i(vdda) from=801.25n to=1301.25n
-if iavg ge 1
+* A conversion has 13 decisions and 3 refinements. The mean current of the six
+* 1.2 mV decisions (cycles 19 to 24) and of seven fine refinements at vcom
+* (cycles 10 to 16) are weighted so, each cycle from its rising clock edge.
+* Each of those decisions toggles dec, where about half of a conversion's do,
+* so the figure leans high.
+let idecide = 1
+let irefine = 1
+meas tran idecide avg i(vdda) from=613.7n to=801.2n
+meas tran irefine avg i(vdda) from=332.45n to=551.2n
+if idecide ge 1 | irefine ge 1
   echo no supply current measured
   quit 1
 end
+let iavg = (13 * idecide + 3 * irefine) / 16
 
 let decision_ns = vecmax(times) * 1e9
 let wrong_decisions = wrong

@@ -20,23 +20,24 @@ rrst hold_rst_src hold_rst 300
 
 * INPUTS
 * Evaluations 0 to 4 step from -40 mV to +40 mV in 20 mV with the holds
-* preset, 5 to 52 refine at vcom (32 coarse, 16 fine), 53 to 57 step from
-* -5 mV to +5 mV in 2.5 mV with the loop at rest, and 58 to 61 decide +1.2,
-* -1.2, +1.2 and -1.2 mV. Each step settles for 14 ns.
+* preset, 5 to 52 refine at vcom (32 coarse, 16 fine), 53 to 59 step through
+* -10, -5, -2.5, 0, 2.5, 5 and 10 mV with the loop at rest, so that any
+* residual up to 10 mV is read, and 60 to 63 decide +1.2, -1.2, +1.2 and
+* -1.2 mV. Each step settles for 14 ns.
 vinp inp_src 0 pwl(0 {vcom-20m} 36.75n {vcom-20m} 37.75n {vcom-10m} 68n {vcom-10m} 69n {vcom}
-+ 99.25n {vcom} 100.25n {vcom+10m} 130.5n {vcom+10m} 131.5n {vcom+20m}
-+ 161.75n {vcom+20m} 162.75n {vcom} 1661.75n {vcom} 1662.75n {vcom-2.5m}
-+ 1693n {vcom-2.5m} 1694n {vcom-1.25m} 1724.25n {vcom-1.25m} 1725.25n {vcom}
-+ 1755.5n {vcom} 1756.5n {vcom+1.25m} 1786.75n {vcom+1.25m} 1787.75n {vcom+2.5m}
-+ 1818n {vcom+2.5m} 1819n {vcom+0.6m} 1849.25n {vcom+0.6m} 1850.25n {vcom-0.6m}
-+ 1880.5n {vcom-0.6m} 1881.5n {vcom+0.6m} 1911.75n {vcom+0.6m} 1912.75n {vcom-0.6m})
++ 99.25n {vcom} 100.25n {vcom+10m} 130.5n {vcom+10m} 131.5n {vcom+20m} 161.75n {vcom+20m}
++ 162.75n {vcom} 1661.75n {vcom} 1662.75n {vcom-5m} 1693n {vcom-5m} 1694n {vcom-2.5m}
++ 1724.25n {vcom-2.5m} 1725.25n {vcom-1.25m} 1755.5n {vcom-1.25m} 1756.5n {vcom} 1786.75n {vcom}
++ 1787.75n {vcom+1.25m} 1818n {vcom+1.25m} 1819n {vcom+2.5m} 1849.25n {vcom+2.5m} 1850.25n {vcom+5m}
++ 1880.5n {vcom+5m} 1881.5n {vcom+0.6m} 1911.75n {vcom+0.6m} 1912.75n {vcom-0.6m} 1943n {vcom-0.6m}
++ 1944n {vcom+0.6m} 1974.25n {vcom+0.6m} 1975.25n {vcom-0.6m})
 vinn inn_src 0 pwl(0 {vcom+20m} 36.75n {vcom+20m} 37.75n {vcom+10m} 68n {vcom+10m} 69n {vcom}
-+ 99.25n {vcom} 100.25n {vcom-10m} 130.5n {vcom-10m} 131.5n {vcom-20m}
-+ 161.75n {vcom-20m} 162.75n {vcom} 1661.75n {vcom} 1662.75n {vcom+2.5m}
-+ 1693n {vcom+2.5m} 1694n {vcom+1.25m} 1724.25n {vcom+1.25m} 1725.25n {vcom}
-+ 1755.5n {vcom} 1756.5n {vcom-1.25m} 1786.75n {vcom-1.25m} 1787.75n {vcom-2.5m}
-+ 1818n {vcom-2.5m} 1819n {vcom-0.6m} 1849.25n {vcom-0.6m} 1850.25n {vcom+0.6m}
-+ 1880.5n {vcom+0.6m} 1881.5n {vcom-0.6m} 1911.75n {vcom-0.6m} 1912.75n {vcom+0.6m})
++ 99.25n {vcom} 100.25n {vcom-10m} 130.5n {vcom-10m} 131.5n {vcom-20m} 161.75n {vcom-20m}
++ 162.75n {vcom} 1661.75n {vcom} 1662.75n {vcom+5m} 1693n {vcom+5m} 1694n {vcom+2.5m}
++ 1724.25n {vcom+2.5m} 1725.25n {vcom+1.25m} 1755.5n {vcom+1.25m} 1756.5n {vcom} 1786.75n {vcom}
++ 1787.75n {vcom-1.25m} 1818n {vcom-1.25m} 1819n {vcom-2.5m} 1849.25n {vcom-2.5m} 1850.25n {vcom-5m}
++ 1880.5n {vcom-5m} 1881.5n {vcom-0.6m} 1911.75n {vcom-0.6m} 1912.75n {vcom+0.6m} 1943n {vcom+0.6m}
++ 1944n {vcom-0.6m} 1974.25n {vcom-0.6m} 1975.25n {vcom+0.6m})
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 xarrp inp 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6                   $ array top plate, 0.85 pF
@@ -58,13 +59,13 @@ save v(vdda) v(clk_cmp) v(dec) v(xdut.up) v(xdut.dn)
 * not moved. It saves a quarter of the run time and moves no edge by more
 * than 1 ps (the staircase of comparator_offset, 350 ns at tt).
 option reltol=2e-4 trtol=1 klu bypass=1
-tran 50p 1958n 0 1n
+tran 50p 2020.5n 0 1n
 let hv = v(vdda)[0] / 2
 
 * SKEW AND DECISION PER EVALUATION
 * dn minus up, positive when the p side wins. Each value starts as a
 * sentinel, so a failed measure cannot reuse the one before.
-let count = 62
+let count = 64
 let skew = vector(count)
 let decision = vector(count)
 let k = 0
@@ -97,13 +98,24 @@ while k < 4
   end
   let k = k + 1
 end
+* Inputs of evaluations 53 to 59.
+let stair = vector(7)
+let stair[0] = -10e-3
+let stair[1] = -5e-3
+let stair[2] = -2.5e-3
+let stair[3] = 0
+let stair[4] = 2.5e-3
+let stair[5] = 5e-3
+let stair[6] = 10e-3
 let residual = 1
 let gain = 0
 let k = 53
-while k < 57
+while k < 59
+  let j = k - 53
   if skew[k] le 0 & skew[k+1] gt 0
-    let residual = (-5 + 2.5 * (k - 53)) * 1e-3 - skew[k] * 2.5e-3 / (skew[k+1] - skew[k])
-    let gain = (skew[k+1] - skew[k]) / 2.5e-3
+    let width = stair[j+1] - stair[j]
+    let residual = stair[j] - skew[k] * width / (skew[k+1] - skew[k])
+    let gain = (skew[k+1] - skew[k]) / width
   end
   let k = k + 1
 end
@@ -150,7 +162,7 @@ end
 let steps = sums / counts / gain * 1e3
 
 * DECISIONS AFTER REFINEMENT
-let wrong = (decision[58] eq 0) + (decision[59] eq 1) + (decision[60] eq 0) + (decision[61] eq 1)
+let wrong = (decision[60] eq 0) + (decision[61] eq 1) + (decision[62] eq 0) + (decision[63] eq 1)
 
 let raw_mv = abs(raw) * 1e3
 let residual_mv = abs(residual) * 1e3

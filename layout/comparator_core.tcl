@@ -751,17 +751,17 @@ proc draw_cm_fix {} {
     mim xcma $::cm_cap $::cm_cap [expr {$width + 3.0}] 11.0
     mim xcmb $::cm_cap $::cm_cap [expr {$width + 9.5}] 11.0
     set ::cellwidth(cmp_cm_fix) [expr {$width + 12.5}]
-    net cma1 3.0 {xsa1.a xsa3.a xcma.top}
-    net cma2 3.7 {xsa2.a xsa4.a xcma.bot}
-    net cmb1 4.4 {xsb1.a xsb3.a xcmb.top}
-    net cmb2 5.1 {xsb2.a xsb4.a xcmb.bot}
+    net ph1 -0.5 {xsa1.on xsa2.on xsb1.on xsb2.on}
+    net ph2 0.2 {xsa3.on xsa4.on xsb3.on xsb4.on}
+    net holdp 1.6 {xsa4.b xsb1.b}
     net holdn 2.3 {xsa1.b xsb4.b}
-    net holdp 5.1 {xsa4.b xsb1.b}
-    net ph1 0.2 {xsa1.on xsa2.on xsb1.on xsb2.on}
-    net ph1_n 6.5 {xsa1.on_n xsa2.on_n xsb1.on_n xsb2.on_n}
-    net ph2 0.9 {xsa3.on xsa4.on xsb3.on xsb4.on}
-    net ph2_n 5.8 {xsa3.on_n xsa4.on_n xsb3.on_n xsb4.on_n}
-    net vcom 1.6 {xsa2.b xsa3.b xsb2.b xsb3.b}
+    net cma1 4.4 {xsa1.a xsa3.a xcma.top}
+    net cma2 5.1 {xsa2.a xsa4.a xcma.bot}
+    net cmb1 5.8 {xsb1.a xsb3.a xcmb.top}
+    net cmb2 6.5 {xsb2.a xsb4.a xcmb.bot}
+    net vcom 7.2 {xsa2.b xsa3.b xsb2.b xsb3.b}
+    net ph2_n 7.9 {xsa3.on_n xsa4.on_n xsb3.on_n xsb4.on_n}
+    net ph1_n 8.6 {xsa1.on_n xsa2.on_n xsb1.on_n xsb2.on_n}
     block_port holdp xsa4.b bottom 1
     block_port holdn xsa1.b bottom 2
     block_port vcom xsa2.b bottom 3
