@@ -3,6 +3,17 @@ xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 
 xp a on_n b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum, low injection
 .ends cmp_tgate
 
+* HOLD SWITCH
+* Joins a step capacitor to a hold. At ss_cold the PMOS is off at hold level
+* and the NMOS has about 0.2 V of overdrive, so a minimum device with a high
+* threshold draw left half the step on the capacitor when the window closed
+* (comparator_offset, extracted core, ss_cold sample 2). Equal widths keep the
+* clock feed-through of the two gates balanced.
+.subckt cmp_tgate_hold a b on on_n vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ 2.4 times minimum, passes the step in its window
+xp a on_n b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ matches the NMOS
+.ends cmp_tgate_hold
+
 * STEP GROUP
 * One up capacitor and one down capacitor that act together. Their top plates
 * leave vcom, join the selected holds, and only then do the bottom plates swing
@@ -31,16 +42,16 @@ xselfi connf_n connf vdda vssa cmp_inv
 * UP CAPACITOR
 xcup upt upb sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4                                                 $ 4 fF, about 2.4 mV on a 1 pF hold
 xuprest upt vcom rest rest_n vdda vssa cmp_tgate
-xupc upt holdcu connc connc_n vdda vssa cmp_tgate
-xupf upt holdfu connf connf_n vdda vssa cmp_tgate
+xupc upt holdcu connc connc_n vdda vssa cmp_tgate_hold
+xupf upt holdfu connf connf_n vdda vssa cmp_tgate_hold
 xupgnd upb swing_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives 10 fF only
 xupcom upb swing vcom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 10 fF only
 
 * DOWN CAPACITOR
 xcdn dnt dnb sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4                                                 $ matches the up capacitor
 xdnrest dnt vcom rest rest_n vdda vssa cmp_tgate
-xdnc dnt holdcd connc connc_n vdda vssa cmp_tgate
-xdnf dnt holdfd connf connf_n vdda vssa cmp_tgate
+xdnc dnt holdcd connc connc_n vdda vssa cmp_tgate_hold
+xdnf dnt holdfd connf connf_n vdda vssa cmp_tgate_hold
 xdncom dnb swing_n vcom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives 10 fF only
 xdngnd dnb swing vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 10 fF only
 

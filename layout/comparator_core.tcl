@@ -194,9 +194,9 @@ proc end_cell {name} {
 # TRANSMISSION GATE
 # Cells with a pin on each side are 0.4 um wider, so that side pins of
 # neighbouring cells stay a stub's spacing apart.
-proc draw_tgate {} {
-    begin_cell cmp_tgate 2.8
-    bands {{xn 0.42 0.15}} {{xp 0.42 0.15}} 0.4
+proc draw_tgate {{name cmp_tgate} {w 0.42}} {
+    begin_cell $name 2.8
+    bands [list [list xn $w 0.15]] [list [list xp $w 0.15]] 0.4
     side_strap xn.s0 0.75 [py xp.s0]
     side_strap xp.s0 0.75 [py xp.s0]
     side_strap xn.s1 2.45 [py xp.s1]
@@ -209,7 +209,7 @@ proc draw_tgate {} {
     label_pin on_n metal1 [px xp.g0] [py xp.g0] 4
     label_pin vdd metal1 0.3 $::row_height 5
     label_pin vss metal1 0.3 0 6
-    end_cell cmp_tgate
+    end_cell $name
 }
 
 # Place NMOS devices along the lower band and PMOS devices along the upper
@@ -449,6 +449,7 @@ proc draw_tspc {} {
 
 proc draw_cells {} {
     draw_tgate
+    draw_tgate cmp_tgate_hold 1
     draw_inverter cmp_inv 0.15
     draw_inverter cmp_inv_slow 0.5
     draw_inverter2
@@ -694,8 +695,8 @@ proc mim {instance w l x y} {
 proc step_group_row {} {
     row 0 {cmp_inv xgoi cmp_inv_slow xgod1 cmp_inv_slow xgod2 cmp_nand2 xconn cmp_inv xconni cmp_nor2 xrest
         cmp_inv xresti cmp_inv_slow xswd1 cmp_inv_slow xswd2 cmp_inv xswi cmp_nand2 xselc cmp_inv xselci
-        cmp_nand2 xself cmp_inv xselfi cmp_tgate xuprest cmp_tgate xupc cmp_tgate xupf cmp_tgate xdnrest
-        cmp_tgate xdnc cmp_tgate xdnf cmp_plate_switch xpup cmp_plate_switch xpdn}
+        cmp_nand2 xself cmp_inv xselfi cmp_tgate xuprest cmp_tgate_hold xupc cmp_tgate_hold xupf cmp_tgate xdnrest
+        cmp_tgate_hold xdnc cmp_tgate_hold xdnf cmp_plate_switch xpup cmp_plate_switch xpdn}
 }
 
 # Tracks below were picked so that no two stubs or tracks of different nets
