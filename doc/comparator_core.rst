@@ -64,8 +64,8 @@ Benches
 
 Every figure below comes from the schematic with estimated wire loads, from `signoff sim signoff/baudlinesar.toml BENCH --corner CORNER` (`--samples 0` for the nominal offset run, `--samples 10` for the mismatch runs).
 
-- comparator_decision: two full-scale decisions, 16 refinements with coarse high in the first 8, a full-scale decision and then plus and minus 1.2 mV. The 16 refinements cover a systematic offset of about 10 mV, which is ample for the schematic and the extracted core, and the full 48 are run by comparator_offset. It also prints t_d, k_t, the mean current of one conversion and the tail headroom (tail drain 1 ns into the evaluation, less the overdrive read from a bench copy of the tail at 10 nA a unit, less 0.1 V).
-- comparator_offset: raw offset by a staircase of plus and minus 40 mV in 20 mV, 48 refinements (32 coarse), the residual by a staircase of plus and minus 5 mV in 2.5 mV, and four decisions of plus and minus 1.2 mV. A step is the skew change from one refinement to the next divided by the time gain at the residual, averaged separately for up and down, coarse and fine, over the steps within 8 mV of the null. The imbalance figure is the mean fine step over the difference of the fine up and down steps, taken on the fine pair because it sits near Vcom.
+- comparator_decision: two full-scale decisions, 16 refinements with coarse high in the first 8, a full-scale decision and then plus and minus 1.2 mV. The 16 refinements cover a systematic offset of about 10 mV, which is ample for the schematic and the extracted core, and the full 48 are run by comparator_offset. It also prints t_d, k_t, the mean current of one conversion (13 of the 1.2 mV decision cycles and 3 of the fine refinement cycles, weighted from their own means, so the figure leans high because each of those decisions toggles dec) and the tail headroom (tail drain 1 ns into the evaluation, less the overdrive read from a bench copy of the tail at 10 nA a unit, less 0.1 V).
+- comparator_offset: raw offset by a staircase of plus and minus 40 mV in 20 mV, 48 refinements (32 coarse), the residual by a staircase of -10, -5, -2.5, 0, 2.5, 5 and 10 mV (so any residual up to 10 mV is read), and four decisions of plus and minus 1.2 mV. A step is the skew change from one refinement to the next divided by the time gain at the residual, averaged separately for up and down, coarse and fine, over the steps within 8 mV of the null. The imbalance figure is the mean fine step over the difference of the fine up and down steps, taken on the fine pair because it sits near Vcom.
 - comparator_history: 8 coarse and 16 fine refinements, then six bursts of a +20 mV decision and three refinements, six bursts with -20 mV, and the time gain from plus and minus 2 mV. The residual of each sign is the mean offset over the refinements of its last five bursts.
 - comparator_hold_cm: two cores with all four holds started 150 mV above and below Vcom, 20 conversions of one idle and three refinement cycles, and the residual by a staircase of plus and minus 4 mV in 2 mV. The twelve further idle cycles of a real conversion are left out, because the holds do not move while clk_cmp is low.
 - v2t_bias_startup: VDDA ramps from 0 in 10 us with the comparator in precharge, and the supply current at 15 us is the settled bias.

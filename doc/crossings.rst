@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's corners move process, supply, temperature and the resistor and capacitor corners together. We also run each block's shortest bench once at four corners that cross them, to find a block that only works because two of them move together. The corners are defined in benches/crossings.toml:
+The specification's corners move process, supply, temperature and the resistor and capacitor corners together. We also run each block's shortest bench once at four corners that cross them, to find a block that only works because two of them move together. The corners are defined in benches/crossings.toml. The runs below were made before the offset loop's hold switches grew to 1 um and its corrector cell was redrawn, and have not been repeated since:
 
 .. list-table::
    :header-rows: 1

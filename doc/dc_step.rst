@@ -62,7 +62,7 @@ and `make half-step BENCH=dc4 CORNER=ff_hot` runs both steps under build/step/ a
 Runs
 ----
 
-`make half-step STEP_JOBS=8` runs each bench and corner with `signoff sim signoff/baudlinesar.toml BENCH --corner C`, once at the deck's step and once with `--at step_scale=0.5`, under build/step/, and prints the codes of each pair side by side. Each run has one thread, on a machine shared by other runs, and the CPU time is the user time of the whole command. The converter is the present one: bootstrapped sampler, second comparator core with double-strength inverters on tp, tn and dec, and the deck with the bounded step through every evaluation.
+`make half-step STEP_JOBS=8` runs each bench and corner with `signoff sim signoff/baudlinesar.toml BENCH --corner C`, once at the deck's step and once with `--at step_scale=0.5`, under build/step/, and prints the codes of each pair side by side. Each run has one thread, on a machine shared by other runs, and the CPU time is the user time of the whole command. The converter of these runs is the bootstrapped sampler, the second comparator core with double-strength inverters on tp, tn and dec, and the deck with the bounded step through every evaluation. The later 1 um hold switches of the offset loop and the new corrector cell change neither the V2T nor the phase detector, whose edges set the step; the half-step runs were not repeated after that change.
 
 .. list-table::
    :header-rows: 1

@@ -59,7 +59,7 @@ Second comparator core
 - **The coarse difference decayed through the common-mode corrector.** Each switched plate dumps its parasitic charge toward Vcom, which shrank a 66 mV coarse difference by about 0.25 % a cycle, so fine steps up and down read 0.126 and 0.355 mV (comparator_offset at ff_hot, sample 1). Fix: the coarse pair's correction is clocked only while coarse is set, and the same sample then read 0.235 and 0.23 mV.
 - **The step capacitor was sized for one hold.** Both holds of a pair move, so 10 fF gave a 2.7 mV coarse step. Fix: 1.4 x 1.4 um.
 - **Noise was 0.61 mV at ff_hot with 100 fF timing capacitors.** Fix: 250 fF and a larger tail current. The noise bench also counted the common tail noise twice, and now reads the difference of the two timing nodes.
-- **Bench slips.** ngspice's `vector(n)` holds 0 to n-1, not zeros (fix: `vector(n) * 0`); a decision level of -4e-8 V tripped a missing-value test (fix: threshold at -0.5 V); an L = 30 um PMOS lies outside the model's range (fix: two of 15 um in series).
+- **Bench slips.** ngspice's `vector(n)` holds 0 to n-1, not zeros (fix: `vector(n) * 0`); a decision level of -4e-8 V tripped a missing-value test (fix: threshold at -0.5 V); an L = 30 um PMOS lies outside the model's range (fix: two of 15 um in series); `compose` read the list -10e-3 -5e-3 of the residual staircase as one difference, and every residual came out near 5 mV in a ten-sample run at tt (fix: the staircase vector is filled element by element).
 - **Run time.** At reltol 1e-4 the comparator benches took 6 to 7 minutes a run. KLU and reltol 2e-4 brought them to 3.5 to 5 minutes, which moves k_t by about 1 % against reltol 1e-5.
 
 - **Shortened history bench.** Cutting the power-up of comparator_history to 4 coarse and 8 fine refinements made the history difference at ss_cold 0.38 mV against 0.014 mV with the full sequence, because the loop had not reached its null before the bursts. Fix: 8 coarse and 16 fine refinements kept.
@@ -97,7 +97,10 @@ Layout
 - **The extracted core draws about twice the schematic's current** (61 to 64 uA against 29 to 35 uA in comparator_decision at the three corners). The kicked bias was not the cause, because the current stayed at 65 uA once the bias held its operating point. The nets that toggle in every evaluation (tp, tn, done, both_n, the detector outputs and buffers, the clock inverters and the phase detector's nets) carry about 280 fF of wiring, which costs 16 uA at 1.8 V and 32 MHz, and the wiring of the two timing nodes (94 fF) recharged in every precharge costs about 3 uA more. We expect the remaining 11 uA to be short-circuit current in the slower edges, but did not separate it.
 - **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV of raw offset and 0.79 mV of residual.
 - **A corrector phase beside a coarse hold pumped charge into it.** In the pump's lowest channel the holdcn preset track ran beside ph2c (3.6 fF), which toggles in every coarse refinement. A scratch copy of comparator_offset that saves the holds (tt, extracted, `--samples 0`) showed holdcn dropping 6 mV at each rising clock edge against 2 mV for holdcp. Fix: vcom runs between the coarse preset tracks and ph2c. The clock edge now moves both holds by 1.6 to 1.8 mV, and comparator_offset (tt, extracted, `--samples 0`) reads fine steps of 0.290 and 0.249 mV (0.328 and 0.251 before), a step over imbalance of 6.55 (3.77 before) and 0.69 mV of residual.
-- **Coarse up and down steps differ on the extracted core (open).** The same run reads coarse steps of 1.94 mV up and 1.33 mV down, where the schematic reads 1.30 and 1.29 mV. Both step groups move their holds by the same 6.9 mV when the bottom plates swing, so the groups themselves are balanced. At the end of every coarse refinement, while the clock is low, holdcn then falls about 1.8 mV more than holdcp whichever group has stepped, so the difference drifts by about 1.8 mV a cycle toward the p side. The coarse common-mode corrector runs in that phase, and its capacitor plates carry about 10 fF of wiring each, but the drift has not been traced to one coupling yet. With mismatch the drift matters more: ten samples a corner on the extracted core (outside CI, see the layout note) give coarse steps that differ by up to 4.1 times at tt, and in five ss_cold samples and one ff_hot sample one kind of coarse step never occurs in the 32 coarse cycles, so the loop does not reach its null before the fine phase.
+- **A corrector phase beside a corrector plate drifted the coarse difference.** At the end of every coarse refinement, while the clock was low, holdcn fell about 1.8 mV more than holdcp whichever group had stepped, so the coarse steps read 1.94 mV up and 1.33 mV down (comparator_offset, tt, extracted, `--samples 0`), and with mismatch up to 4.1 times apart at tt. A scratch copy of comparator_offset that saves the holds and the corrector plates (tt, extracted, no mismatch, first 480 ns) traced it to the corrector cell, where the plate track of cmb2, which joins holdcn in the second phase, ran beside the ph2_n track (1.01 fF, against 0.26 fF for cma2, its twin on the holdcp side). A plate that joins a hold in one phase hands that hold the charge the phase lines couple onto it while it floats and joins, so a rising ph2c and a falling ph2c_n leave C(ph2c) - C(ph2c_n) times the swing in the hold, and each coarse cycle drew about 1.8 fC more from holdcn. With that one capacitor taken out of the extracted netlist the difference moved 0.1 to 0.5 mV while the clock was low instead of 1.6 to 1.9 mV, and with every phase-to-plate capacitor taken out the up and down steps on the holds agreed within 2 %. Fix: in the corrector cell the hold tracks run below the switch pins, above the ph1 and ph2 tracks, and the four plate tracks above the pins, where the stubs of ph1_n and ph2_n cross all four, with a vcom track between them and the ph2_n and ph1_n tracks. ph2c_n now couples 0.37 to 0.51 fF to each plate, and the same copy reads steps of +7.25 and -6.85 mV on the holds, against +8.2 and -5.9 mV before.
+- **A minimum hold switch did not pass the step at ss_cold.** With the corrector mended, ten samples a corner on the extracted core (the configuration of `make extracted`) still left two ss_cold samples without a figure, and ss_cold sample 2 read coarse steps of 1.21 mV up and 0.35 mV down. A scratch copy of that sample that saves the step groups showed the up capacitor of group a at 0.87 V with its switch on and its hold at 0.6 V: the hold took 2.2 mV of its 5 mV before the window closed, while group b passed its full step. At ss_cold the PMOS of a switch at hold level is off and the NMOS has about 0.2 V of overdrive, so a high threshold draw on a minimum device cuts its current several times, and the extracted top plate (about 11 fF of wiring) slows it further. Fix: the four switches that join a step capacitor to a hold are 1 um wide (cmp_tgate_hold), PMOS and NMOS alike so that their gate feed-through stays balanced. The same copy with those devices widened read +7.50 and -7.15 mV on the holds.
+- **The coarse steps follow the hold difference.** Each step joins top plates reset to vcom to the holds, so before the bottom plates swing every hold shares charge with a top plate and moves toward vcom by C_top / C_hold of its distance from vcom. Steps that widen the hold difference come out smaller and steps that narrow it larger, by about C_top (V_hold - vcom) / (C_step vcom), as Comparator core, Revision 2 foresaw for the step capacitor alone (section Offset loop). The switches and the wiring add to C_top: on the schematic (about 7 fF against the 4 fF step capacitor) the ten tt samples read coarse steps 1.39 times apart at 21 to 23 mV of raw offset and 1.02 to 1.10 times apart below 2 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt`, with the 1 um hold switches). The extracted top plates carry about 11 fF more, which doubles the effect (see the layout note for the figures of `make extracted`). The step symmetry row is judged on the schematic. Shorter top-plate wiring would reduce the effect, and a reset of the top plates nearer the hold voltages would remove it; neither is built.
+- **The decision time spreads over mismatch (open).** On the schematic at ss_cold, ten mismatch samples of comparator_decision give decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gives 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that sets the 29-unit tail current carries most of it. On the extracted core this takes ss_cold sample 5 of `make extracted` to detector edges 13.9 ns after the clock, past the falling edge, and three of its four 1.2 mV decisions read wrong. The decision row is judged without mismatch and is met. A diode of several units (with a proportionally larger copy current, which the bias current row bounds) or a larger unit of the same W/L is the next step.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1
@@ -202,6 +205,8 @@ The double-strength inverters change the schematic, so its rows were run again a
      - 0
      - 0
      - 0
+
+The 1 um hold switches and the new corrector cell change the schematic as well, so the offset rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml comparator_offset --corner C`, ten samples each, the seeds of the CI run). The residual is at most 0.587 mV (ss_cold sample 4), the coarse steps span 1.030 to 2.080 mV, the fine steps 0.120 to 0.363 mV and their ratio 3.84 to 10.39, up over down is 1.478 at worst (ff_hot sample 10) and no decision after refinement is wrong. The step over imbalance of ss_cold sample 8 fell from 4.38 to 3.02 (fine steps of 0.142 and 0.198 mV), while the worst of the other 29 samples is 6.42; each step now also shares charge with the larger junctions of the wider switches, which the note on steps that follow the hold difference describes. The row stays open.
 
 Rows still missed after three recorded attempts
 -----------------------------------------------

@@ -9,7 +9,7 @@ The comparator core (V2T, phase detector, offset loop and the four hold capacito
 Structure
 ---------
 
-- Leaf cells (inverters, NAND, NOR, transmission gate, arbiter filter, TSPC flip-flop, plate switches) are rows of 5.6 um with the ground rail at the bottom and the supply rail at the top. Every device keeps its generated guard ring, tied to the rail it overlaps, so a row needs no tap cells. Leaf cells use local interconnect, metal 1 and metal 2 only. The double-strength inverter (cmp_inv2) is two minimum inverters in parallel.
+- Leaf cells (inverters, NAND, NOR, transmission gates of 0.42 and 1 um, arbiter filter, TSPC flip-flop, plate switches) are rows of 5.6 um with the ground rail at the bottom and the supply rail at the top. Every device keeps its generated guard ring, tied to the rail it overlaps, so a row needs no tap cells. Leaf cells use local interconnect, metal 1 and metal 2 only. The double-strength inverter (cmp_inv2) is two minimum inverters in parallel.
 - Composite cells (NAND flip-flop, phase detector, step group, common-mode corrector) are one row of leaf cells. Nets run on metal 4 tracks over the row and reach each pin through a metal 3 stub. A composite's ports leave its top or bottom edge on metal 3 stubs.
 - Device cells wrap one generated device (single or multi-finger) or one resistor, with each terminal taken to the cell's top or bottom edge on its own metal 3 stem.
 - Blocks (V2T, pump) stack rows of cells with a routing channel above each row. A net whose pins lie in more than one channel rises in a lane on the block's left side, and a port leaves the block on its lane at the top or bottom edge.
@@ -31,6 +31,7 @@ Neighbours
 Lanes and tracks are ordered so that a sensitive net never runs beside a net that switches.
 
 - Each hold line (holdcp, holdcn, holdfp, holdfn) has only another hold line, ground, the supply or vcom beside it, in every lane and track of the V2T, the pump and the core. The pump channels carry ground tracks between the hold tracks and the step-group controls. A net that switches at one phase of the loop only (dec, csel_n, coarse, refine) would shift a hold by a step that the loop cannot take back, and a corrector phase that toggles in every refinement pumps charge into a hold beside it.
+- In the common-mode corrector cell the hold tracks run below the switch pins, over the ph1 and ph2 tracks, and the four capacitor plate tracks above the pins, under a vcom track that keeps them from the ph2_n and ph1_n tracks. A plate joins a hold in one phase and vcom in the other, so a phase line that couples more to one plate than to its twin on the other hold hands one hold a charge in every cycle; the stubs of ph1_n and ph2_n cross all four plate tracks, so their share is alike for the two holds.
 - The bias nets of the V2T (gref, dref, mdio, pbias, sup) run between ground and nbias, away from clk, both_n and the tail drain.
 - tp and tn are separated by clk, both_n or an empty lane.
 - Over the native row the timing nodes run side by side between their own source nodes (sp, ap, an, sn, 1.4 um apart). The source nodes step down by about 0.4 V at the start of every evaluation, and the two timing nodes then take nearly the same kick.
@@ -91,11 +92,9 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
 
 The extracted core spends its extra time in the wiring of the timing nodes (47 and 44 fF beside each 250 fF timing capacitor) and in the logic from the detectors to dec, whose gates drive 9 to 45 fF of wiring each. Its current is about twice the schematic's, mostly from the wiring of the nets that toggle in every evaluation. The design notes give the edge times and the current in detail.
 
-The offset loop on the extracted core was run at tt without mismatch (`signoff sim` of comparator_offset with `--samples 0`, on a scratch copy of the models configuration that takes the core's layout). It reads 0.75 mV of raw offset and 0.69 mV of residual, where the schematic reads 0.06 and 0.13 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt --samples 0`), and the first drawn core read 12.3 and 5.8 mV. Its coarse up and down steps still differ (1.94 and 1.33 mV against 1.30 and 1.29 mV on the schematic), which the design notes list as open.
+The offset loop on the extracted core runs outside CI with ten mismatch samples at each corner (`make extracted`: comparator_offset through benches/extracted.toml, which adds the core's layout to the models configuration; 250 to 420 s of one core a run). The figures below are from the present layout with its 1 um hold switches:
 
-With mismatch, ten samples a corner were run outside CI on the extracted core (`signoff sim` of comparator_offset with `--samples 10`, same scratch configuration, about 5 to 6 CPU minutes a run):
-
-.. list-table:: comparator_offset on the extracted core, ten samples a corner
+.. list-table:: comparator_offset on the extracted core, ten samples a corner (make extracted)
    :header-rows: 1
 
    * - Figure
@@ -104,22 +103,34 @@ With mismatch, ten samples a corner were run outside CI on the extracted core (`
      - ff_hot
    * - Samples with a figure
      - 10
-     - 5
+     - 10
      - 9
    * - Residual, worst (mV, row 2 mV)
-     - 1.81
-     - 1.93
-     - 1.84
+     - 1.53
+     - 1.92
+     - 1.53
    * - Raw offset, largest (mV)
-     - 22.5
-     - 11.9
-     - 13.5
+     - 15.8
+     - 16.4
+     - 16.3
+   * - Coarse steps (mV)
+     - 1.19 to 2.37
+     - 1.13 to 2.36 (sample 5 aside)
+     - 1.18 to 2.57
+   * - Larger over smaller of up and down
+     - 1.99
+     - 2.40
+     - 2.17
    * - Wrong decisions after refinement
      - 0
-     - 0
+     - 3 in sample 5
      - 0
 
-The samples without a figure stop in the bench because one kind of coarse step never occurs in the 32 coarse cycles, so the loop does not reach its null in the coarse phase there. At tt the coarse steps up and down differ by up to 4.1 times (1.61 to 2.95 mV up, 0.71 to 1.74 mV down), far from the schematic's 1.47 at worst. Both point at the step sequence of the drawn pump, which we have not traced yet, so the offset rows stay judged on the schematic in CI and listed as open.
+Before the two fixes of the design notes (the corrector cell's tracks and the hold switches), six of the thirty samples ended without a figure and the tt coarse steps differed up to 4.1 times. Three things remain open, each listed in signoff/pending under comparator_rows_extracted:
+
+- In ss_cold sample 5 the detector edges come 13.9 ns after the clock, so the latch has not settled when the clock falls at 15.6 ns and three of the four 1.2 mV decisions read wrong (dec at 1.02, 0.25 and 1.03 V at the sampling time). The decision time spreads widely over mismatch because the tail diode is a single small unit: on the schematic at ss_cold, ten samples of comparator_decision give 6.9 to 12.6 ns (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`), and 8.0 to 9.9 ns in a scratch copy whose tail diode draws a tenth of the mismatch (mult=100). The decision row itself is judged without mismatch.
+- In ff_hot sample 5 the last coarse step leaves the loop 52 ps from the point where its decision flips, and the fine steps of 3.6 ps take 15 of the 16 fine cycles to get there, so the bench sees no fine step up and gives no figure. On the extracted core the decision flips 10 to 15 ps away from zero skew at the detector outputs, so the loop's null and the residual that the staircase reads from the skew differ by about 1 mV.
+- The coarse up and down steps differ by up to 2.4 times, against 1.48 on the schematic: the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference).
 
 Matching
 --------

@@ -66,7 +66,7 @@ Rows of the project's configuration:
 | Residual with all holds started 150 mV high, low | 2 mV | 0.23, 0.15 mV | met |
 | Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
 
-Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.45 and 3.69 ns and k_t 21.5, 26.7 and 14.5 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 355 mV of headroom; the comparator core draws 30.5 uA at tt. On the extracted core t_d is 7.42, 9.98 and 5.08 ns, k_t 23.2, 26.9 and 19.7 ps/mV, and the core draws 60.8 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner, reads a residual of at most 1.93 mV where it settles, but six of the thirty samples do not reach the null in the coarse phase; the layout note gives the figures, and signoff/pending lists it. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
+Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.45 and 3.69 ns and k_t 21.5, 26.7 and 14.5 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 355 mV of headroom; the comparator core draws 30.5 uA at tt. On the extracted core t_d is 7.42, 9.98 and 5.08 ns, k_t 23.2, 26.9 and 19.7 ps/mV, and the core draws 60.8 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner (`make extracted`), reads a residual of at most 1.92 mV, but one ss_cold sample decides too late for its 1.2 mV decisions and one ff_hot sample gives no figure; the layout note gives the figures, and signoff/pending lists them. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
@@ -76,7 +76,7 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
-| comparator_offset | 3 corners by 10 samples | 180 to 210 s |
+| comparator_offset | 3 corners by 10 samples | 180 to 240 s |
 | comparator_decision | 3 (models) + 3 extracted (comparator_core) + 3 (planted fault) | 145 s; about 500 s extracted |
 | comparator_history | 3 | 220 s |
 | comparator_hold_cm | 3 | 460 s |
@@ -103,6 +103,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make layout-plot` | Writes the layout picture of the documents |
 | `make half-step` | Runs dc8 at tt and dc4 at every corner at the deck's time step and at half of it, and prints the codes side by side, see Time step of the DC decks |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI, see Crossing corners |
+| `make extracted` | Runs comparator_offset on the extracted core with ten mismatch samples at each corner (benches/extracted.toml), outside CI, see Comparator core layout |
 | `make CORNER=ss_cold dc8` | The same conversion at another corner |
 
 `.ci/run` installs what the tests import and then runs `make test`.
