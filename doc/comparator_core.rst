@@ -76,7 +76,7 @@ The transient benches run with reltol 2e-4, trtol 1, KLU and device bypass. Agai
 Results
 -------
 
-Nominal figures, one run per corner, with the 6 x 0.15 um detectors and the benches as described above.
+Nominal figures, one run per corner, with the 6 x 0.15 um detectors and the benches as described above. These runs predate the double-strength inverters on tp, tn and dec, the 1 um hold switches of the step groups and the shortened current measure of comparator_decision, and were not repeated; the figures of the present core are in the README (from `bash .ci/run`) and in the layout note.
 
 .. list-table:: Nominal figures on the schematic
    :header-rows: 1

@@ -39,7 +39,7 @@ Lanes and tracks are ordered so that a sensitive net never runs beside a net tha
 Results
 -------
 
-The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/comparator_core.toml` runs comparator_decision on its extracted netlist (capacitance only). The schematic figures come from `signoff sim signoff/baudlinesar.toml comparator_decision` at each corner.
+The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/comparator_core.toml` runs comparator_decision on its extracted netlist (capacitance only). The figures below are from `bash .ci/run` (the comparator_core and models configurations). The core current is the bench's estimate of one conversion, weighted from its decision and refinement cycles.
 
 .. list-table:: comparator_decision on the extracted core and on the schematic
    :header-rows: 1
@@ -51,12 +51,12 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
      - Budget
    * - decision_ns, extracted
      - 8.41
-     - 11.60
-     - 5.77
+     - 11.58
+     - 5.79
      - at most 12
    * - decision_ns, schematic
      - 6.41
-     - 9.01
+     - 9.00
      - 3.98
      - at most 10.2 at ss_cold
    * - wrong_decisions, extracted
@@ -67,27 +67,27 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
    * - t_d_ns, extracted
      - 7.42
      - 9.98
-     - 5.08
+     - 5.07
      -
    * - k_t_ps_per_mv, extracted
-     - 23.2
-     - 26.9
-     - 19.7
+     - 22.9
+     - 25.2
+     - 19.3
      -
    * - core_current_ua, extracted
-     - 60.8
-     - 63.7
-     - 61.5
+     - 63.0
+     - 65.8
+     - 64.0
      -
    * - core_current_ua, schematic
-     - 30.5
-     - 35.4
-     - 28.9
+     - 31.2
+     - 36.1
+     - 29.8
      -
    * - tail_headroom_mv, extracted
-     - 194
-     - 83
-     - 345
+     - 195
+     - 84
+     - 347
      - above 0
 
 The extracted core spends its extra time in the wiring of the timing nodes (47 and 44 fF beside each 250 fF timing capacitor) and in the logic from the detectors to dec, whose gates drive 9 to 45 fF of wiring each. Its current is about twice the schematic's, mostly from the wiring of the nets that toggle in every evaluation. The design notes give the edge times and the current in detail.

@@ -2,7 +2,7 @@
 
 BaudlineSar is a 10-bit, 2 MS/s differential SAR ADC on SKY130 for the column-shared readout of a CMOS image sensor. The input is sampled on the top plates of two split capacitor arrays with merged (Vcom-based) switching, through a bootstrapped switch per side. A differential voltage-to-time (V2T) comparator makes each decision: a native input pair on a bias-set tail discharges two timing capacitors, and a phase-frequency detector (PFD) picks the side that fired first. Its offset is cancelled on chip by a decision-driven loop: in every refinement cycle a switched capacitor steps the hold capacitors of a coarse and a fine offset-compensation pair by a fixed charge, whose sign is that cycle's decision. The comparator has no preamplifier, and no offset trim is needed at test.
 
-Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 939 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot, worst of ten mismatch samples, from `bash .ci/run`).
+Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 523 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot, worst of ten mismatch samples, from `bash .ci/run`).
 
 ## Block diagram
 
@@ -39,11 +39,11 @@ Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff r
 |---|---|---|---|---|---|---|
 | dc_typical, code error after a gain and offset fit | 2 LSB | 0.477 LSB | | | dc8 | met |
 | analog_current, VDDA and references while converting | 80 uA | 35.3 uA | | | dc8 | met |
-| dc_corners, code error after a gain and offset fit | 4 LSB | 0.350 LSB | 0.375 LSB | 0.262 LSB | dc4 | met |
-| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.41 ns | 9.01 ns | 3.98 ns | comparator_decision | met |
-| decision_time, extracted core | 12 ns | 8.41 ns | 11.60 ns | 5.77 ns | comparator_decision (comparator_core) | met |
+| dc_corners, code error after a gain and offset fit | 4 LSB | 0.350 LSB | 0.325 LSB | 0.262 LSB | dc4 | met |
+| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.41 ns | 9.00 ns | 3.98 ns | comparator_decision | met |
+| decision_time, extracted core | 12 ns | 8.41 ns | 11.58 ns | 5.79 ns | comparator_decision (comparator_core) | met |
 | decision_errors, 1.2 mV of either sign, schematic and extracted | 0 | 0 | 0 | 0 | comparator_decision | met |
-| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.51 mV at worst over all corners (ss_cold sample 2) | | | comparator_offset | met |
+| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.59 mV at worst over all corners (ss_cold sample 4) | | | comparator_offset | met |
 | offset_raw, cancellation held off, worst of ten samples | reported | 24.1 mV at worst over all corners | | | comparator_offset | reported |
 | comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.209 mV | 0.161 mV | 0.302 mV | comparator_noise | met |
 | enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, dc4 | not built |
@@ -53,20 +53,20 @@ Rows of the project's configuration:
 
 | Row | Limit | Worst over the corners (and ten samples) | Status |
 |---|---|---|---|
-| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.082 LSB, 82.4 dB, 1.155 V, 3.9 % | met |
-| Fine step up and down | 0.1 to 0.25 mV | 0.106 to 0.342 mV | missed |
-| Coarse step up and down | 1 to 2.5 mV | 1.012 to 1.889 mV | met |
-| Coarse over fine | 4 to 10 | 3.67 to 11.4 | missed |
-| Larger over smaller of up and down steps | 1.5 | 1.47 | met |
-| Step charge over its switches' imbalance | 5 | 4.38 (ss_cold sample 8) | missed in one sample |
+| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.081 LSB, 81.7 dB, 1.155 V, 3.9 % | met |
+| Fine step up and down | 0.1 to 0.25 mV | 0.120 to 0.363 mV | missed |
+| Coarse step up and down | 1 to 2.5 mV | 1.030 to 2.080 mV | met |
+| Coarse over fine | 4 to 10 | 3.84 to 10.39 | missed |
+| Larger over smaller of up and down steps | 1.5 | 1.48 | met |
+| Step charge over its switches' imbalance | 5 | 3.02 (ss_cold sample 8) | missed in one sample |
 | Wrong decisions after refinement | 0 | 0 | met |
-| Offset history after signal decisions of either sign | 0.1 mV | 0.012 mV | met |
-| Coarse hold leakage: time until the drift uses up the fine range, ff_hot | 10 ms | 939 ms | met |
+| Offset history after signal decisions of either sign | 0.1 mV | 0.016 mV | met |
+| Coarse hold leakage: time until the drift uses up the fine range, ff_hot | 10 ms | 523 ms | met |
 | V2T bias current after start-up | 4 to 12 uA | 6.9 to 7.4 uA | met |
-| Residual with all holds started 150 mV high, low | 2 mV | 0.23, 0.15 mV | met |
+| Residual with all holds started 150 mV high, low | 2 mV | 0.30, 0.17 mV | met |
 | Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
 
-Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.45 and 3.69 ns and k_t 21.5, 26.7 and 14.5 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 355 mV of headroom; the comparator core draws 30.5 uA at tt. On the extracted core t_d is 7.42, 9.98 and 5.08 ns, k_t 23.2, 26.9 and 19.7 ps/mV, and the core draws 60.8 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner (`make extracted`), reads a residual of at most 1.92 mV, but one ss_cold sample decides too late for its 1.2 mV decisions and one ff_hot sample gives no figure; the layout note gives the figures, and signoff/pending lists them. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
+Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.44 and 3.69 ns and k_t 21.4, 26.7 and 14.3 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 356 mV of headroom; the comparator core draws 31.2 uA at tt over one conversion (estimated from the bench's decision and refinement cycles). On the extracted core t_d is 7.42, 9.98 and 5.07 ns, k_t 22.9, 25.2 and 19.3 ps/mV, and the core draws 63.0 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner (`make extracted`), reads a residual of at most 1.92 mV, but one ss_cold sample decides too late for its 1.2 mV decisions and one ff_hot sample gives no figure; the layout note gives the figures, and signoff/pending lists them. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
@@ -77,7 +77,7 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
 | comparator_offset | 3 corners by 10 samples | 180 to 240 s |
-| comparator_decision | 3 (models) + 3 extracted (comparator_core) + 3 (planted fault) | 145 s; about 500 s extracted |
+| comparator_decision | 3 (models) + 3 extracted (comparator_core) + 3 (planted fault) | 86 s; 134 s extracted |
 | comparator_history | 3 | 220 s |
 | comparator_hold_cm | 3 | 460 s |
 | comparator_noise | 3 | 10 to 15 s |
@@ -89,7 +89,7 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 | dc4 | 3 | 950 to 1090 s |
 | cdac_steps, controller_smoke | not run (no row reads them) | 120 s, 140 s |
 
-`bash .ci/run` on a clean clone with an empty HOME took 41 minutes on 8 cores and 249 CPU minutes (user time of the whole command); it stays listed under ci_time in signoff/pending while it is above the project's 240 CPU minutes.
+`bash .ci/run` on a clean clone with an empty HOME took 36 minutes on 8 cores and 203 CPU minutes (user time of the whole command), within the project's 45 minutes and 240 CPU minutes.
 
 ## Running it
 
