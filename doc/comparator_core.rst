@@ -10,7 +10,7 @@ Each side discharges a 250 fF MIM timing capacitor (11 x 11 um) from VDDA throug
 
 Each timing node drives a pfet_01v8 common-source detector (6 x 0.15 um) whose output is reset while clk_cmp is low, followed by two inverters to tp and tn. The second inverter, like the one that drives dec, is of double strength (cmp_inv2), because tp, tn and dec each carry 35 to 45 fF of wiring in the drawn core. The detector is wide because its threshold mismatch reaches the input multiplied by V_eff over the detector swing (about 0.6 at ff_hot), and a 1 x 0.15 um detector gave raw offsets up to 33 mV in ten samples. The channel stays at 0.15 um, because a longer pfet_01v8 has a threshold 0.2 to 0.3 V higher and would raise the swing and the reference current with it.
 
-The tail current is referenced to the threshold of the detector device. A pfet_01v8 of the detector's size (6 x 0.15 um) sets its source-gate voltage across 450 um of res_high_po (about 1.4 uA), a wide pfet_01v8_lvt follower in its own well carries that current into an nfet_01v8_lvt diode, and long mirrors copy it, doubled, into a one-unit tail diode. The discharge time is then C times the detector swing over a current that follows the same swing, so only the MIM and the resistor spread over corners. A weak pull-up (two 0.42 x 15 um devices) and a start-up device pull the reference drain low until the mirror diode conducts.
+The tail current is referenced to the threshold of the detector device. A pfet_01v8 of the detector's size (6 x 0.15 um) sets its source-gate voltage across 450 um of res_high_po (about 1.4 uA), a wide pfet_01v8_lvt follower in its own well carries that current into an nfet_01v8_lvt diode, and long mirrors copy it, doubled, into the tail diode, four tail units as two in series by two in parallel (the unit's W/L at four times its area, so the 26-unit tail copies it with half the mismatch of a one-unit diode). The discharge time is then C times the detector swing over a current that follows the same swing, so only the MIM and the resistor spread over corners. A weak pull-up (two 0.42 x 15 um devices) and a start-up device pull the reference drain low until the mirror diode conducts.
 
 We found that the tail drain falls to ground in every precharge and that its channel charge lifts the tail gate by 20 to 35 mV when the drain returns to saturation. With 35 large tail units that doubled the evaluation current at every corner and decoupled it from the bias. The tail is therefore built from small units (about 6 um2 of gate in all) and its gate carries an 830 fF MIM, which keeps the lift near 4 mV.
 

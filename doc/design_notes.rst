@@ -100,7 +100,7 @@ Layout
 - **A corrector phase beside a corrector plate drifted the coarse difference.** At the end of every coarse refinement, while the clock was low, holdcn fell about 1.8 mV more than holdcp whichever group had stepped, so the coarse steps read 1.94 mV up and 1.33 mV down (comparator_offset, tt, extracted, `--samples 0`), and with mismatch up to 4.1 times apart at tt. A scratch copy of comparator_offset that saves the holds and the corrector plates (tt, extracted, no mismatch, first 480 ns) traced it to the corrector cell, where the plate track of cmb2, which joins holdcn in the second phase, ran beside the ph2_n track (1.01 fF, against 0.26 fF for cma2, its twin on the holdcp side). A plate that joins a hold in one phase hands that hold the charge the phase lines couple onto it while it floats and joins, so a rising ph2c and a falling ph2c_n leave C(ph2c) - C(ph2c_n) times the swing in the hold, and each coarse cycle drew about 1.8 fC more from holdcn. With that one capacitor taken out of the extracted netlist the difference moved 0.1 to 0.5 mV while the clock was low instead of 1.6 to 1.9 mV, and with every phase-to-plate capacitor taken out the up and down steps on the holds agreed within 2 %. Fix: in the corrector cell the hold tracks run below the switch pins, above the ph1 and ph2 tracks, and the four plate tracks above the pins, where the stubs of ph1_n and ph2_n cross all four, with a vcom track between them and the ph2_n and ph1_n tracks. ph2c_n now couples 0.37 to 0.51 fF to each plate, and the same copy reads steps of +7.25 and -6.85 mV on the holds, against +8.2 and -5.9 mV before.
 - **A minimum hold switch did not pass the step at ss_cold.** With the corrector mended, ten samples a corner on the extracted core (the configuration of `make extracted`) still left two ss_cold samples without a figure, and ss_cold sample 2 read coarse steps of 1.21 mV up and 0.35 mV down. A scratch copy of that sample that saves the step groups showed the up capacitor of group a at 0.87 V with its switch on and its hold at 0.6 V: the hold took 2.2 mV of its 5 mV before the window closed, while group b passed its full step. At ss_cold the PMOS of a switch at hold level is off and the NMOS has about 0.2 V of overdrive, so a high threshold draw on a minimum device cuts its current several times, and the extracted top plate (about 11 fF of wiring) slows it further. Fix: the four switches that join a step capacitor to a hold are 1 um wide (cmp_tgate_hold), PMOS and NMOS alike so that their gate feed-through stays balanced. The same copy with those devices widened read +7.50 and -7.15 mV on the holds.
 - **The coarse steps follow the hold difference.** Each step joins top plates reset to vcom to the holds, so before the bottom plates swing every hold shares charge with a top plate and moves toward vcom by C_top / C_hold of its distance from vcom. Steps that widen the hold difference come out smaller and steps that narrow it larger, by about C_top (V_hold - vcom) / (C_step vcom), as Comparator core, Revision 2 foresaw for the step capacitor alone (section Offset loop). The switches and the wiring add to C_top: on the schematic (about 7 fF against the 4 fF step capacitor) the ten tt samples read coarse steps 1.39 times apart at 21 to 23 mV of raw offset and 1.02 to 1.10 times apart below 2 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt`, with the 1 um hold switches). The extracted top plates carry about 11 fF more, which doubles the effect (see the layout note for the figures of `make extracted`). The step symmetry row is judged on the schematic. Shorter top-plate wiring would reduce the effect, and a reset of the top plates nearer the hold voltages would remove it; neither is built.
-- **The decision time spreads over mismatch (open).** On the schematic at ss_cold, ten mismatch samples of comparator_decision give decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gives 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that sets the 29-unit tail current carries most of it. On the extracted core this takes ss_cold sample 5 of `make extracted` to detector edges 13.9 ns after the clock, past the falling edge, and three of its four 1.2 mV decisions read wrong. The decision row is judged without mismatch and is met. A scratch copy with a diode of four units (two in series by two in parallel, the unit's W/L at four times its area, no more current) gave 7.16 to 9.83 ns in eight of the same ten samples (in the other two the 1.2 mV inputs never toggled dec within the bench's 16 refinements, which were not traced), 8.08 ns at ss_cold without mismatch, 3.68 ns and 12.3 ps/mV at ff_hot, and its layout passed DRC and LVS. It was not kept yet: the composite diode raises the tail current by about 11 %, which cuts the tail headroom at ss_cold from 89 to 54 mV without mismatch and to 12 mV in one sample, and moves the detector edges of every corner out of the step windows that dc4 and dc8 tune to them (Time step of the DC decks), so it needs fewer tail units and new windows, each checked at every corner.
+- **The decision time spread over mismatch.** On the schematic at ss_cold, ten mismatch samples of comparator_decision gave decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gave 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that set the 29-unit tail current carried most of it. On the extracted core this took ss_cold sample 5 of `make extracted` to detector edges 13.9 ns after the clock, past the falling edge, and three of its four 1.2 mV decisions read wrong. Fix: the diode is four units, two in series by two in parallel, which keeps the unit's W/L at four times its area and halves the mismatch of the copy. It raised the tail current by about 11 % (8.08 ns at ss_cold), so the tail has 26 units instead of 29, which brings the decisions back to 6.36, 8.85 and 3.99 ns and the detector edges within 0.15 ns of where the DC decks' step windows expect them. The same ten samples now decide in 7.81 to 10.87 ns; in one more sample the bench's 16 refinements do not reach the null, so its 1.2 mV inputs never toggle dec (its skews read an offset of several mV). The tail headroom at ss_cold is 74 mV without mismatch and at least 34 mV over the samples, against 89 mV before.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1

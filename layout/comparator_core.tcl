@@ -958,8 +958,8 @@ proc v2t_cells {} {
     single nat_unit $type $w $l
     resistor r_degeneration 2
     resistor r_bias 450 10
-    comb tail_units sky130_fd_pr__nfet_01v8 0.42 0.5 29
-    single tail_diode sky130_fd_pr__nfet_01v8 0.42 0.5
+    comb tail_units sky130_fd_pr__nfet_01v8 0.42 0.5 26
+    comb tail_diode sky130_fd_pr__nfet_01v8 0.42 0.5 2
     single tail_switch sky130_fd_pr__nfet_01v8 6 0.15
     single precharge sky130_fd_pr__pfet_01v8 2 0.15
     single detector sky130_fd_pr__pfet_01v8 6 0.15
@@ -1008,7 +1008,7 @@ proc v2t_rows {} {
     # Degeneration, precharge, detectors (upside down: gate below) and resets.
     lappend rows {r_degeneration xdegp r_degeneration xdegn precharge xprep precharge xpren
         detector xdetp! detector xdetn! detector_reset xclrp! detector_reset xclrn!}
-    lappend rows {tail_units xtail tail_diode xtdio tail_switch xtclk tail_switch xtstop
+    lappend rows {tail_units xtail tail_diode xtdio tail_switch xtclk tail_switch xtstop tail_diode xtdio2
         detector xref follower xfol mirror_lvt xdio mirror_lvt xsink mirror_lvt xnmir
         pullup_long xsup1 pullup_long xsup2 startup_sink xsdn startup xstart mirror_p xpdio copy_p xpcopy}
     return $rows
@@ -1142,6 +1142,7 @@ proc draw_v2t_block {} {
     net tail 38.91 {xdegp.b xdegn.b xtclk.d}
     net tdrain 48.71 {xtstop.s xtail.d}
     net tmid 43.11 {xtclk.s xtstop.d}
+    net tdmid 39.61 {xtdio.s xtdio2.d}
     riser both_n -15.5 {41.71 {xboth.y} 64.62 {xtstop.g}}
     riser clk -14.5 {38.21 {xclkinv.a xprep.g xpren.g} 65.32 {xtclk.g}}
     riser dref -3.5 {47.31 {xref.d xsink.d xstart.d} 70.22 {xcdref.top} 60.42 {xfol.g}}
@@ -1151,13 +1152,13 @@ proc draw_v2t_block {} {
     riser holdfn -10.5 {-5.85 {xfinen.g}}
     riser holdfp -9.5 {-5.15 {xfinep.g}}
     riser mdio -4.5 {46.61 {xfol.d xdio.d} 61.12 {xdio.g xsink.g xsdn.g xnmir.g}}
-    riser nbias -7.5 {48.01 {xtdio.d xpcopy.d} 70.92 {xcnbias.top} 63.92 {xtail.g xtdio.g}}
+    riser nbias -7.5 {48.01 {xtdio.d xpcopy.d} 70.92 {xcnbias.top} 63.92 {xtail.g xtdio.g xtdio2.g}}
     riser pbias -5.5 {45.91 {xnmir.d xpdio.d} 61.82 {xpdio.g xpcopy.g}}
     riser sup -6.5 {44.51 {xsup2.d xsdn.d} 63.22 {xstart.g}}
     riser tn -16.5 {42.41 {xbufn2.y xboth.b}}
     riser tp -13.5 {41.01 {xbufp2.y xboth.a}}
     riser vdda -12.5 {18.41 {xprep.s xprep.b xpren.s xpren.b} 49.41 {xref.s xref.b xsup1.s xsup1.b xsup2.b xpdio.s xpdio.b xpcopy.s xpcopy.b} 36.81 {xdetp.s xdetp.b xdetn.s xdetn.b rail.vdd} 72.32 {xrbias.a}}
-    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 43.81 {xtail.s xtdio.s xtdio.b xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.62 {xcdref.bot xcnbias.bot} 59.72 {xtail.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.85 {xrbias.body}}
+    riser vssa -1.5 {-0.95 {xdummyl.g xdummyr.g xcoarsep1.b xinputn1.b xinputp1.b xcoarsen1.b xcoarsen2.b xinputp2.b xinputn2.b xcoarsep2.b} 17.71 {xdegp.body xdegn.body xcapp.bot xcapn.bot xcapdl.top xcapdl.bot xcapdr.top xcapdr.bot rail.vss} 5.81 {xdummyl.d xdummyl.s xdummyl.b xdummyr.d xdummyr.s xdummyr.b xfinep.b xfinen.b} 43.81 {xtail.s xtdio2.s xtstop.b xtclk.b xdio.s xsink.s xnmir.s xsdn.s xsdn.b xstart.s xstart.b} 37.51 {xclrp.s xclrp.b xclrn.s xclrn.b} 71.62 {xcdref.bot xcnbias.bot} 59.72 {xtail.b xtdio.b xtdio2.b xdio.b xsink.b xnmir.b xsup1.g xsup2.g} 121.85 {xrbias.body}}
     set index 1
     edge_label inp port.inp bottom $index
     incr index
