@@ -143,7 +143,7 @@ The row is the decision of comparator_decision on the extracted core at every co
 #. Detector outputs inside the detector row and the phase detector's nets on the pump's lower edge gave 12.16 ns at ss_cold.
 #. Double-strength inverters on tp, tn and dec (schematic and layout) gave 11.73 ns at ss_cold.
 #. The V2T block upside down gave 11.68 ns at ss_cold, 8.46 ns at tt and 5.78 ns at ff_hot.
-#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot (5.77 ns in `bash .ci/run`) with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met. The corrector fix below the holds left these figures unchanged, and with the redrawn corrector cell and the 1 um hold switches `bash .ci/run` reads 8.41, 11.58 and 5.79 ns.
+#. Each timing node beside its own source node over the native row gave 11.60 ns at ss_cold, 8.41 ns at tt and 5.78 ns at ff_hot (5.77 ns in `bash .ci/run`) with no wrong decision in `signoff run signoff/comparator_core.toml`, so the row is met. The corrector fix below the holds left these figures unchanged, with the redrawn corrector cell and the 1 um hold switches `bash .ci/run` read 8.41, 11.58 and 5.79 ns, and with the four-unit tail diode 8.35, 11.41 and 5.81 ns.
 
 The double-strength inverters change the schematic, so its rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml` with comparator_decision, comparator_noise and comparator_offset, ten samples for the offset rows). Every row keeps the status it had. The fine step, the step ratio and the step over imbalance were missed before and still are, with ranges that moved by a few percent, which is about the run-to-run scatter of a 2 ps skew step.
 
@@ -207,6 +207,8 @@ The double-strength inverters change the schematic, so its rows were run again a
      - 0
 
 The 1 um hold switches and the new corrector cell change the schematic as well, so the offset rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml comparator_offset --corner C`, ten samples each, the seeds of the CI run). The residual is at most 0.587 mV (ss_cold sample 4), the coarse steps span 1.030 to 2.080 mV, the fine steps 0.120 to 0.363 mV and their ratio 3.84 to 10.39, up over down is 1.478 at worst (ff_hot sample 10) and no decision after refinement is wrong. The step over imbalance of ss_cold sample 8 fell from 4.38 to 3.02 (fine steps of 0.142 and 0.198 mV), while the worst of the other 29 samples is 6.42; each step now also shares charge with the larger junctions of the wider switches, which the note on steps that follow the hold difference describes. The row stays open.
+
+The four-unit tail diode adds devices to the netlist, so every mismatch sample of the CI run is a new draw. In that draw (`bash .ci/run`) the residual is at most 0.47 mV, the coarse over fine ratio now spans 4.30 to 8.53 and is met, and two rows are missed in one sample of thirty each: the coarse step down reads 0.983 mV at ff_hot sample 4 (at least 1 mV) and up over down reads 1.547 at ff_hot sample 5 (at most 1.5), where the previous draw gave 1.030 mV and 1.478 at worst. The step over imbalance reads 4.22 at worst (ff_hot sample 2) and the fine steps 0.145 to 0.388 mV. No attempt on the two new misses has been made yet; both are listed in signoff/pending.
 
 Rows still missed after three recorded attempts
 -----------------------------------------------

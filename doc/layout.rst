@@ -39,7 +39,7 @@ Lanes and tracks are ordered so that a sensitive net never runs beside a net tha
 Results
 -------
 
-The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/comparator_core.toml` runs comparator_decision on its extracted netlist (capacitance only). The figures below are from `bash .ci/run` (the comparator_core and models configurations). The core current is the bench's estimate of one conversion, weighted from its decision and refinement cycles.
+The drawn core passes DRC and LVS in 76,182 um2, and `signoff run signoff/comparator_core.toml` runs comparator_decision on its extracted netlist (capacitance only). The figures below are from `bash .ci/run` (the comparator_core and models configurations). The core current is the bench's estimate of one conversion, weighted from its decision and refinement cycles.
 
 .. list-table:: comparator_decision on the extracted core and on the schematic
    :header-rows: 1
@@ -50,14 +50,14 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
      - ff_hot
      - Budget
    * - decision_ns, extracted
-     - 8.41
-     - 11.58
-     - 5.79
+     - 8.35
+     - 11.41
+     - 5.81
      - at most 12
    * - decision_ns, schematic
-     - 6.41
-     - 9.00
-     - 3.98
+     - 6.36
+     - 8.85
+     - 3.99
      - at most 10.2 at ss_cold
    * - wrong_decisions, extracted
      - 0
@@ -65,34 +65,34 @@ The drawn core passes DRC and LVS in 75,781 um2, and `signoff run signoff/compar
      - 0
      - 0
    * - t_d_ns, extracted
-     - 7.42
-     - 9.98
-     - 5.07
+     - 7.36
+     - 9.79
+     - 5.09
      -
    * - k_t_ps_per_mv, extracted
-     - 22.9
-     - 25.2
-     - 19.3
+     - 22.3
+     - 24.7
+     - 19.4
      -
    * - core_current_ua, extracted
-     - 63.0
-     - 65.8
-     - 64.0
+     - 63.1
+     - 66.0
+     - 64.1
      -
    * - core_current_ua, schematic
-     - 31.2
-     - 36.1
+     - 31.3
+     - 36.2
      - 29.8
      -
    * - tail_headroom_mv, extracted
-     - 195
-     - 84
-     - 347
+     - 182
+     - 68
+     - 338
      - above 0
 
 The extracted core spends its extra time in the wiring of the timing nodes (47 and 44 fF beside each 250 fF timing capacitor) and in the logic from the detectors to dec, whose gates drive 9 to 45 fF of wiring each. Its current is about twice the schematic's, mostly from the wiring of the nets that toggle in every evaluation. The design notes give the edge times and the current in detail.
 
-The offset loop on the extracted core runs outside CI with ten mismatch samples at each corner (`make extracted`: comparator_offset through benches/extracted.toml, which adds the core's layout to the models configuration; 250 to 420 s of one core a run). The figures below are from the present layout with its 1 um hold switches:
+The offset loop on the extracted core runs outside CI with ten mismatch samples at each corner (`make extracted`: comparator_offset through benches/extracted.toml, which adds the core's layout to the models configuration; 255 to 285 s of one core a run). The figures below are from the present core, with its 1 um hold switches and its four-unit tail diode:
 
 .. list-table:: comparator_offset on the extracted core, ten samples a corner (make extracted)
    :header-rows: 1
@@ -104,33 +104,33 @@ The offset loop on the extracted core runs outside CI with ten mismatch samples 
    * - Samples with a figure
      - 10
      - 10
-     - 9
+     - 10
    * - Residual, worst (mV, row 2 mV)
      - 1.53
-     - 1.92
-     - 1.53
+     - 1.83
+     - 1.61
    * - Raw offset, largest (mV)
-     - 15.8
-     - 16.4
-     - 16.3
+     - 14.8
+     - 15.6
+     - 16.5
    * - Coarse steps (mV)
-     - 1.19 to 2.37
-     - 1.13 to 2.36 (sample 5 aside)
-     - 1.18 to 2.57
+     - 1.43 to 2.72
+     - 1.24 to 2.88
+     - 1.33 to 2.94
+   * - Fine steps (mV)
+     - 0.151 to 0.442
+     - 0.132 to 0.527
+     - 0.170 to 0.479
    * - Larger over smaller of up and down
-     - 1.99
-     - 2.40
-     - 2.17
+     - 1.50
+     - 1.86
+     - 1.94
    * - Wrong decisions after refinement
      - 0
-     - 3 in sample 5
+     - 0
      - 0
 
-Before the two fixes of the design notes (the corrector cell's tracks and the hold switches), six of the thirty samples ended without a figure and the tt coarse steps differed up to 4.1 times. Three things remain open, each listed in signoff/pending under comparator_rows_extracted:
-
-- In ss_cold sample 5 the detector edges come 13.9 ns after the clock, so the latch has not settled when the clock falls at 15.6 ns and three of the four 1.2 mV decisions read wrong (dec at 1.02, 0.25 and 1.03 V at the sampling time). The decision time spreads widely over mismatch because the tail diode is a single small unit: on the schematic at ss_cold, ten samples of comparator_decision give 6.9 to 12.6 ns (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`), and 8.0 to 9.9 ns in a scratch copy whose tail diode draws a tenth of the mismatch (mult=100). The decision row itself is judged without mismatch.
-- In ff_hot sample 5 the last coarse step leaves the loop 52 ps from the point where its decision flips, and the fine steps of 3.6 ps take 15 of the 16 fine cycles to get there, so the bench sees no fine step up and gives no figure. On the extracted core the decision flips 10 to 15 ps away from zero skew at the detector outputs, so the loop's null and the residual that the staircase reads from the skew differ by about 1 mV.
-- The coarse up and down steps differ by up to 2.4 times, against 1.48 on the schematic: the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference).
+Before the three fixes of the design notes (the corrector cell's tracks, the hold switches and the tail diode), six of the thirty samples ended without a figure, the tt coarse steps differed up to 4.1 times, and with the first two fixes alone one ss_cold sample still decided after the clock fell (detector edges 13.9 ns after the clock; now 11.2 ns at worst). What stays open is listed in signoff/pending under comparator_rows_extracted: the coarse up and down steps differ by up to 1.94 times, against 1.48 on the schematic, because the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference), and the fine steps reach 0.53 mV. On the extracted core the decision also flips 10 to 20 ps away from zero skew at the detector outputs (the skews and decisions of the same runs), so the loop's null and the residual that the staircase reads from the skew differ by about 1 mV.
 
 Matching
 --------

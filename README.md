@@ -40,12 +40,12 @@ Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff r
 | dc_typical, code error after a gain and offset fit | 2 LSB | 0.477 LSB | | | dc8 | met |
 | analog_current, VDDA and references while converting | 80 uA | 35.3 uA | | | dc8 | met |
 | dc_corners, code error after a gain and offset fit | 4 LSB | 0.350 LSB | 0.325 LSB | 0.262 LSB | dc4 | met |
-| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.41 ns | 9.00 ns | 3.98 ns | comparator_decision | met |
-| decision_time, extracted core | 12 ns | 8.41 ns | 11.58 ns | 5.79 ns | comparator_decision (comparator_core) | met |
+| decision_time, 1.2 mV of either sign, schematic | 12 ns | 6.36 ns | 8.85 ns | 3.99 ns | comparator_decision | met |
+| decision_time, extracted core | 12 ns | 8.35 ns | 11.41 ns | 5.81 ns | comparator_decision (comparator_core) | met |
 | decision_errors, 1.2 mV of either sign, schematic and extracted | 0 | 0 | 0 | 0 | comparator_decision | met |
-| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.59 mV at worst over all corners (ss_cold sample 4) | | | comparator_offset | met |
-| offset_raw, cancellation held off, worst of ten samples | reported | 24.1 mV at worst over all corners | | | comparator_offset | reported |
-| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.209 mV | 0.161 mV | 0.302 mV | comparator_noise | met |
+| offset_residual after 48 refinement cycles, worst of ten samples (schematic) | 2 mV | 0.47 mV at worst over all corners (ss_cold sample 8) | | | comparator_offset | met |
+| offset_raw, cancellation held off, worst of ten samples | reported | 28.5 mV at worst over all corners | | | comparator_offset | reported |
+| comparator_noise, estimate from .noise (stretch) | 0.5 mV | 0.210 mV | 0.163 mV | 0.301 mV | comparator_noise | met |
 | enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, dc4 | not built |
 | logic rows (bench, reset, slack, routing) | | | | | logic_bench, logic_flow | not built |
 
@@ -53,20 +53,20 @@ Rows of the project's configuration:
 
 | Row | Limit | Worst over the corners (and ten samples) | Status |
 |---|---|---|---|
-| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.081 LSB, 81.7 dB, 1.155 V, 3.9 % | met |
-| Fine step up and down | 0.1 to 0.25 mV | 0.120 to 0.363 mV | missed |
-| Coarse step up and down | 1 to 2.5 mV | 1.030 to 2.080 mV | met |
-| Coarse over fine | 4 to 10 | 3.84 to 10.39 | missed |
-| Larger over smaller of up and down steps | 1.5 | 1.48 | met |
-| Step charge over its switches' imbalance | 5 | 3.02 (ss_cold sample 8) | missed in one sample |
+| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.081 LSB, 82.2 dB, 1.155 V, 3.9 % | met |
+| Fine step up and down | 0.1 to 0.25 mV | 0.145 to 0.388 mV | missed |
+| Coarse step up and down | 1 to 2.5 mV | 0.983 to 1.956 mV | missed in one sample (ff_hot sample 4) |
+| Coarse over fine | 4 to 10 | 4.30 to 8.53 | met |
+| Larger over smaller of up and down steps | 1.5 | 1.547 (ff_hot sample 5) | missed in one sample |
+| Step charge over its switches' imbalance | 5 | 4.22 (ff_hot sample 2) | missed in one sample |
 | Wrong decisions after refinement | 0 | 0 | met |
 | Offset history after signal decisions of either sign | 0.1 mV | 0.016 mV | met |
-| Coarse hold leakage: time until the drift uses up the fine range, ff_hot | 10 ms | 523 ms | met |
+| Coarse hold leakage: time until the drift uses up the fine range, ff_hot | 10 ms | 572 ms | met |
 | V2T bias current after start-up | 4 to 12 uA | 6.9 to 7.4 uA | met |
-| Residual with all holds started 150 mV high, low | 2 mV | 0.30, 0.17 mV | met |
+| Residual with all holds started 150 mV high, low | 2 mV | 0.29, 0.17 mV | met |
 | Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
 
-Other figures of the same runs (comparator_decision): on the schematic t_d is 6.04, 8.44 and 3.69 ns and k_t 21.4, 26.7 and 14.3 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.29; the tail keeps 200, 89 and 356 mV of headroom; the comparator core draws 31.2 uA at tt over one conversion (estimated from the bench's decision and refinement cycles). On the extracted core t_d is 7.42, 9.98 and 5.07 ns, k_t 22.9, 25.2 and 19.3 ps/mV, and the core draws 63.0 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 75,781 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner (`make extracted`), reads a residual of at most 1.92 mV, but one ss_cold sample decides too late for its 1.2 mV decisions and one ff_hot sample gives no figure; the layout note gives the figures, and signoff/pending lists them. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
+Other figures of the same runs (comparator_decision): on the schematic t_d is 5.99, 8.29 and 3.71 ns and k_t 21.0, 25.9 and 14.4 ps/mV at tt, ss_cold and ff_hot, so the spread of t_d is 2.24; the tail keeps 188, 74 and 346 mV of headroom; the comparator core draws 31.3 uA at tt over one conversion (estimated from the bench's decision and refinement cycles). On the extracted core t_d is 7.36, 9.79 and 5.09 ns, k_t 22.3, 24.7 and 19.4 ps/mV, and the core draws 63.1 uA at tt, about twice the schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 76,182 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. Its offset loop, run outside CI on the extracted core with ten samples a corner (`make extracted`), reads a residual of at most 1.83 mV with no wrong decision in any of the thirty samples, but its coarse up and down steps differ by up to 1.94 times; the layout note gives the figures, and signoff/pending lists what is open. The DC decks, their step records and the crossing corners are described in Time step of the DC decks and in Crossing corners.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
@@ -89,7 +89,7 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 | dc4 | 3 | 950 to 1090 s |
 | cdac_steps, controller_smoke | not run (no row reads them) | 120 s, 140 s |
 
-`bash .ci/run` on a clean clone with an empty HOME took 36 minutes on 8 cores and 203 CPU minutes (user time of the whole command), within the project's 45 minutes and 240 CPU minutes.
+`bash .ci/run` on a clean clone with an empty HOME took 30 minutes on 8 cores and 191 CPU minutes (user time of the whole command), within the project's 45 minutes and 240 CPU minutes.
 
 ## Running it
 
