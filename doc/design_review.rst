@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The DC decks crossed each evaluation in 100 ps steps while the V2T gave 3.2 ps/mV at ff_hot, so dc4 read 4.92 LSB from wrong decisions at residues of a few mV.
      - High
      - Every deck in which the comparator decides limits its time step through each evaluation, and a half-step run per corner shows the codes unmoved. The time-gain budget at ff_hot rises to 10 ps/mV.
-     - dc8 and dc4 with their step limits, bounded through the whole evaluation. Half-step runs of the present converter (Time step of the DC decks, section Runs): no code moves in dc8 at tt or in dc4 at any corner.
+     - dc8 and dc4 with their step limits, bounded through the whole evaluation. Half-step runs (Time step of the DC decks, section Runs): no code moves in dc8 at tt or in dc4 at any corner. They were made before the 1 um hold switches and the four-unit tail diode, which left the dc4 codes unchanged at every corner; they have not been repeated.
    * - C1
      - The threshold-referenced V2T bias with two standard-threshold drops and a saturation voltage needs 1.63 to 1.76 V at ss_cold against 1.62 V, so the bias current falls and t_d passes 9 ns.
      - High
@@ -116,7 +116,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The coarse holds are never refreshed after power-up, so junction leakage at ff_hot uses up the fine range after about 0.3 s of continuous conversion with plain NMOS switches.
      - Medium
      - Transmission-gate switches on every hold, the common-mode correction on all four holds, and a reset at least every 100 ms (once per frame) that runs the power-up refinement again.
-     - Not yet: a leakage bench at ff_hot. The reset interval is a condition of use in the README.
+     - comparator_leakage at ff_hot with ten mismatch samples (coarse_hold_leakage row, at least 10 ms; 572 ms at worst in `bash .ci/run`). The reset interval is a condition of use in the README.
    * - C4
      - A step window opened by refine, clk_cmp and a latched decision starts for a few gate delays on the previous decision, which is a signal decision in cycle 13.
      - Medium
