@@ -33,7 +33,7 @@ xpdio pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xpcopy nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ twice pdio, stiffens nbias
 xtdio nbias nbias tdmid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of the diode, two tail units
 xtdio2 tdmid nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lower half; the unit's W/L at four times its area halves the ratio's mismatch
-xtail tdrain nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=26 m=26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 26 units, about 75 uA, small gate area
+xtail tdrain nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=26 m=26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 26 units, about 68 uA at tt, small gate area
 
 * The tail drain falls to ground in every precharge, and its channel charge
 * kicks the tail gate when the evaluation starts. A small tail gate on a large

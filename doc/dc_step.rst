@@ -122,7 +122,7 @@ Runs
      - 0.262
      - 1363 s
 
-No code moves at any corner. With the 1 um hold switches, `bash .ci/run` gives the same codes at tt and ff_hot, and at ss_cold 85 instead of 86 for the first input (0.325 LSB), a change of the circuit's offset loop and not of the step. With the four-unit tail diode and 26 tail units the codes of dc4 stay the same at every corner (`signoff sim signoff/baudlinesar.toml dc4 --corner C`), and the close edges moved by less than 0.2 ns; at tt the largest step across a close edge is then 50 ps (20 ps before), where one edge falls at the end of the window, which is the step that the ss_cold records above cover. The same pairs made just before the double-strength inverters went in differed in one code only, by one, in dc4 at tt (conversion of -318 mV), where a decision of weight 4 had a skew of 2 to 5 ps, or 0.1 to 0.25 mV.
+No code moves at any corner. With the 1 um hold switches, `bash .ci/run` gives the same codes at tt and ff_hot, and at ss_cold 85 instead of 86 for the first input (0.325 LSB), a change of the circuit's offset loop and not of the step. With the four-unit tail diode and 26 tail units the codes of dc4 stay the same at every corner (`signoff sim signoff/baudlinesar.toml dc4 --corner C`), and the close edges moved by less than 0.2 ns; at tt the largest step across a close edge is then 50 ps (20 ps before; dc8 at tt reads 50 ps too in `bash .ci/run`, 22 ps before), which is the step that the ss_cold records above cover. Why one close edge at tt now gets a 50 ps step was not traced; an edge at the end of the window is the likely cause. The same pairs made just before the double-strength inverters went in differed in one code only, by one, in dc4 at tt (conversion of -318 mV), where a decision of weight 4 had a skew of 2 to 5 ps, or 0.1 to 0.25 mV.
 
 The first core's records (dc8 at tt with 20 and 10 ps, dc4 at ff_hot with 10 and 5 ps) differed by up to 3 codes and set the window's use. They were made with a deck that let the step grow to 1 ns between the windows, so they are not repeated here.
 

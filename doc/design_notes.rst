@@ -90,7 +90,7 @@ Layout
 ------
 
 - **The first drawn core was 60 % slower than its schematic.** The decision at tt went from 6.3 to 11.5 ns and no decision came at ss_cold (comparator_core configuration, extracted). The timing nodes carried 100 fF of wiring because the native drains, the precharge device, the timing capacitor and the detector sat in four channels joined through a lane. Fix: the natives are placed upside down, so their drains face the row of precharge devices, detectors and timing capacitors, and each timing node runs on one track (48 fF), and the detector buffers sit beside the detectors.
-- **Script slips met while drawing.** A procedure named port hid Magic's own command; a generated device saved by loading it left Magic in that cell; the drain bar of a device with an odd number of fingers missed its last drain; a gate bar over tall source and drain pads shorted them; stubs of one net closer than the metal 3 spacing needed a bridge; a MIM lead needs 1.2 um to the bottom plate; the wide PMOS wells of the NOR cell left a notch below the n-well band between neighbours.
+- **Script slips met while drawing.** The second half of the tail diode placed beside the diode moved the tail switches so that a tail stub came within the metal 3 spacing of the tn stub of the row below (the script stopped); it now sits after the tail switches. A procedure named port hid Magic's own command; a generated device saved by loading it left Magic in that cell; the drain bar of a device with an odd number of fingers missed its last drain; a gate bar over tall source and drain pads shorted them; stubs of one net closer than the metal 3 spacing needed a bridge; a MIM lead needs 1.2 um to the bottom plate; the wide PMOS wells of the NOR cell left a notch below the n-well band between neighbours.
 - **The clock kicked the V2T bias.** The gref and pbias lanes ran beside the clock lane of the V2T block (6.8 and 6.0 fF). In comparator_decision at ss_cold on the extracted core (a scratch copy of the bench that saves the inner nodes, not committed), each rising clock edge lifted gref by up to 240 mV and pbias by 110 mV. The reference never settled (gref 1.04 V against 0.84 V on the schematic, dref 0.60 V against 0.31 V), and pbias relaxed through every evaluation, so the copy into the tail gate sagged and the timing nodes reached 0.75 V 1.55 ns later than on the schematic. Fix: the bias lanes and tracks sit between ground and nbias, away from clk, both_n and the tail drain. The reference then holds its schematic operating point, and the delay to 0.75 V drops to 0.68 ns.
 - **Hold lines beside switching nets.** holdcn ran beside dec (10.4 fF) and csel_n (17.1 fF), and holdcp and holdfp beside clk_cmp (18.4 and 17.4 fF). A dec edge moves holdcn by about 14 mV, or 3 mV at the input through the coarse pair, so each decision pushed the next one. The csel_n edge at the end of the coarse phase moves holdcn by about 23 mV (5 mV at the input), which the fine steps cannot take back. At ss_cold the -1.2 mV decision that follows a +1.2 mV one came out wrong, so dec stayed high and the measure reported no decision. Fix: each hold lane and track has only a hold line, ground, the supply or vcom beside it, and the pump channels carry ground tracks between the hold tracks and the step-group controls. tp and tn no longer run side by side either (24 fF between them before, 7 fF after). No wrong decision has come out since.
 - **The logic between the timing nodes and dec was three times slower than on the schematic.** With the lanes fixed, the chain from a timing node at 0.75 V to dec took 4.07 ns against 1.14 ns (table below). Every stage is a minimum gate that drives wiring, and the long nets were tp and tn (53 and 50 fF), dec (64 fF) and the detector outputs (14 fF each). Fix: the detector outputs run inside the detector row (9 fF), the phase detector's nets leave the pump on the edge that faces it (dec 35 fF, done 38 fF), tp, tn and dec are driven by double-strength inverters, and the V2T block is placed upside down so that tp, tn and the hold lines leave it toward the phase detector (tp 45 fF).
@@ -100,7 +100,7 @@ Layout
 - **A corrector phase beside a corrector plate drifted the coarse difference.** At the end of every coarse refinement, while the clock was low, holdcn fell about 1.8 mV more than holdcp whichever group had stepped, so the coarse steps read 1.94 mV up and 1.33 mV down (comparator_offset, tt, extracted, `--samples 0`), and with mismatch up to 4.1 times apart at tt. A scratch copy of comparator_offset that saves the holds and the corrector plates (tt, extracted, no mismatch, first 480 ns) traced it to the corrector cell, where the plate track of cmb2, which joins holdcn in the second phase, ran beside the ph2_n track (1.01 fF, against 0.26 fF for cma2, its twin on the holdcp side). A plate that joins a hold in one phase hands that hold the charge the phase lines couple onto it while it floats and joins, so a rising ph2c and a falling ph2c_n leave C(ph2c) - C(ph2c_n) times the swing in the hold, and each coarse cycle drew about 1.8 fC more from holdcn. With that one capacitor taken out of the extracted netlist the difference moved 0.1 to 0.5 mV while the clock was low instead of 1.6 to 1.9 mV, and with every phase-to-plate capacitor taken out the up and down steps on the holds agreed within 2 %. Fix: in the corrector cell the hold tracks run below the switch pins, above the ph1 and ph2 tracks, and the four plate tracks above the pins, where the stubs of ph1_n and ph2_n cross all four, with a vcom track between them and the ph2_n and ph1_n tracks. ph2c_n now couples 0.37 to 0.51 fF to each plate, and the same copy reads steps of +7.25 and -6.85 mV on the holds, against +8.2 and -5.9 mV before.
 - **A minimum hold switch did not pass the step at ss_cold.** With the corrector mended, ten samples a corner on the extracted core (the configuration of `make extracted`) still left two ss_cold samples without a figure, and ss_cold sample 2 read coarse steps of 1.21 mV up and 0.35 mV down. A scratch copy of that sample that saves the step groups showed the up capacitor of group a at 0.87 V with its switch on and its hold at 0.6 V: the hold took 2.2 mV of its 5 mV before the window closed, while group b passed its full step. At ss_cold the PMOS of a switch at hold level is off and the NMOS has about 0.2 V of overdrive, so a high threshold draw on a minimum device cuts its current several times, and the extracted top plate (about 11 fF of wiring) slows it further. Fix: the four switches that join a step capacitor to a hold are 1 um wide (cmp_tgate_hold), PMOS and NMOS alike so that their gate feed-through stays balanced. The same copy with those devices widened read +7.50 and -7.15 mV on the holds.
 - **The coarse steps follow the hold difference.** Each step joins top plates reset to vcom to the holds, so before the bottom plates swing every hold shares charge with a top plate and moves toward vcom by C_top / C_hold of its distance from vcom. Steps that widen the hold difference come out smaller and steps that narrow it larger, by about C_top (V_hold - vcom) / (C_step vcom), as Comparator core, Revision 2 foresaw for the step capacitor alone (section Offset loop). The switches and the wiring add to C_top: on the schematic (about 7 fF against the 4 fF step capacitor) the ten tt samples read coarse steps 1.39 times apart at 21 to 23 mV of raw offset and 1.02 to 1.10 times apart below 2 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt`, with the 1 um hold switches). The extracted top plates carry about 11 fF more, which doubles the effect (see the layout note for the figures of `make extracted`). The step symmetry row is judged on the schematic. Shorter top-plate wiring would reduce the effect, and a reset of the top plates nearer the hold voltages would remove it; neither is built.
-- **The decision time spread over mismatch.** On the schematic at ss_cold, ten mismatch samples of comparator_decision gave decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gave 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that set the 29-unit tail current carried most of it. On the extracted core this took ss_cold sample 5 of `make extracted` to detector edges 13.9 ns after the clock, past the falling edge, and three of its four 1.2 mV decisions read wrong. Fix: the diode is four units, two in series by two in parallel, which keeps the unit's W/L at four times its area and halves the mismatch of the copy. It raised the tail current by about 11 % (8.08 ns at ss_cold), so the tail has 26 units instead of 29, which brings the decisions back to 6.36, 8.85 and 3.99 ns and the detector edges within 0.15 ns of where the DC decks' step windows expect them. The same ten samples now decide in 7.81 to 10.87 ns; in one more sample the bench's 16 refinements do not reach the null, so its 1.2 mV inputs never toggle dec (its skews read an offset of several mV). The tail headroom at ss_cold is 74 mV without mismatch and at least 34 mV over the samples, against 89 mV before.
+- **The decision time spread over mismatch.** On the schematic at ss_cold, ten mismatch samples of comparator_decision gave decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gave 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that set the 29-unit tail current carried most of it. On the extracted core this took ss_cold sample 5 of `make extracted` to phase-detector up edges 13.9 ns after the clock (mean of the last four evaluations, 14.9 ns at most), so dec had not settled when the bench read it 15 ns after the clock, and three of its four 1.2 mV decisions read wrong. Fix: the diode is four units, two in series by two in parallel, which keeps the unit's W/L at four times its area and halves the mismatch of the copy. It raised the tail current by about 11 % (8.08 ns at ss_cold), so the tail has 26 units instead of 29, which brings the decisions back to 6.36, 8.85 and 3.99 ns and the detector edges within 0.15 ns of where the DC decks' step windows expect them. Ten samples with the same seeds (a new draw, because the netlist has more devices) now decide in 7.81 to 10.87 ns; in the tenth sample the bench's 16 refinements do not reach the null, so its 1.2 mV inputs never toggle dec (its skews read an offset of several mV). The tail carries about 68 uA at tt early in the evaluation, and the diode 2.4 uA (a scratch copy of comparator_decision at tt with sense sources in series with both). The tail headroom at ss_cold is 74 mV without mismatch and at least 34 mV over the samples, against 89 mV before.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1

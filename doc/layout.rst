@@ -130,7 +130,7 @@ The offset loop on the extracted core runs outside CI with ten mismatch samples 
      - 0
      - 0
 
-Before the three fixes of the design notes (the corrector cell's tracks, the hold switches and the tail diode), six of the thirty samples ended without a figure, the tt coarse steps differed up to 4.1 times, and with the first two fixes alone one ss_cold sample still decided after the clock fell (detector edges 13.9 ns after the clock; now 11.2 ns at worst). What stays open is listed in signoff/pending under comparator_rows_extracted: the coarse up and down steps differ by up to 1.94 times, against 1.48 on the schematic, because the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference), and the fine steps reach 0.53 mV. On the extracted core the decision also flips 10 to 20 ps away from zero skew at the detector outputs (the skews and decisions of the same runs), so the loop's null and the residual that the staircase reads from the skew differ by about 1 mV.
+Before the three fixes of the design notes (the corrector cell's tracks, the hold switches and the tail diode), six of the thirty samples ended without a figure, the tt coarse steps differed up to 4.1 times, and with the first two fixes alone one ss_cold sample still decided too late (phase-detector up edges 13.9 ns after the clock, mean of the last four evaluations; now 11.2 ns at most over the ten samples, on the same measure). What stays open is listed in signoff/pending under comparator_rows_extracted: the coarse up and down steps differ by up to 1.94 times, against 1.48 on the schematic, because the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference), and the fine steps reach 0.53 mV. On the extracted core the decision also flips 10 to 20 ps away from zero skew at the detector outputs (the skews and decisions of the same runs), so the loop's null and the residual that the staircase reads from the skew differ by about 1 mV.
 
 Matching
 --------
@@ -138,4 +138,5 @@ Matching
 - Input and compensation devices of the native pair are split into halves and placed as a common centroid in one row: coarse p, input n, input p, coarse n, fine p, then mirrored (fine n, coarse n, input p, input n, coarse p), with a dummy native unit at each end (all terminals on ground). The single-unit fine devices sit side by side at the centre.
 - The two timing capacitors sit side by side between two dummy capacitors of the same size, and so do the four hold capacitors.
 - The two step groups of the offset loop are mirror images about the block's centre line.
+- The tail diode's two halves sit in the tail row, one beside the 26 tail fingers and one after the two tail switches; they are not interdigitated with the tail, so a gradient along the row is not cancelled.
 - The native devices are placed upside down, with gates and bodies below and drains and sources above, so that the timing nodes (ap, an) run on one short track each from the drains to the precharge device, the timing capacitor and the detector gate.

@@ -72,7 +72,7 @@ The open items and their reasons are listed in signoff/pending, which CI prints.
 
 ### CPU time of the benches
 
-Each figure is the user time of one run of one core, from `signoff sim signoff/baudlinesar.toml BENCH --corner C` on this machine while other simulations shared its 8 cores, so they overstate an idle machine.
+Each figure is the user time of one run of one core, from `signoff sim signoff/baudlinesar.toml BENCH --corner C` on this machine while other simulations shared its 8 cores, so they overstate an idle machine. The comparator_offset and comparator_decision figures were taken with the 1 um hold switches, before the four-unit tail diode.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
