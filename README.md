@@ -89,7 +89,7 @@ Each figure is the user time of one run of one core, from `signoff sim signoff/b
 | dc4 | 3 | 950 to 1090 s |
 | cdac_steps, controller_smoke | not run (no row reads them) | 120 s, 140 s |
 
-`bash .ci/run` on a clean clone with an empty HOME took 30 minutes on 8 cores and 177 CPU minutes (user time of the whole command), within the project's 45 minutes and 240 CPU minutes.
+`bash .ci/run` on a clean clone with an empty HOME took 27 minutes on 8 cores and 171 CPU minutes (user time of the whole command), within the project's 45 minutes and 240 CPU minutes.
 
 ## Running it
 
