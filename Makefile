@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= dc8
 PYTHON ?= python3
 
-.PHONY: all rtl rtl-test layout layout-plot dc8 half-step crossings extracted test pytest signoff clean
+.PHONY: all rtl rtl-test layout layout-plot dc8 half-step crossings test pytest signoff clean
 
 all: dc8
 
@@ -61,7 +61,7 @@ half-step: rtl
 	      signoff sim $(CONFIG) $$0 --corner $$1 $$at --out $(STEP_DIR)/$$0_$$1_$$3 > $(STEP_DIR)/$$0_$$1_$$3.log 2>&1; true'
 	@for pair in $(STEP_PAIRS); do bench=$${pair%/*}; corner=$${pair#*/}; \
 	  for run in full half; do \
-	    echo "$$bench $$corner $$run: $$(grep -ho 'code_error_lsb=[0-9.]*' $(STEP_DIR)/$${bench}_$${corner}_$$run.log) $$(cat $(STEP_DIR)/$${bench}_$${corner}_$$run.time | tail -n 1)"; \
+	    echo "$$bench $$corner $$run: $$(grep -ho 'code_error_lsb=[0-9.]*\|decision_step_max_ps=[0-9.]*' $(STEP_DIR)/$${bench}_$${corner}_$$run.log | tr '\n' ' ')$$(cat $(STEP_DIR)/$${bench}_$${corner}_$$run.time | tail -n 1)"; \
 	  done; \
 	  $(PYTHON) -m measure.dc_error --conversions $$(if [ $$bench = dc4 ]; then echo 4; else echo 8; fi) \
 	    --waves $(STEP_DIR)/$${bench}_$${corner}_full/spec/$$bench/$$corner/codes.txt \
@@ -80,23 +80,6 @@ crossings: rtl
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
 	    > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed, see build/crossings/$$0-$$1.log"'
 	@grep -h "^[a-z_0-9]* [a-z_0-9]*: " build/crossings/*.log
-
-# EXTRACTED OFFSET LOOP
-# comparator_offset on the extracted core with ten mismatch samples at each
-# corner (benches/extracted.toml), outside CI. Each corner prints the range of
-# every figure over the samples, the failed runs and the rows.
-EXTRACTED_CORNERS := tt ss_cold ff_hot
-
-extracted: layout
-	mkdir -p build/extracted
-	@for corner in $(EXTRACTED_CORNERS); do \
-	  rm -rf build/extracted/$$corner; \
-	  /usr/bin/time -f "cpu_s = %U" -o build/extracted/$$corner.time \
-	    signoff sim benches/extracted.toml comparator_offset --corner $$corner --samples 10 \
-	      --out build/extracted/$$corner > build/extracted/$$corner.log 2>&1 || \
-	    echo "comparator_offset at $$corner failed, see build/extracted/$$corner.log"; \
-	  grep -h "^row \|mismatch: " build/extracted/$$corner.log; \
-	done
 
 # CI
 test: rtl rtl-test layout pytest signoff

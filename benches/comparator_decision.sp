@@ -2,6 +2,15 @@ comparator_decision: full-scale decisions, refinement, 1.2 mV decisions of both 
 
 .param fs=0.6 sm=0.6m
 
+* STEP LIMIT
+* As in comparator_offset: the step is held to twice fine_step in a close race
+* from the lower timing node falling step_margin below gref until both
+* phase-detector edges are in, and to twice coarse_step from there until done.
+* step_scale=0.5 halves both.
+.param step_scale=1
+.param fine_step={step_scale*5p} coarse_step={step_scale*100p}
+.param step_margin=0.05 step_race=0.06
+
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vcomsrc vcom_src 0 {vcom}
@@ -42,6 +51,14 @@ carrn inn 0 0.85p                                                  $ array estim
 xdut inp inn vcom clk_cmp refine coarse hold_rst dec vdda 0 comparator_core
 cdec dec 0 10f                                                     $ controller input and wire estimate
 
+* STEP GRID
+bwindow window 0 v = v(clk_cmp) > {0.5*vddd} && min(v(xdut.ap), v(xdut.an)) < v(xdut.gref) - {step_margin} ?
++ ((v(xdut.up) < {0.5*vdd} || v(xdut.dn) < {0.5*vdd}) && v(xdut.done) < {0.5*vdd} && abs(v(xdut.ap) - v(xdut.an)) < {step_race} ? 1 :
++ (v(xdut.done) < {0.5*vdd} ? 0.5 : 0)) : 0
+agrid window grid step_grid
+.model step_grid triangle(cntl_array=[-1 0 0.5 1] freq_array=[1 1 {0.5/coarse_step} {0.5/fine_step}] out_low=0 out_high=1 duty_cycle=0.5)
+rgrid grid 0 1meg
+
 * TAIL THRESHOLD PROBE
 * A copy of the tail device at 10 nA a unit sits near its threshold, so the
 * tail gate less its gate gives the tail overdrive.
@@ -50,16 +67,10 @@ xprobe vthprobe vthprobe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=29 m=29 a
 
 .control
 set num_threads=1
-save v(vdda) i(vdda) v(clk_cmp) v(dec) v(xdut.tp) v(xdut.tn) v(xdut.xv2t.tdrain) v(xdut.xv2t.nbias) v(vthprobe)
+save v(vdda) i(vdda) v(clk_cmp) v(dec) v(xdut.tp) v(xdut.tn) v(xdut.up) v(xdut.dn) v(xdut.xv2t.tdrain) v(xdut.xv2t.nbias) v(vthprobe)
 
-* Tight tolerances, because the defaults leave a few ps of jitter on each
-* edge. A relative tolerance of 2e-4 moves the time gain by 1 % against 1e-5,
-* and KLU factors the matrix about a fifth faster. The step then follows the
-* edges, so the quiet part of each cycle may take steps of up to 1 ns.
-* Device bypass reuses the model evaluation of a device whose terminals have
-* not moved. It saves a quarter of the run time and moves no edge by more
-* than 1 ps (the staircase of comparator_offset, 350 ns at tt).
-option reltol=2e-4 trtol=1 klu bypass=1
+* Device bypass stays off, because it moves the edges by about a picosecond.
+option klu bypass=0
 tran 50p 802n 0 1n
 let hv = v(vdda)[0] / 2
 
@@ -78,14 +89,15 @@ let times[3] = dt22
 let times[4] = dt23
 let times[5] = dt24
 
-* DECISIONS AT THE FALLING CLOCK
-meas tran q18 find v(dec) at=597.5n
-meas tran q19 find v(dec) at=628.75n
-meas tran q20 find v(dec) at=660n
-meas tran q21 find v(dec) at=691.25n
-meas tran q22 find v(dec) at=722.5n
-meas tran q23 find v(dec) at=753.75n
-meas tran q24 find v(dec) at=785n
+* DECISIONS AT 12 NS
+* A late decision reads as the one before, which is wrong in every case.
+meas tran q18 find v(dec) at=594.5n
+meas tran q19 find v(dec) at=625.75n
+meas tran q20 find v(dec) at=657n
+meas tran q21 find v(dec) at=688.25n
+meas tran q22 find v(dec) at=719.5n
+meas tran q23 find v(dec) at=750.75n
+meas tran q24 find v(dec) at=782n
 let wrong = (q18 gt hv) + (q19 lt hv) + (q20 gt hv) + (q21 lt hv) + (q22 gt hv) + (q23 lt hv) + (q24 gt hv)
 
 * DETECTION TIMES
@@ -132,12 +144,53 @@ if idecide ge 1 | irefine ge 1
 end
 let iavg = (13 * idecide + 3 * irefine) / 16
 
+* STEP ACROSS EACH DECISION
+* The largest time step from the first detector edge to the later phase
+* detector edge, over the evaluations whose skew is under 100 ps.
+let points = length(time)
+let steps_taken = time[1,points-1] - time[0,points-2]
+let step_ends = time[1,points-1]
+let step_starts = time[0,points-2]
+let close_decisions = 0
+let largest = 0
+let k = 0
+while k < 25
+  let start = (20 + 31.25 * k - 1) * 1e-9
+  let ttp = 1
+  let ttn = 1
+  let tup = 1
+  let tdn = 1
+  meas tran ttp when v(xdut.tp)=$&hv rise=1 td=$&start
+  meas tran ttn when v(xdut.tn)=$&hv rise=1 td=$&start
+  meas tran tup when v(xdut.up)=$&hv rise=1 td=$&start
+  meas tran tdn when v(xdut.dn)=$&hv rise=1 td=$&start
+  if abs(tdn - tup) lt 100e-12 & tup lt start + 16e-9
+    let first = ttp
+    if ttn lt ttp
+      let first = ttn
+    end
+    let last = tup
+    if tdn gt tup
+      let last = tdn
+    end
+    let across = (step_ends gt first) * (step_starts lt last)
+    let span = vecmax(steps_taken * across)
+    if span gt largest
+      let largest = span
+    end
+    let close_decisions = close_decisions + 1
+  end
+  let k = k + 1
+end
+let decision_step_max_ps = largest * 1e12
+
 let decision_ns = vecmax(times) * 1e9
 let wrong_decisions = wrong
 let t_d_ns = vecmax(detect) * 1e9
 let k_t_ps_per_mv = skew * 1e12 / 2.4
 let core_current_ua = -iavg * 1e6
 print decision_ns wrong_decisions t_d_ns k_t_ps_per_mv core_current_ua tail_headroom_mv
+print decision_step_max_ps close_decisions points
 .endc
 
 .end

@@ -1,5 +1,14 @@
 comparator_history: residual after refinement bursts that follow signal decisions of either sign
 
+* STEP LIMIT
+* As in comparator_offset: the step is held to twice fine_step in a close race
+* from the lower timing node nearing gref until both phase-detector edges are
+* in, and to twice coarse_step from there until done. step_scale=0.5 halves
+* both.
+.param step_scale=1
+.param fine_step={step_scale*5p} coarse_step={step_scale*100p}
+.param step_margin=0.09 step_race=0.06
+
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vcomsrc vcom_src 0 {vcom}
@@ -28,33 +37,18 @@ rrst hold_rst_src hold_rst 300
 * INPUTS
 * Evaluations 0 to 23 refine at vcom (8 coarse). Then 6 bursts of one
 * +20 mV decision and three refinements at vcom, 6 bursts with -20 mV, and
-* +2 and -2 mV with the loop at rest for the time gain.
-vinp inp_src 0 pwl(0 {vcom} 755.5n {vcom} 756.5n {vcom+10m} 786.75n {vcom+10m} 787.75n {vcom} 880.5n {vcom}
-+ 881.5n {vcom+10m} 911.75n {vcom+10m} 912.75n {vcom} 1005.5n {vcom} 1006.5n {vcom+10m}
-+ 1036.75n {vcom+10m} 1037.75n {vcom} 1130.5n {vcom} 1131.5n {vcom+10m}
-+ 1161.75n {vcom+10m} 1162.75n {vcom} 1255.5n {vcom} 1256.5n {vcom+10m}
-+ 1286.75n {vcom+10m} 1287.75n {vcom} 1380.5n {vcom} 1381.5n {vcom+10m}
-+ 1411.75n {vcom+10m} 1412.75n {vcom} 1505.5n {vcom} 1506.5n {vcom-10m}
-+ 1536.75n {vcom-10m} 1537.75n {vcom} 1630.5n {vcom} 1631.5n {vcom-10m}
-+ 1661.75n {vcom-10m} 1662.75n {vcom} 1755.5n {vcom} 1756.5n {vcom-10m}
-+ 1786.75n {vcom-10m} 1787.75n {vcom} 1880.5n {vcom} 1881.5n {vcom-10m}
-+ 1911.75n {vcom-10m} 1912.75n {vcom} 2005.5n {vcom} 2006.5n {vcom-10m}
-+ 2036.75n {vcom-10m} 2037.75n {vcom} 2130.5n {vcom} 2131.5n {vcom-10m}
-+ 2161.75n {vcom-10m} 2162.75n {vcom} 2255.5n {vcom} 2256.5n {vcom+1m} 2286.75n {vcom+1m}
-+ 2287.75n {vcom-1m})
-vinn inn_src 0 pwl(0 {vcom} 755.5n {vcom} 756.5n {vcom-10m} 786.75n {vcom-10m} 787.75n {vcom} 880.5n {vcom}
-+ 881.5n {vcom-10m} 911.75n {vcom-10m} 912.75n {vcom} 1005.5n {vcom} 1006.5n {vcom-10m}
-+ 1036.75n {vcom-10m} 1037.75n {vcom} 1130.5n {vcom} 1131.5n {vcom-10m}
-+ 1161.75n {vcom-10m} 1162.75n {vcom} 1255.5n {vcom} 1256.5n {vcom-10m}
-+ 1286.75n {vcom-10m} 1287.75n {vcom} 1380.5n {vcom} 1381.5n {vcom-10m}
-+ 1411.75n {vcom-10m} 1412.75n {vcom} 1505.5n {vcom} 1506.5n {vcom+10m}
-+ 1536.75n {vcom+10m} 1537.75n {vcom} 1630.5n {vcom} 1631.5n {vcom+10m}
-+ 1661.75n {vcom+10m} 1662.75n {vcom} 1755.5n {vcom} 1756.5n {vcom+10m}
-+ 1786.75n {vcom+10m} 1787.75n {vcom} 1880.5n {vcom} 1881.5n {vcom+10m}
-+ 1911.75n {vcom+10m} 1912.75n {vcom} 2005.5n {vcom} 2006.5n {vcom+10m}
-+ 2036.75n {vcom+10m} 2037.75n {vcom} 2130.5n {vcom} 2131.5n {vcom+10m}
-+ 2161.75n {vcom+10m} 2162.75n {vcom} 2255.5n {vcom} 2256.5n {vcom-1m} 2286.75n {vcom-1m}
-+ 2287.75n {vcom+1m})
+* +2, -2, +1 and -1 mV with the loop at rest for the time gain. Each step
+* settles for 13.5 ns.
+vsignal signal 0 pwl(0 0 755.5n 0 756.5n 20m 786.75n 20m 787.75n 0 880.5n 0 881.5n 20m 911.75n 20m
++ 912.75n 0 1005.5n 0 1006.5n 20m 1036.75n 20m 1037.75n 0 1130.5n 0 1131.5n 20m 1161.75n 20m
++ 1162.75n 0 1255.5n 0 1256.5n 20m 1286.75n 20m 1287.75n 0 1380.5n 0 1381.5n 20m 1411.75n 20m
++ 1412.75n 0 1505.5n 0 1506.5n -20m 1536.75n -20m 1537.75n 0 1630.5n 0 1631.5n -20m 1661.75n -20m
++ 1662.75n 0 1755.5n 0 1756.5n -20m 1786.75n -20m 1787.75n 0 1880.5n 0 1881.5n -20m 1911.75n -20m
++ 1912.75n 0 2005.5n 0 2006.5n -20m 2036.75n -20m 2037.75n 0 2130.5n 0 2131.5n -20m 2161.75n -20m
++ 2162.75n 0 2255.5n 0 2256.5n 2m 2286.75n 2m 2287.75n -2m 2318n -2m 2319n 1m 2349.25n 1m 2350.25n
++ -1m)
+binp inp_src 0 v = {vcom} + 0.5 * v(signal)
+binn inn_src 0 v = {vcom} - 0.5 * v(signal)
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 carrp inp 0 0.85p                                                  $ array estimate
@@ -64,27 +58,45 @@ carrn inn 0 0.85p                                                  $ array estim
 xdut inp inn vcom clk_cmp refine coarse hold_rst dec vdda 0 comparator_core
 cdec dec 0 10f                                                     $ controller input and wire estimate
 
+* STEP GRID
+* The signal decisions are far from the threshold and no figure reads them,
+* so decide drops their close race to the coarse step. Its edges sit on the
+* clock's own breakpoints. The triangle sets one temporary breakpoint a
+* period, which holds the step without the order and step cuts of a permanent
+* breakpoint.
+vdecide decide 0 pwl(0 1 754.325n 1 754.425n 0 785.575n 0 785.675n 1 879.325n 1 879.425n 0 910.575n
++ 0 910.675n 1 1004.325n 1 1004.425n 0 1035.575n 0 1035.675n 1 1129.325n 1 1129.425n 0 1160.575n 0
++ 1160.675n 1 1254.325n 1 1254.425n 0 1285.575n 0 1285.675n 1 1379.325n 1 1379.425n 0 1410.575n 0
++ 1410.675n 1 1504.325n 1 1504.425n 0 1535.575n 0 1535.675n 1 1629.325n 1 1629.425n 0 1660.575n 0
++ 1660.675n 1 1754.325n 1 1754.425n 0 1785.575n 0 1785.675n 1 1879.325n 1 1879.425n 0 1910.575n 0
++ 1910.675n 1 2004.325n 1 2004.425n 0 2035.575n 0 2035.675n 1 2129.325n 1 2129.425n 0 2160.575n 0
++ 2160.675n 1)
+bwindow window 0 v = v(clk_cmp) > {0.5*vddd} && min(v(xdut.ap), v(xdut.an)) < v(xdut.gref) - {step_margin} ?
++ ((v(xdut.up) < {0.5*vdd} || v(xdut.dn) < {0.5*vdd}) && v(xdut.done) < {0.5*vdd} && abs(v(xdut.ap) - v(xdut.an)) < {step_race} ?
++ (v(decide) > 0.5 ? 1 : 0.5) : (v(xdut.done) < {0.5*vdd} ? 0.5 : 0)) : 0
+agrid window grid step_grid
+.model step_grid triangle(cntl_array=[-1 0 0.5 1] freq_array=[1 1 {0.5/coarse_step} {0.5/fine_step}] out_low=0 out_high=1 duty_cycle=0.5)
+rgrid grid 0 1meg
+
 .control
 set num_threads=1
-save v(vdda) v(clk_cmp) v(xdut.up) v(xdut.dn) v(xdut.holdcp) v(xdut.holdcn) v(xdut.holdfp) v(xdut.holdfn)
+save v(vdda) v(clk_cmp) v(xdut.tp) v(xdut.tn) v(xdut.up) v(xdut.dn) v(xdut.holdcp) v(xdut.holdcn) v(xdut.holdfp) v(xdut.holdfn)
 
-* Tight tolerances, because the defaults leave a few ps of jitter on each
-* edge, while a fine step moves the skew by only a few ps. A relative
-* tolerance of 2e-4 moves the time gain by 1 % against 1e-5, and KLU factors
-* the matrix about a fifth faster.
-* Device bypass reuses the model evaluation of a device whose terminals have
-* not moved. It saves a quarter of the run time and moves no edge by more
-* than 1 ps (the staircase of comparator_offset, 350 ns at tt).
-option reltol=2e-4 trtol=1 klu bypass=1
-tran 50p 2333n 0 1n
+* Device bypass stays off, because it moves the edges by about a picosecond,
+* which is a third of a fine step.
+option klu bypass=0
+tran 50p 2380n 0 1n
 let hv = v(vdda)[0] / 2
 
 * SKEW AND EARLY HOLD MOVEMENT PER EVALUATION
-* dn minus up, positive when the p side wins. The hold differences are read
-* just before the rising clk_cmp and 1 ns after it.
-let count = 74
+* dn minus up, positive when the p side wins. Each value starts as a
+* sentinel, so a failed measure cannot reuse the one before. The hold
+* differences are read just before the rising clk_cmp and 1 ns after it.
+let count = 76
 let skew = vector(count)
 let movement = vector(count)
+let first = vector(count)
+let last = vector(count)
 let k = 0
 while k < count
   let start = (20 + 31.25 * k - 1) * 1e-9
@@ -92,13 +104,25 @@ while k < count
   let after = (20 + 31.25 * k + 1) * 1e-9
   let tup = 1
   let tdn = 1
+  let ttp = 1
+  let ttn = 1
   meas tran tup trig v(clk_cmp) val=$&hv rise=1 td=$&start targ v(xdut.up) val=$&hv rise=1 td=$&start
   meas tran tdn trig v(clk_cmp) val=$&hv rise=1 td=$&start targ v(xdut.dn) val=$&hv rise=1 td=$&start
-  if tup > 15e-9 | tdn > 15e-9
+  meas tran ttp when v(xdut.tp)=$&hv rise=1 td=$&start
+  meas tran ttn when v(xdut.tn)=$&hv rise=1 td=$&start
+  if tup > 15e-9 | tdn > 15e-9 | ttp > start + 16e-9 | ttn > start + 16e-9
     echo missing edge in evaluation $&k
     quit 1
   end
   let skew[k] = tdn - tup
+  let first[k] = ttp
+  if ttn lt ttp
+    let first[k] = ttn
+  end
+  let last[k] = start + 1e-9 + tup
+  if tdn gt tup
+    let last[k] = start + 1e-9 + tdn
+  end
   meas tran cp0 find v(xdut.holdcp) at=$&before
   meas tran cn0 find v(xdut.holdcn) at=$&before
   meas tran fp0 find v(xdut.holdfp) at=$&before
@@ -116,15 +140,35 @@ while k < count
   let k = k + 1
 end
 
-* OFFSET DURING THE BURSTS
-* Each refinement at vcom reads the offset as its skew over the time gain.
-* The mean over the refinements of the last 5 bursts of each sign averages
-* the dither of the loop out.
-let gain = (skew[72] - skew[73]) / 4e-3
+* TIME GAIN
+* A line through the skews of the last four evaluations against their inputs.
+let volts = vector(4)
+let volts[0] = 2e-3
+let volts[1] = -2e-3
+let volts[2] = 1e-3
+let volts[3] = -1e-3
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let k = 0
+while k < 4
+  let sx = sx + volts[k]
+  let sy = sy + skew[72+k]
+  let sxx = sxx + volts[k] * volts[k]
+  let sxy = sxy + volts[k] * skew[72+k]
+  let k = k + 1
+end
+let gain = (4 * sxy - sx * sy) / (4 * sxx - sx * sx)
 if gain le 0
   echo no time gain
   quit 1
 end
+
+* OFFSET DURING THE BURSTS
+* Each refinement at vcom reads the offset as its skew over the time gain.
+* The mean over the refinements of the last 5 bursts of each sign averages
+* the dither of the loop out.
 let sums = vector(2) * 0
 let k = 0
 while k < 5
@@ -138,11 +182,36 @@ while k < 5
 end
 let means = sums / 15 / gain * 1e3
 
+* STEP ACROSS EACH DECISION
+* The largest time step from the first detector edge to the later phase
+* detector edge, over the evaluations whose skew is under 100 ps.
+let points = length(time)
+let steps_taken = time[1,points-1] - time[0,points-2]
+let step_ends = time[1,points-1]
+let step_starts = time[0,points-2]
+let close_decisions = 0
+let largest = 0
+let k = 0
+while k < count
+  if abs(skew[k]) lt 100e-12
+    let across = (step_ends gt first[k]) * (step_starts lt last[k])
+    let span = vecmax(steps_taken * across)
+    if span gt largest
+      let largest = span
+    end
+    let close_decisions = close_decisions + 1
+  end
+  let k = k + 1
+end
+
 let residual_after_positive_mv = means[0]
 let residual_after_negative_mv = means[1]
 let history_difference_mv = abs(means[0] - means[1])
 let early_hold_movement_mv = vecmax(movement) * 1e3
-print residual_after_positive_mv residual_after_negative_mv history_difference_mv early_hold_movement_mv
+let k_t_ps_per_mv = gain * 1e9
+let decision_step_max_ps = largest * 1e12
+print residual_after_positive_mv residual_after_negative_mv history_difference_mv early_hold_movement_mv k_t_ps_per_mv
+print decision_step_max_ps close_decisions points
 .endc
 
 .end

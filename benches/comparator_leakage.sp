@@ -1,5 +1,14 @@
 comparator_leakage: hold leakage after power-up, the offset drift it causes, and how long the fine loop absorbs it
 
+* STEP LIMIT
+* As in comparator_offset: the step is held to twice fine_step in a close race
+* from the lower timing node nearing gref until both phase-detector edges are
+* in, and to twice coarse_step from there until done. step_scale=0.5 halves
+* both.
+.param step_scale=1
+.param fine_step={step_scale*5p} coarse_step={step_scale*100p}
+.param step_margin=0.09 step_race=0.06
+
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vcomsrc vcom_src 0 {vcom}
@@ -40,13 +49,34 @@ vholdcn xdut.holdcn 0 dc {vcom} pwl(0 {vcom} 68n {vcom} 69n {vcom-20m} 99.25n {v
 vholdfp xdut.holdfp 0 dc {vcom} pwl(0 {vcom} 99.25n {vcom} 100.25n {vcom+0.12} 130.5n {vcom+0.12} 131.5n {vcom-0.12})
 vholdfn xdut.holdfn 0 dc {vcom} pwl(0 {vcom} 99.25n {vcom} 100.25n {vcom-0.12} 130.5n {vcom-0.12} 131.5n {vcom+0.12})
 
+* CAPACITORS OF THE STEP
+* Taken from the kit's MIM model at this corner, because the extracted core
+* renames its devices. A mismatch sample's own draw is left out, which is
+* about 0.3 % of the step capacitor.
+.csparam step_cap={sw_cap_mim_ca*(1.4+sw_cap_mim_dw*1e6)*(1.4+sw_cap_mim_dw*1e6)}
+.csparam hold_cap={sw_cap_mim_ca*(22+sw_cap_mim_dw*1e6)*(22+sw_cap_mim_dw*1e6)}
+
+* STEP GRID
+* The triangle sets one temporary breakpoint a period, which holds the step
+* without the order and step cuts of a permanent breakpoint.
+bwindow window 0 v = v(clk_cmp) > {0.5*vddd} && min(v(xdut.ap), v(xdut.an)) < v(xdut.gref) - {step_margin} ?
++ ((v(xdut.up) < {0.5*vdd} || v(xdut.dn) < {0.5*vdd}) && v(xdut.done) < {0.5*vdd} && abs(v(xdut.ap) - v(xdut.an)) < {step_race} ? 1 :
++ (v(xdut.done) < {0.5*vdd} ? 0.5 : 0)) : 0
+agrid window grid step_grid
+.model step_grid triangle(cntl_array=[-1 0 0.5 1] freq_array=[1 1 {0.5/coarse_step} {0.5/fine_step}] out_low=0 out_high=1 duty_cycle=0.5)
+rgrid grid 0 1meg
+
 .control
 set num_threads=1
-save v(vdda) v(vcom) v(clk_cmp) v(xdut.up) v(xdut.dn) i(vholdcp) i(vholdcn) i(vholdfp) i(vholdfn)
+save v(vdda) v(vcom) v(clk_cmp) v(xdut.tp) v(xdut.tn) v(xdut.up) v(xdut.dn) i(vholdcp) i(vholdcn) i(vholdfp) i(vholdfn)
 
-* The skews need the tolerances of the offset benches.
-option reltol=2e-4 trtol=1 klu bypass=1
-tran 50p 166n 0 1n
+* Device bypass stays off, because it moves the edges by about a picosecond,
+* which is a third of a fine step. The gains come from skews of 80 to 260 ps,
+* whose two edges do not share their errors, so the relative tolerance is
+* 2e-4. At the default the fine and coarse steps at ff_hot moved by 5 %
+* between the full and the half step, at 2e-4 by under 1 %.
+option klu bypass=0 reltol=2e-4
+tran 50p 161.5n 0 1n
 let hv = v(vdda)[0] / 2
 let vcm = v(vcom)[0]
 
@@ -54,20 +84,60 @@ let vcm = v(vcom)[0]
 * dn minus up, positive when the p side wins. Each value starts as a
 * sentinel, so a failed measure cannot reuse the one before.
 let skew = vector(5)
+let first = vector(5)
+let last = vector(5)
 let k = 0
 while k < 5
   let start = (20 + 31.25 * k - 1) * 1e-9
   let tup = 1
   let tdn = 1
+  let ttp = 1
+  let ttn = 1
   meas tran tup trig v(clk_cmp) val=$&hv rise=1 td=$&start targ v(xdut.up) val=$&hv rise=1 td=$&start
   meas tran tdn trig v(clk_cmp) val=$&hv rise=1 td=$&start targ v(xdut.dn) val=$&hv rise=1 td=$&start
-  if tup > 15e-9 | tdn > 15e-9
+  meas tran ttp when v(xdut.tp)=$&hv rise=1 td=$&start
+  meas tran ttn when v(xdut.tn)=$&hv rise=1 td=$&start
+  if tup > 15e-9 | tdn > 15e-9 | ttp > start + 16e-9 | ttn > start + 16e-9
     echo missing edge in evaluation $&k
     quit 1
   end
   let skew[k] = tdn - tup
+  let first[k] = ttp
+  if ttn lt ttp
+    let first[k] = ttn
+  end
+  let last[k] = start + 1e-9 + tup
+  if tdn gt tup
+    let last[k] = start + 1e-9 + tdn
+  end
   let k = k + 1
 end
+
+* STEP ACROSS EACH DECISION
+* The largest time step from the first detector edge to the later phase
+* detector edge, over the evaluations whose skew is under 100 ps.
+let points = length(time)
+let steps_taken = time[1,points-1] - time[0,points-2]
+let step_ends = time[1,points-1]
+let step_starts = time[0,points-2]
+let close_decisions = 0
+let largest = 0
+let k = 0
+while k < 5
+  if abs(skew[k]) lt 100e-12
+    let across = (step_ends gt first[k]) * (step_starts lt last[k])
+    let span = vecmax(steps_taken * across)
+    if span gt largest
+      let largest = span
+    end
+    let close_decisions = close_decisions + 1
+  end
+  let k = k + 1
+end
+let step_max = largest * 1e12
+set decision_step_max = $&step_max
+set close_decisions = $&close_decisions
+set points = $&points
 
 * GAINS
 * Time gain of the input, of the coarse pair difference and of the fine pair
@@ -93,9 +163,8 @@ let range = (skew[3] - skew[0]) / gain_input
 if (skew[0] - skew[4]) / gain_input < range
   let range = (skew[0] - skew[4]) / gain_input
 end
-let step_cap = @c.xdut.xpump.xgroupa.xcup.c1[capacitance]
-let hold_coarse = @c.xdut.xholdcp.c1[capacitance]
-let hold_fine = @c.xdut.xholdfp.c1[capacitance]
+let hold_coarse = hold_cap
+let hold_fine = hold_cap
 let fine_step = 2 * vcm * step_cap / (hold_fine + step_cap) * gain_fine / gain_input
 let coarse_step = 2 * vcm * step_cap / (hold_coarse + step_cap) * gain_coarse / gain_input
 
@@ -167,6 +236,10 @@ let drift_limit_ms = ($range - $coarse_step) / (abs(offset_rate) + 1e-12) * 1e3
 print coarse_p_leak_fa coarse_n_leak_fa fine_p_leak_fa fine_n_leak_fa
 print raw_mv coarse_difference_mv offset_drift_10ms_mv offset_drift_100ms_mv coarse_common_drift_100ms_mv
 print fine_range_mv coarse_step_mv fine_step_mv fine_rate_mv_per_us fine_drift_uv_per_conversion drift_limit_ms
+let decision_step_max_ps = $decision_step_max
+let close_decisions = $close_decisions
+let points = $points
+print decision_step_max_ps close_decisions points
 .endc
 
 .end

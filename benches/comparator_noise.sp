@@ -38,10 +38,10 @@ cdec dec 0 10f                                                     $ controller 
 * sit at vdd and carry no current.
 vholdp holdsrc_p 0 {vdd}
 vholdn holdsrc_n 0 {vdd}
-lholdp holdsrc_p xdut.xv2t.ap 1k
-lholdn holdsrc_n xdut.xv2t.an 1k
-rdampp holdsrc_p xdut.xv2t.ap 10meg noisy=0
-rdampn holdsrc_n xdut.xv2t.an 10meg noisy=0
+lholdp holdsrc_p xdut.ap 1k
+lholdn holdsrc_n xdut.an 1k
+rdampp holdsrc_p xdut.ap 10meg noisy=0
+rdampn holdsrc_n xdut.an 10meg noisy=0
 
 * The detector outputs float in evaluation and would settle high at DC, which
 * stops the discharge, so they are held low the same way.
@@ -65,7 +65,7 @@ let hv = v(vdda)[0] / 2
 let tdet = 1
 let vdet = -1
 meas tran tdet trig v(clk_cmp) val=$&hv rise=1 targ v(xdut.tp) val=$&hv rise=1
-meas tran vdet find v(xdut.xv2t.ap) when v(xdut.tp)=$&hv rise=1
+meas tran vdet find v(xdut.ap) when v(xdut.tp)=$&hv rise=1
 if tdet ge 1 | vdet lt 0
   echo no detection in the transient
   quit 1
@@ -80,7 +80,7 @@ alter vholdn dc = $&vmid
 * window of a current integrated over the discharge time, 4 sin^2(pi f T), and
 * integrated. The tail noise is common to both sides and drops out. The gain at
 * 100 MHz, where the nodes are purely capacitive, refers it to the input.
-noise v(xdut.xv2t.ap, xdut.xv2t.an) vinp dec 40 1k 200g
+noise v(xdut.ap, xdut.an) vinp dec 40 1k 200g
 setplot noise1
 let f = frequency
 let outdensity = onoise_spectrum

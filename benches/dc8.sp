@@ -4,17 +4,14 @@ dc8: eight DC inputs across full scale at the typical corner
 
 * TIME STEP THROUGH THE DECISIONS
 * A decision is the order of the tp and tn edges, which a quarter LSB puts only
-* 11 ps apart at tt. The timestep control alone crosses them in one step, so a
-* grid holds the step to twice eval_step from eval_begin to eval_begin + eval_window
-* after every falling clock edge of an evaluation, around the edges of small
-* inputs. The rest of each evaluation keeps a step of twice eval_coarse, because a
-* longer step carries a detector edge into the phase detector's dynamic
-* flip-flops in one jump and drops its charge. Outside the evaluations the step
-* may grow to 5 ns. step_scale=0.5 halves both steps.
+* 13 ps apart on the extracted core. The timestep control alone crosses both
+* in one step, so a grid holds the step while the comparator decides, keyed to
+* the core's own nodes. step_scale=0.5 halves both steps.
 .param step_scale=1
 .param eval_step={step_scale*20p}
 .param eval_coarse={step_scale*100p}
-.param eval_begin=6.1n eval_window=0.5n
+.param approach_margin=0.15 open_margin=0.05 race_span=0.04
+.param clock_half={0.5*vddd} logic_half={0.5*vdd}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -35,13 +32,21 @@ vreset reset_ext 0 pwl(0 0 100n 0 101n {vddd})
 rreset reset_ext rst_n 1k
 
 * STEP GRID
-* The triangle sets one temporary breakpoint a period, which holds the step
-* without the order and step cuts of a permanent breakpoint. Its period is
-* twice the grid parameter, so the largest step is twice it (measured in the
-* CI runs of dc4). clk_cmp gates the window, so the sampling and
-* purge cycles run without the grid.
-vwindow window_clock 0 pulse(0 1 {31.25n+eval_begin} 10p 10p {eval_window} 31.25n)
-bwindow window 0 v=v(clk_cmp) > {0.5*vddd} ? (v(window_clock) > 0.5 ? 1 : 0.5) : 0
+* From the time the lower timing node has fallen to approach_margin above gref
+* until done rises, the step is held to twice eval_coarse. A longer step carries
+* a detector edge into the phase detector's dynamic flip-flops in one jump and
+* drops their charge, and until done the decision latch is still open. While
+* the two timing nodes race within race_span of each other, the lower one is
+* open_margin below gref and up and dn have not both risen, the step is held to
+* twice eval_step. Outside the window it may grow to 5 ns.
+* The triangle sets temporary breakpoints at its corners, which hold the step
+* without the order and step cuts of a permanent breakpoint. The largest step
+* is its period, twice the grid parameter.
+bwindow window 0 v=(v(clk_cmp) > {clock_half} && v(xadc.xcomparator.done) < {logic_half}
++ && min(v(xadc.xcomparator.ap), v(xadc.xcomparator.an)) < v(xadc.xcomparator.gref) + {approach_margin})
++ ? ((min(v(xadc.xcomparator.ap), v(xadc.xcomparator.an)) < v(xadc.xcomparator.gref) - {open_margin}
++ && (v(xadc.xcomparator.up) < {logic_half} || v(xadc.xcomparator.dn) < {logic_half})
++ && abs(v(xadc.xcomparator.ap) - v(xadc.xcomparator.an)) < {race_span}) ? 1 : 0.5) : 0
 agrid window grid step_grid
 .model step_grid triangle(cntl_array=[-1 0 0.5 1] freq_array=[1 1 {0.5/eval_coarse} {0.5/eval_step}] out_low=0 out_high=1 duty_cycle=0.5)
 rgrid grid 0 1meg
@@ -71,8 +76,9 @@ xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine coarse hold_rs
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + dec vdda 0 adc
 
-.save v(sinp) v(sinn) v(valid) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
-+ v(code3) v(code2) v(code1) v(code0) v(clk) v(dec) v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn) i(vdda) i(vrefp_source) i(vrefn_source) i(vcom_source)
+.save v(sinp) v(sinn) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn) v(xadc.xcomparator.up) v(xadc.xcomparator.dn)
++ i(vdda) i(vrefp_source) i(vrefn_source) i(vcom_source)
 * KLU factors this matrix about three times faster than the default solver.
 * Bypass skips the devices whose terminals have not moved, a quarter of the
 * load time.
@@ -80,7 +86,7 @@ xadc vinp vinn vrefp vrefn vcom clk_cmp samp rst_top purge refine coarse hold_rs
 * about 30 Newton iterations a point in front_end. A 1e15 Ohm shunt from every
 * node (under 1 aC a sample) brings that to about 4.
 .options klu bypass=1 rshunt=1e15
-.tran 1n 5650n 0 5n
+.tran 1n 5610n 0 5n
 
 .control
 * The XSPICE bridges would cut trtol to 1 for the whole circuit. The usual
@@ -100,12 +106,7 @@ meas tran ivrefn avg i(vrefn_source) from=1609.375n to=5609.375n
 meas tran ivcom avg i(vcom_source) from=1609.375n to=5609.375n
 let analog_current_ua = 1e6*(abs(ivdda)+abs(ivrefp)+abs(ivrefn)+abs(ivcom))
 print analog_current_ua
-* EDGE OF THE LAST POWER-UP DECISION
-* It must fall inside the step grid.
-meas tran tp_edge when v(xadc.xcomparator.tp)=0.8 rise=1 td=1593.75n
-let edge_after_clock_ns = (tp_edge - 1593.75e-9)*1e9
-print edge_after_clock_ns
-wrdata edges.txt v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn)
+wrdata edges.txt v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn) v(xadc.xcomparator.up) v(xadc.xcomparator.dn)
 wrdata codes.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 .endc
 .end

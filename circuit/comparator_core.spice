@@ -4,7 +4,7 @@
 
 .subckt comparator_core inp inn vcom clk_cmp refine coarse hold_rst dec vdda vssa
 
-xv2t inp inn holdcp holdcn holdfp holdfn clk_cmp tp tn vdda vssa v2t
+xv2t inp inn holdcp holdcn holdfp holdfn clk_cmp tp tn ap an gref vdda vssa v2t
 xpfd tp tn clk_cmp up dn dec done vdda vssa pfd
 xpump done dec refine coarse clk_cmp holdcp holdcn holdfp holdfn vcom hold_rst vdda vssa charge_pump
 

@@ -1,7 +1,7 @@
 * Differential voltage-to-time converter after the paper "A low power 12-bit
 * 200-kS/s SAR ADC with a differential time domain comparator", Section 3.1.
 
-.subckt v2t inp inn holdcp holdcn holdfp holdfn clk tp tn vdda vssa
+.subckt v2t inp inn holdcp holdcn holdfp holdfn clk tp tn ap an gref vdda vssa
 
 * CLOCK
 xclkinv clk clkb vdda vssa cmp_inv

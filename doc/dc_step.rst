@@ -1,68 +1,72 @@
 Time step of the DC decks
 =========================
 
-The comparator decides by the order of the tp and tn edges. A quarter LSB (0.59 mV) puts them k_t times 0.59 mV apart, which is about 9 ps at ff_hot and 12 ps at tt with the present core (k_t of 14.6 and 21 ps/mV from comparator_decision). The truncation-error control of ngspice crosses both edges in one step unless it is held back, so dc8 and dc4 limit the step through a window around the edges of every evaluation, and bound it through the rest of the evaluation.
+The comparator decides by the order of the tp and tn edges. A quarter LSB (0.59 mV) puts them k_t times 0.59 mV apart, which on the extracted core is 11 ps at ff_hot, 13 ps at tt and 15 ps at ss_cold (k_t of 19.4, 22.3 and 24.7 ps/mV from comparator_decision). Left alone, the truncation-error control of ngspice crosses both detector edges and both phase-detector outputs in one step of about 0.4 ns, so dc8 and dc4 limit the step while the comparator decides. The limit is keyed to the core's own nodes. The extracted wiring puts the close edges of dc4 at tt 8.3 to 8.9 ns after the falling clock edge, against 6.4 to 6.7 ns on the schematic, and a window fixed in time misses them without any sign.
 
 How the step is held
 --------------------
 
-The window is a bench pulse source (`vwindow`), high from `eval_begin` to `eval_begin + eval_window` after every falling clock edge. A behavioural source (`bwindow`) reads it together with clk_cmp and drives the control input of an XSPICE triangle oscillator (`agrid`, model `step_grid`): 1 inside the window, 0.5 in the rest of the evaluation and 0 outside it. The oscillator sets one temporary breakpoint a period, and its period is twice `eval_step` inside the window and twice `eval_coarse` in the rest of the evaluation. It sets none otherwise, where the step may grow to 5 ns. The largest step is therefore twice each parameter: 40, 50 and 30 ps in the window and 200 ps in the rest of the evaluation at tt, ss_cold and ff_hot, with a median of 8.8, 13.2 and 6.3 ps in the window (time points of edges.txt from the dc4 runs of `bash .ci/run`). The half-step records below were made with this grid, so they apply to these steps. Permanent breakpoints (a PWL source) were not used, because ngspice cuts the step after each of them to a tenth of the spacing.
+A behavioural source (`bwindow`) reads the comparator clock, the two timing nodes ap and an, the bias reference gref, the phase-detector outputs up and dn and the decided flag done. The core brings all of them out at its own level, so one deck runs on the schematic and on the extracted core. The source drives the control input of an XSPICE triangle oscillator (`agrid`, model `step_grid`), which sets temporary breakpoints at its corners. The largest step is its period, twice the grid parameter.
 
-The bound through the rest of the evaluation matters for large inputs. Without it a detector edge far from the window was crossed in one step of up to 1.8 ns, the dynamic node of a phase-detector flip-flop lost its charge inside that step, and decisions of large residues came out inverted (see the design notes).
+.. list-table::
+   :header-rows: 1
 
-The window is placed on the edges of a small input, which arrive at an almost fixed time because the top-plate common mode does not move. A large input moves one edge earlier, but its skew is then far above the step. Every run prints `edge_after_clock_ns`, the tp edge of the last power-up decision after its falling clock edge, which must lie inside the window.
+   * - Control
+     - Condition
+     - Largest step
+   * - 1
+     - clk_cmp high, done low, the lower timing node more than `open_margin` below gref, ap and an within `race_span` of each other, and up and dn not both high
+     - 2 `eval_step`
+   * - 0.5
+     - clk_cmp high, done low, and the lower timing node less than `approach_margin` above gref
+     - 2 `eval_coarse`
+   * - 0
+     - otherwise
+     - 5 ns
+
+The fine step covers every close race from before its first detector edge until the phase detector holds both edges. The bounded step covers every other detector edge and the time until done, when the decision latch closes. A longer step carries a detector edge into a dynamic flip-flop of the phase detector in one jump and drops its charge (see the design notes). Up and dn are cleared soon after both rise, so done, not up and dn, ends the window.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - tt
-     - ff_hot
-     - ss_cold
+     - Value
      - Meaning
    * - eval_step
      - 20 ps
-     - 15 ps
-     - 25 ps
-     - Half the largest step inside the window, times step_scale
+     - Half the largest step of a close race, times step_scale
    * - eval_coarse
      - 100 ps
-     - 100 ps
-     - 100 ps
-     - Half the largest step in the rest of the evaluation, times step_scale
-   * - eval_begin
-     - 6.1 ns
-     - 3.9 ns
-     - 8.5 ns
-     - Start of the window after the falling clock edge
-   * - eval_window
-     - 0.5 ns
-     - 0.6 ns
-     - 0.9 ns
-     - Length of the window
-   * - edge_after_clock_ns
-     - 6.46 ns (dc4), 6.43 ns (dc8)
-     - 3.94 ns (dc4)
-     - 9.36 ns (dc4)
-     - Measured edge in `bash .ci/run`
+     - Half the largest step in the rest of the window, times step_scale
+   * - approach_margin
+     - 0.15 V
+     - The bounded step starts when the lower timing node has fallen to this much above gref
+   * - open_margin
+     - 0.05 V
+     - The fine step starts when the lower timing node is this much below gref
+   * - race_span
+     - 0.04 V
+     - Largest difference of the timing nodes that counts as a close race
 
-dc8 runs at tt only and holds the tt values. dc4 picks each corner's values from vdd.
+Both decks hold these values at every corner. We set the margins from the extracted core, with scratch copies of dc4 at each corner and of dc8 at tt that also save ap, an, gref and done. The timing nodes fall at about 0.1 V/ns in a close race and at up to 0.2 V/ns in a far one. The first detector edge of a close race comes when the lower node is 0.09 to 0.10 V below gref at ff_hot, 0.19 to 0.20 V at tt and 0.24 V at ss_cold, so the fine step starts 0.60 to 0.76, 1.46 to 1.69 and 2.15 to 2.37 ns ahead of it. Between the precharge and the window the step grows to 0.69, 1.31 and 1.90 ns at ff_hot, tt and ss_cold. After that step the lower node is still at least 0.08, 0.01 and -0.07 V from gref, well above the earliest detector edge of each corner. Every detector and phase-detector edge of those runs falls in a step of at most 96 ps.
+
+Every run prints `decision_step_max_ps`, the largest step between the first detector edge and the later of up and dn over the close decisions (tp and tn within 200 ps), and `close_decisions`, their count. The measure fails when edges.txt is missing or unreadable, when no decision is close, or when a close decision shows no up or dn edge. We propose to hold decision_step_max_ps to 40 ps, twice eval_step. The grid gives exactly 40.000 ps where it limits the step, and a fine window that opened too late would show a bounded step of up to 200 ps.
 
 Halving the step
 ----------------
 
-`step_scale` multiplies the step. A run with half the step is
+`step_scale` multiplies both steps. A run with half the step is
 
 .. code-block:: sh
 
    signoff sim signoff/baudlinesar.toml dc4 --corner ff_hot --at step_scale=0.5 --out OUT
 
-and `make half-step BENCH=dc4 CORNER=ff_hot` runs both steps under build/step/ and prints the two sets of codes with `code_shift_max` through `python3 -m measure.dc_error --against`.
+and `make half-step STEP_JOBS=4` runs dc8 at tt and dc4 at every corner at both steps under build/step/. It prints code_error_lsb, decision_step_max_ps and the CPU time of each run, and puts the codes of each pair side by side with `code_shift_max`.
 
 Runs
 ----
 
-`make half-step STEP_JOBS=8` runs each bench and corner with `signoff sim signoff/baudlinesar.toml BENCH --corner C`, once at the deck's step and once with `--at step_scale=0.5`, under build/step/, and prints the codes of each pair side by side. Each run has one thread, on a machine shared by other runs, and the CPU time is the user time of the whole command. The converter of these runs is the bootstrapped sampler, the second comparator core with double-strength inverters on tp, tn and dec, and the deck with the bounded step through every evaluation. The later 1 um hold switches of the offset loop and the new corrector cell change neither the V2T nor the phase detector, whose edges set the step; the half-step runs were not repeated after that change.
+The table comes from `make half-step STEP_JOBS=4` (with STEP_DIR in a scratch folder) and the decks as they stand, on the extracted core. The CPU time is the user time of each `signoff sim signoff/baudlinesar.toml BENCH --corner C` command. The eight runs went four at a time beside two to four other simulations on the 8 cores, so the times are those of a busy machine.
 
 .. list-table::
    :header-rows: 1
@@ -72,69 +76,133 @@ Runs
      - --at
      - Codes
      - code_error_lsb
+     - decision_step_max_ps
      - CPU
    * - dc8
      - tt
      -
-     - 50, 184, 317, 451, 584, 718, 851, 973
-     - 0.477
-     - 1431 s
+     - 38, 175, 312, 449, 586, 723, 860, 984
+     - 0.479
+     - 40
+     - 683 s
    * - dc8
      - tt
      - step_scale=0.5
-     - 50, 184, 317, 451, 584, 718, 851, 973
-     - 0.477
-     - 1990 s
+     - 38, 175, 312, 449, 586, 723, 859, 984
+     - 0.351
+     - 20
+     - 826 s
    * - dc4
      - tt
      -
-     - 84, 372, 637, 930
-     - 0.350
-     - 1014 s
+     - 73, 368, 641, 940
+     - 0.570
+     - 40
+     - 462 s
    * - dc4
      - tt
      - step_scale=0.5
-     - 84, 372, 637, 930
-     - 0.350
-     - 1340 s
+     - 73, 368, 641, 941
+     - 0.265
+     - 20
+     - 578 s
    * - dc4
      - ss_cold
      -
-     - 86, 372, 637, 928
-     - 0.375
-     - 1000 s
+     - 77, 369, 639, 936
+     - 0.198
+     - 40
+     - 477 s
    * - dc4
      - ss_cold
      - step_scale=0.5
-     - 86, 372, 637, 928
-     - 0.375
-     - 1375 s
+     - 77, 369, 639, 936
+     - 0.198
+     - 20
+     - 621 s
    * - dc4
      - ff_hot
      -
-     - 81, 371, 638, 932
-     - 0.262
-     - 1027 s
+     - 70, 367, 641, 943
+     - 0.074
+     - 35.9
+     - 387 s
    * - dc4
      - ff_hot
      - step_scale=0.5
-     - 81, 371, 638, 932
-     - 0.262
-     - 1363 s
+     - 70, 367, 641, 943
+     - 0.074
+     - 20
+     - 496 s
 
-No code moves at any corner. With the 1 um hold switches, `bash .ci/run` gives the same codes at tt and ff_hot, and at ss_cold 85 instead of 86 for the first input (0.325 LSB), a change of the circuit's offset loop and not of the step. With the four-unit tail diode and 26 tail units the codes of dc4 stay the same at every corner (`signoff sim signoff/baudlinesar.toml dc4 --corner C`), and the close edges moved by less than 0.2 ns; at tt the largest step across a close edge is then 50 ps (20 ps before; dc8 at tt reads 50 ps too in `bash .ci/run`, 22 ps before), which is the step that the ss_cold records above cover. Why one close edge at tt now gets a 50 ps step was not traced; an edge at the end of the window is the likely cause. The same pairs made just before the double-strength inverters went in differed in one code only, by one, in dc4 at tt (conversion of -318 mV), where a decision of weight 4 had a skew of 2 to 5 ps, or 0.1 to 0.25 mV.
+decision_step_max_ps follows the step at every corner. No code moves at ss_cold or ff_hot, and one code moves by one in each tt pair.
 
-The first core's records (dc8 at tt with 20 and 10 ps, dc4 at ff_hot with 10 and 5 ps) differed by up to 3 codes and set the window's use. They were made with a deck that let the step grow to 1 ns between the windows, so they are not repeated here.
+In dc8 at tt the seventh conversion (771.8 mV) moves from 860 to 859 because its sampled value differs, not a decision. In scratch copies of dc8 that save the top plates and the sampler's nodes, the top plates of both runs agree within 1 uV until the sampling switches open at 4703.125 ns. The held difference then drops by 0.50 mV at the deck's step and by 2.35 mV at half of it, while the other seven conversions hold the same value within 0.03 mV. The grid is idle in the sampling cycles. Before the opening the floating nodes of the sampler already differ by about 3 mV (the boosted gates and the cascode nodes), and during the turn-off the n side's drive node differs by 60 mV. So the hold step of this one conversion depends on the history of the sampler, and we have not traced it further.
+
+In dc4 at tt the last decision of the fourth conversion is a tie. Its tp edge trails tn by 21.1 ps at the deck's step, 19.3 ps at half and 22.4 ps at a quarter of it (scratch copies, the quarter step reading 73, 368, 641, 940), while the refinement decisions of the same runs switch at a skew of about 20 ps, the threshold that the offset loop nulls. That decision is therefore within about 0.1 mV of the threshold. The refinement decisions are ties by design, because the loop dithers around its null: between the two steps 14 of 96 evaluations decide differently at tt, 36 of 92 at ss_cold and 14 of 99 at ff_hot. All of them but the tie above are refinement cycles, and each moves the offset by one fine step. A conversion whose last residue falls within about a fine step of a threshold can therefore move by one code at any step, and a tighter grid does not remove that.
+
+The deck also runs on the schematic (`signoff sim signoff/baudlinesar.toml BENCH --corner tt --schematic`): dc4 reads 83, 371, 638, 931 (0.42 LSB, decision_step_max_ps 19.5, 319 s) and dc8 reads 49, 183, 317, 451, 584, 718, 852, 974 (0.374 LSB, 19.5 ps, 457 s), within one code of the records of the previous deck.
 
 Run time
 --------
 
-dc8 takes about 1430 to 1490 s of one core at tt and dc4 about 950 to 1090 s, above the 10 minutes that the run-time plan allows for dc8. A run of dc4 at ss_cold has about 330 time points a clock cycle in the evaluations, about 85 of them in the window, and each point costs about 28 ms of Newton iterations over roughly 800 devices. The bounded step through the rest of the evaluation is needed for correct codes and did not raise the CPU time much over the earlier deck (dc4 was listed at 1200 to 1750 s a run before it, measured on a busier machine).
+The points of the decks, from the scratch copies above (dc8 at tt and dc4 at ss_cold, the slowest corner of dc4), split by the cycles of the controller. The high half of a cycle holds the precharge and the array's switching, and the low half the evaluation, split by the control of the grid.
 
-We tried three ways to make it faster:
+.. list-table::
+   :header-rows: 1
 
-- A leaner bottom-plate switch and KLU with xtrtol 7 (see the design notes). Both are in the deck.
-- Gear integration (a scratch copy of dc4 at tt with `method=gear`). It reached only 476 ns of the 3650 ns in 9 minutes, much slower than the trapezoidal run, and was stopped.
-- A grid that keeps the integration order: two 1 pF capacitors driven in quadrature while the window is high, which hold the step near eval_step through the truncation-error control. dc8 at tt took 789 s with 33,526 points, but read 3.377 LSB against 1.4 LSB, so it was not kept.
+   * - Cycle (dc8 tt / dc4 ss_cold)
+     - Cycles
+     - Points a cycle
+     - High half
+     - Fine
+     - Bounded
+     - Rest of the low half
+   * - Power-up refinement
+     - 48 / 48
+     - 230 / 267
+     - 37 / 41
+     - 75 / 109
+     - 72 / 82
+     - 46 / 34
+   * - Decision
+     - 80 / 40
+     - 221 / 233
+     - 37 / 46
+     - 42 / 46
+     - 104 / 112
+     - 38 / 29
+   * - Refinement
+     - 24 / 12
+     - 241 / 259
+     - 38 / 41
+     - 87 / 106
+     - 68 / 78
+     - 47 / 35
+   * - Sampling
+     - 16 / 8
+     - 48 / 50
+     - 28 / 31
+     -
+     -
+     - 20 / 20
+   * - Purge
+     - 9 / 5
+     - 62 / 57
+     - 44 / 41
+     -
+     -
+     - 18 / 16
 
-dc8 therefore stays listed in signoff/pending under dc8_cpu_time.
+The fine and bounded steps take about 60 % of the points. The median step is 13 ps in the fine window and 32 ps in the bounded one, far below its 200 ps, because each breakpoint that cuts a step short makes ngspice grow the following steps again from the remainder, at most doubling each time. A point costs 4.9 Newton iterations (rejected steps included) at 3.2 ms each on a lightly loaded machine, 2.2 ms of them for the device evaluation, so dc8 at tt takes 177,200 iterations for 35,960 points. The scratch copy of dc8 at tt took 571 s and those of dc4 400, 422 and 359 s at tt, ss_cold and ff_hot. With two to four more simulations on the machine an iteration costs 3.9 to 4.3 ms, so dc8 took 683 s in the table above and 753 s in a scratch copy. A scratch copy of dc4 at tt with the control held at 0 took 71,900 iterations against 117,000 for the deck, with codes up to two apart and decision_step_max_ps at 618 ps. By the ratio of the two decks, the truncation-error control alone would bring dc8 to about 109,000 iterations, or about 420 s on the busy machine, and the grid adds about 60 % to that.
+
+We tried these cuts, each on a scratch copy of dc4 at tt unless stated:
+
+- A fine window that opens at gref - 0.08 V with no bounded step before it (the first form). It opened after the first edge in some close decisions at ff_hot (decision_step_max_ps 523 ps), and the step before the window let far edges pass in single steps of up to 1.2 ns at tt and 1.6 ns at ss_cold.
+- A limit of 800 ps through the whole discharge, to bound the step before the window. Its breakpoints cut the 0.45 ns steps of the discharge into pieces and raised the iterations of a 600 ns slice by 15 %. The bounded step through the whole evaluation raised them by 34 %.
+- Releasing the step once up and dn are both high, which saved 13 % of the iterations on the slice. dc4 at tt then read 21.8 LSB. In the third decision of the first conversion tn led by 2.5 ns, but steps of 170 to 375 ps across the lock let the latch take the other side. The bound therefore stays until done.
+- reltol 2e-3 saved 17 % of the iterations on the slice, but moved the last code of dc4 at ff_hot from 943 to 956 and the first at tt from 73 to 71. xtrtol 14 moved the first code at tt to 71. vntol 1e-5 with abstol 1e-10 saved 2 % of the iterations. The decks keep the default tolerances.
+- An eval_step of 30 ps saved 3 %, but decision_step_max_ps then read 36 ps, set by the truncation-error control, and no longer followed the grid. A 20 ps race step from the first rise of tp or tn added 7 %. Fine steps from both edges until done added 16 %. Releasing a far decision between its first edge and the approach of the other timing node saved nothing.
+- The decks stop 0.6 ns after the last conversion, the end of the analog current window, instead of 40 ns later.
+
+dc8 at tt therefore reaches the 600 s of the plan only on a lightly loaded machine, and dc4 stays within 480 s at every corner. The floor is the truncation-error control of the whole converter, about 110,000 iterations of 2 to 3 ms of device evaluation, plus the fine and bounded steps that every decision needs.

@@ -98,9 +98,9 @@ Layout
 - **The timing nodes took unequal kicks from the source nodes.** With ap on the track between sp and sn and an between ground and sp, ap coupled 18.8 fF to the two source nodes and an 10.9 fF. The source nodes step down by about 0.4 V at the start of every evaluation, which by estimate leaves ap 11 mV below an, and the extracted core read 4.65 mV of raw offset at tt without mismatch (`signoff sim` with the core's layout, comparator_offset, `--samples 0`). Fix: the tracks over the native row run sp, ap, an, sn, so each timing node has its own source node beside it (13.9 and 10.6 fF to the source nodes, 47.2 and 44.2 fF of wiring in all). The same run then read 0.75 mV of raw offset and 0.79 mV of residual.
 - **A corrector phase beside a coarse hold pumped charge into it.** In the pump's lowest channel the holdcn preset track ran beside ph2c (3.6 fF), which toggles in every coarse refinement. A scratch copy of comparator_offset that saves the holds (tt, extracted, `--samples 0`) showed holdcn dropping 6 mV at each rising clock edge against 2 mV for holdcp. Fix: vcom runs between the coarse preset tracks and ph2c. The clock edge now moves both holds by 1.6 to 1.8 mV, and comparator_offset (tt, extracted, `--samples 0`) reads fine steps of 0.290 and 0.249 mV (0.328 and 0.251 before), a step over imbalance of 6.55 (3.77 before) and 0.69 mV of residual.
 - **A corrector phase beside a corrector plate drifted the coarse difference.** At the end of every coarse refinement, while the clock was low, holdcn fell about 1.8 mV more than holdcp whichever group had stepped, so the coarse steps read 1.94 mV up and 1.33 mV down (comparator_offset, tt, extracted, `--samples 0`), and with mismatch up to 4.1 times apart at tt. A scratch copy of comparator_offset that saves the holds and the corrector plates (tt, extracted, no mismatch, first 480 ns) traced it to the corrector cell, where the plate track of cmb2, which joins holdcn in the second phase, ran beside the ph2_n track (1.01 fF, against 0.26 fF for cma2, its twin on the holdcp side). A plate that joins a hold in one phase hands that hold the charge the phase lines couple onto it while it floats and joins, so a rising ph2c and a falling ph2c_n leave C(ph2c) - C(ph2c_n) times the swing in the hold, and each coarse cycle drew about 1.8 fC more from holdcn. With that one capacitor taken out of the extracted netlist the difference moved 0.1 to 0.5 mV while the clock was low instead of 1.6 to 1.9 mV, and with every phase-to-plate capacitor taken out the up and down steps on the holds agreed within 2 %. Fix: in the corrector cell the hold tracks run below the switch pins, above the ph1 and ph2 tracks, and the four plate tracks above the pins, where the stubs of ph1_n and ph2_n cross all four, with a vcom track between them and the ph2_n and ph1_n tracks. ph2c_n now couples 0.37 to 0.51 fF to each plate, and the same copy reads steps of +7.25 and -6.85 mV on the holds, against +8.2 and -5.9 mV before.
-- **A minimum hold switch did not pass the step at ss_cold.** With the corrector mended, ten samples a corner on the extracted core (the configuration of `make extracted`) still left two ss_cold samples without a figure, and ss_cold sample 2 read coarse steps of 1.21 mV up and 0.35 mV down. A scratch copy of that sample that saves the step groups showed the up capacitor of group a at 0.87 V with its switch on and its hold at 0.6 V: the hold took 2.2 mV of its 5 mV before the window closed, while group b passed its full step. At ss_cold the PMOS of a switch at hold level is off and the NMOS has about 0.2 V of overdrive, so a high threshold draw on a minimum device cuts its current several times, and the extracted top plate (about 11 fF of wiring) slows it further. Fix: the four switches that join a step capacitor to a hold are 1 um wide (cmp_tgate_hold), PMOS and NMOS alike so that their gate feed-through stays balanced. The same copy with those devices widened read +7.50 and -7.15 mV on the holds.
-- **The coarse steps follow the hold difference.** Each step joins top plates reset to vcom to the holds, so before the bottom plates swing every hold shares charge with a top plate and moves toward vcom by C_top / C_hold of its distance from vcom. Steps that widen the hold difference come out smaller and steps that narrow it larger, by about C_top (V_hold - vcom) / (C_step vcom), as Comparator core, Revision 2 foresaw for the step capacitor alone (section Offset loop). The switches and the wiring add to C_top: on the schematic (about 7 fF against the 4 fF step capacitor) the ten tt samples read coarse steps 1.39 times apart at 21 to 23 mV of raw offset and 1.02 to 1.10 times apart below 2 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt`, with the 1 um hold switches). The extracted top plates carry about 11 fF more, which doubles the effect (see the layout note for the figures of `make extracted`). The step symmetry row is judged on the schematic. Shorter top-plate wiring would reduce the effect, and a reset of the top plates nearer the hold voltages would remove it; neither is built.
-- **The decision time spread over mismatch.** On the schematic at ss_cold, ten mismatch samples of comparator_decision gave decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gave 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that set the 29-unit tail current carried most of it. On the extracted core this took ss_cold sample 5 of `make extracted` to phase-detector up edges 13.9 ns after the clock (mean of the last four evaluations, 14.9 ns at most), so dec had not settled when the bench read it 15 ns after the clock, and three of its four 1.2 mV decisions read wrong. Fix: the diode is four units, two in series by two in parallel, which keeps the unit's W/L at four times its area and halves the mismatch of the copy. It raised the tail current by about 11 % (8.08 ns at ss_cold), so the tail has 26 units instead of 29, which brings the decisions back to 6.36, 8.85 and 3.99 ns and the detector edges within 0.15 ns of where the DC decks' step windows expect them. Ten samples with the same seeds (a new draw, because the netlist has more devices) now decide in 7.81 to 10.87 ns; in the tenth sample the bench's 16 refinements do not reach the null, so its 1.2 mV inputs never toggle dec (its skews read an offset of several mV). The tail carries about 68 uA at tt early in the evaluation, and the diode 2.4 uA (a scratch copy of comparator_decision at tt with sense sources in series with both). The tail headroom at ss_cold is 74 mV without mismatch and at least 34 mV over the samples, against 89 mV before.
+- **A minimum hold switch did not pass the step at ss_cold.** With the corrector mended, ten samples a corner on the extracted core (a configuration that added the core's layout, then run outside CI) still left two ss_cold samples without a figure, and ss_cold sample 2 read coarse steps of 1.21 mV up and 0.35 mV down. A scratch copy of that sample that saves the step groups showed the up capacitor of group a at 0.87 V with its switch on and its hold at 0.6 V: the hold took 2.2 mV of its 5 mV before the window closed, while group b passed its full step. At ss_cold the PMOS of a switch at hold level is off and the NMOS has about 0.2 V of overdrive, so a high threshold draw on a minimum device cuts its current several times, and the extracted top plate (about 11 fF of wiring) slows it further. Fix: the four switches that join a step capacitor to a hold are 1 um wide (cmp_tgate_hold), PMOS and NMOS alike so that their gate feed-through stays balanced. The same copy with those devices widened read +7.50 and -7.15 mV on the holds.
+- **The coarse steps follow the hold difference.** Each step joins top plates reset to vcom to the holds, so before the bottom plates swing every hold shares charge with a top plate and moves toward vcom by C_top / C_hold of its distance from vcom. Steps that widen the hold difference come out smaller and steps that narrow it larger, by about C_top (V_hold - vcom) / (C_step vcom), as Comparator core, Revision 2 foresaw for the step capacitor alone (section Offset loop). The switches and the wiring add to C_top: on the schematic (about 7 fF against the 4 fF step capacitor) the ten tt samples read coarse steps 1.39 times apart at 21 to 23 mV of raw offset and 1.02 to 1.10 times apart below 2 mV (`signoff sim signoff/baudlinesar.toml comparator_offset --corner tt`, with the 1 um hold switches). The extracted top plates carry about 11 fF more, which doubles the effect (see the layout note). The step symmetry row was then judged on the schematic. Shorter top-plate wiring would reduce the effect, and a reset of the top plates nearer the hold voltages would remove it; neither is built.
+- **The decision time spread over mismatch.** On the schematic at ss_cold, ten mismatch samples of comparator_decision gave decisions from 6.93 to 12.62 ns, against 9.00 ns without mismatch (`signoff sim signoff/baudlinesar.toml comparator_decision --corner ss_cold --samples 10`). A scratch copy whose tail diode draws a tenth of its mismatch (mult=100, the kit's mismatch scale) gave 7.97 to 9.95 ns, so the single 0.42/0.5 um diode unit that set the 29-unit tail current carried most of it. On the extracted core this took ss_cold sample 5 of the extracted offset runs (then outside CI) to phase-detector up edges 13.9 ns after the clock (mean of the last four evaluations, 14.9 ns at most), so dec had not settled when the bench read it 15 ns after the clock, and three of its four 1.2 mV decisions read wrong. Fix: the diode is four units, two in series by two in parallel, which keeps the unit's W/L at four times its area and halves the mismatch of the copy. It raised the tail current by about 11 % (8.08 ns at ss_cold), so the tail has 26 units instead of 29, which brings the decisions back to 6.36, 8.85 and 3.99 ns and the detector edges within 0.15 ns of where the DC decks' step windows expect them. Ten samples with the same seeds (a new draw, because the netlist has more devices) now decide in 7.81 to 10.87 ns; in the tenth sample the bench's 16 refinements do not reach the null, so its 1.2 mV inputs never toggle dec (its skews read an offset of several mV). The tail carries about 68 uA at tt early in the evaluation, and the diode 2.4 uA (a scratch copy of comparator_decision at tt with sense sources in series with both). The tail headroom at ss_cold is 74 mV without mismatch and at least 34 mV over the samples, against 89 mV before.
 
 .. list-table:: Edge times of the +1.2 mV evaluation at ss_cold, ns after the clock edge (comparator_decision, scratch copy that saves the inner nodes)
    :header-rows: 1
@@ -209,6 +209,15 @@ The double-strength inverters change the schematic, so its rows were run again a
 The 1 um hold switches and the new corrector cell change the schematic as well, so the offset rows were run again at the three corners (`signoff sim signoff/baudlinesar.toml comparator_offset --corner C`, ten samples each, the seeds of the CI run). The residual is at most 0.587 mV (ss_cold sample 4), the coarse steps span 1.030 to 2.080 mV, the fine steps 0.120 to 0.363 mV and their ratio 3.84 to 10.39, up over down is 1.478 at worst (ff_hot sample 10) and no decision after refinement is wrong. The step over imbalance of ss_cold sample 8 fell from 4.38 to 3.02 (fine steps of 0.142 and 0.198 mV), while the worst of the other 29 samples is 6.42; each step now also shares charge with the larger junctions of the wider switches, which the note on steps that follow the hold difference describes. The row stays open.
 
 The four-unit tail diode adds devices to the netlist, so every mismatch sample of the CI run is a new draw. In that draw (`bash .ci/run`) the residual is at most 0.47 mV, the coarse over fine ratio now spans 4.30 to 8.53 and is met, and two rows are missed in one sample of thirty each: the coarse step down reads 0.983 mV at ff_hot sample 4 (at least 1 mV) and up over down reads 1.547 at ff_hot sample 5 (at most 1.5), where the previous draw gave 1.030 mV and 1.478 at worst. The step over imbalance reads 4.22 at worst (ff_hot sample 2) and the fine steps 0.145 to 0.388 mV. No attempt on the two new misses has been made yet; both are listed in signoff/pending.
+
+Benches on the extracted core
+-----------------------------
+
+- **The probes of a nested core were not renamed for its extraction.** The DC decks reach the core as xadc.xcomparator, and signoff renames a probe such as xdut.xv2t.ap to xdut.xv2t_ap only where the deck itself instantiates the extracted cell, so a step window on the V2T timing nodes would have run on the schematic and failed on the extraction. Fix: the V2T subcircuit brings its timing nodes and its bias reference out as ports (ap, an, gref), so both views name them at the core's level (xadc.xcomparator.ap, or xdut.ap in the comparator decks). The circuit is unchanged, and LVS compares the flattened netlists.
+- **The first state-keyed window stayed open for 8.6 ns.** In a scratch copy of comparator_offset at tt (extracted, no mismatch), the fine window ran from 5.6 ns after the clock to its end in every close evaluation, about 1,000 time points each. The window closed once both up and dn were high, but the phase detector resets both shortly after, which reopened it. Fix: the fine window also closes once done is high. The same copy showed that gref lies about 0.13 V above the level at which a detector fires, so a window that opened at gref + 0.15 V ran from 3.8 ns; a margin of 0.09 V below gref then opened the window about 0.4 ns before the first edge at tt, but at ff_hot a detector fires only 0.10 V below gref, and comparator_decision at ff_hot took a 78 ps step across a close decision, which its decision-step row caught. The window now opens at gref - 0.05 V.
+- **The step figures moved with the time gain of two evaluations.** Scratch copies of comparator_offset at tt with grids of 10, 5 and 2.5 ps gave fine steps of 0.362, 0.322 and 0.339 mV, while the skew changes of the 5 and 2.5 ps runs agreed within 2 %. The time gain came from the two staircase evaluations on either side of the null (about 47 ps apart), and it moved by 4 % between those runs. Fix: the time gain is a line through the nine evaluations of the residual search (19.24 and 19.23 ps/mV at 5 and 2.5 ps, tt).
+- **The planted timing-capacitor fault no longer reached the extracted decision.** The fault patched only the schematic, and with the core's layout in the models configuration the patched schematic no longer matches the drawn core, so the run would end in an LVS mismatch rather than a missed row. Fix: the patch enlarges both timing capacitors in the schematic and in the drawing script alike, and the fault rebuilds the layout (`make layout`).
+- **A looser relative tolerance changed the loop's path.** A scratch copy of the first 440 ns of comparator_offset at tt with reltol=3e-3 took 19 % fewer Newton iterations, but the skew of the second refinement moved from +19.2 to -60.1 ps, so the decision of that cycle flipped. The benches keep the default tolerance of 1e-3.
 
 Rows still missed after three recorded attempts
 -----------------------------------------------

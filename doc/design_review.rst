@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. R17 to R24 come from a reading of the landed project with the drawn core and the bootstrapped sampler, and from measurements on it (a clean-clone CI run and the core's own extraction), and led to Revision 2 of the plan. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,43 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Low
      - Figure corrected; the conclusion stands.
      - None needed.
+   * - R17
+     - The specification's extracted rows (residual offset, decision, both DC rows) were judged on the schematic, because the models configuration had no layout for the core, so a layout change that spoiled the extracted offset would have passed CI.
+     - High
+     - The models configuration carries the core's layout, so every bench that holds the core (the comparator benches, front_end, dc4 and dc8) simulates its extraction.
+     - Every row of `signoff run signoff/baudlinesar.toml` in CI, on the extracted core.
+   * - R18
+     - The residual offset was read as the zero of the detector skew, which on the extracted core lies 0.7 to 0.8 mV from the input where the decision changes sign (tt, nominal), and the refined 1.2 mV decisions were read at 15 ns.
+     - High
+     - comparator_offset reads the raw and residual offsets by a bisection on the decisions, read 12 ns after the clock with the loop at rest, and prints the skew zero beside the residual. The refined 1.2 mV decisions are read at 12 ns and their times are printed in every sample, and comparator_decision reads its decisions at 12 ns as well.
+     - offset_residual and offset_refined_decisions (comparator_offset, ten samples a corner), decision_errors (comparator_decision).
+   * - R19
+     - The DC decks held their fine step in a window fixed by time and supply, which the extracted core's edges leave unnoticed, and the comparator decks limited no step and used device bypass, so a step row could be decided by integration error.
+     - High
+     - Every deck that decides holds its step in a window keyed to the core's own nets (timing nodes against the detector reference, phase-detector edges, done), with bypass off, and prints the largest step across a close decision, which a row holds.
+     - The decision-step rows of the decks, and the half-step records in Time step of the DC decks and in Time step of the comparator decks.
+   * - R20
+     - A clean-clone CI took 247.7 CPU minutes, which a 2-core machine cannot finish within the 120 minutes that CI gets.
+     - High
+     - Fine steps only around decisions, fewer saved vectors and no cycle that no figure reads, with a CI budget of 150 CPU minutes.
+     - The CPU time of `bash .ci/run` and of each bench in the README.
+   * - R21
+     - The drawn core is mostly wiring (devices cover 9.4 % of 76,182 um2), and the wiring of the nets that toggle in every evaluation doubles the core current and moves the ss_cold decision from 8.85 to 11.41 ns.
+     - High
+     - A compact, symmetric floorplan from one short script, at most 20,000 um2.
+     - Not yet: the redrawn core (listed in signoff/pending).
+   * - R22
+     - The input and a control line couple into one hold of each pair (3.0 fF against 0.2 fF, 3.97 fF against 0.41 fF), and the inputs carry unequal wiring.
+     - Medium
+     - Each hold within 0.5 fF of any switching or input net and within 0.2 fF of its pair, inputs equal within 1 fF, one guard ring with live-bordering dummies.
+     - Not yet: the redrawn core (listed in signoff/pending).
+   * - R23
+     - The bootstrapped sampler puts 2.18 V across a device at ff_hot, and the specification's transmission gate is no longer in the project.
+     - High
+     - The bootstrapped switch held within 1.98 V, and the gate kept as a second mode with the same ports.
+     - sampler_terminal_voltage (sampler_switch, pending with its figure). Not yet: the second mode.
+   * - R24
+     - comparator_hold_cm and comparator_history act on the offset only through mismatch but run without it, cdac_steps and controller_smoke are read by no row, dc4's four-point fit hides an end-code error, and the V2T bias loop has no stability figure.
+     - Medium
+     - Those rows with mismatch samples, rows for cdac_steps and controller_smoke, a goal that ties dc4's fitted gain to front_end's, and a stability row for the bias loop.
+     - Not yet (listed in signoff/pending).

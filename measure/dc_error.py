@@ -68,51 +68,74 @@ def vector(waves, name):
     raise MeasureError(f"the edge file lacks {name}")
 
 
+def half_level(values, name):
+    if values.max() < 0.6:
+        raise MeasureError(f"{name} never rises in the edge file")
+    return 0.5 * values.max()
+
+
 def rising(time, values, level, start, stop):
-    """First rising crossing of level in [start, stop), linearly interpolated, with the step that holds it."""
+    """First rising crossing of level in [start, stop), linearly interpolated."""
     inside = np.flatnonzero((time[1:] >= start) & (time[:-1] < stop) & (values[:-1] < level) & (values[1:] >= level))
     if len(inside) == 0:
         return None
     index = inside[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), time[index + 1] - time[index]
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def largest_step(time, start, stop):
+    """Largest time step that overlaps [start, stop]."""
+    inside = (time[1:] > start) & (time[:-1] < stop)
+    return np.diff(time)[inside].max()
 
 
 def edges(waves):
-    """(tp edge, tn edge, step across tp, step across tn) of every evaluation, edges in seconds after the falling clock edge."""
+    """tp and tn edges of every evaluation that has both, in seconds after the falling clock edge.
+
+    A close evaluation (edges within 200 ps) also gets the largest step from its first detector edge to its later phase-detector output.
+    """
     time = waves["time"]
-    clock, tp, tn = vector(waves, "clk_cmp"), vector(waves, "tp"), vector(waves, "tn")
-    level = 0.5 * clock.max()
-    high = clock > level
+    names = ("clk_cmp", "tp", "tn", "up", "dn")
+    clock, tp, tn, up, dn = (vector(waves, name) for name in names)
+    clock_level, tp_level, tn_level, up_level, dn_level = (half_level(vector(waves, name), name) for name in names)
+    high = clock > clock_level
     starts = np.flatnonzero(~high[:-1] & high[1:]) + 1
     stops = np.flatnonzero(high[:-1] & ~high[1:]) + 1
     found = []
     for start in time[starts]:
         later = time[stops][time[stops] > start]
         stop = later[0] if len(later) else time[-1]
-        edge_p = rising(time, tp, 0.5 * tp.max(), start, stop)
-        edge_n = rising(time, tn, 0.5 * tn.max(), start, stop)
+        edge_p = rising(time, tp, tp_level, start, stop)
+        edge_n = rising(time, tn, tn_level, start, stop)
         if edge_p is None or edge_n is None:
             continue
         clock_edge = np.floor(start / CLOCK_PERIOD_S) * CLOCK_PERIOD_S
-        found.append((edge_p[0] - clock_edge, edge_n[0] - clock_edge, edge_p[1], edge_n[1]))
+        evaluation = {"tp": edge_p - clock_edge, "tn": edge_n - clock_edge}
+        if abs(edge_p - edge_n) < CLOSE_SKEW_S:
+            first = min(edge_p, edge_n)
+            edge_up = rising(time, up, up_level, first, stop)
+            edge_dn = rising(time, dn, dn_level, first, stop)
+            if edge_up is None or edge_dn is None:
+                raise MeasureError(f"the evaluation at {start * 1e9:.2f} ns has close tp and tn edges but no {'up' if edge_up is None else 'dn'} edge after them")
+            evaluation["step"] = largest_step(time, first, max(edge_up, edge_dn))
+        found.append(evaluation)
     return found
 
 
 def edge_figures(found):
-    """Spread of the close edges and the largest step across them."""
-    close = [edge for edge in found if abs(edge[0] - edge[1]) < CLOSE_SKEW_S]
+    """Count of close decisions, where their edges fall, and the largest step across a decision."""
+    close = [evaluation for evaluation in found if "step" in evaluation]
     if not close:
         raise MeasureError("no evaluation has both edges within 200 ps")
-    times = [time for edge in close for time in edge[:2]]
-    steps = [step for edge in close for step in edge[2:]]
+    times = [evaluation[name] for evaluation in close for name in ("tp", "tn")]
     return {
         "close_decisions": len(close),
         "close_edge_first_ns": min(times) * 1e9,
         "close_edge_last_ns": max(times) * 1e9,
-        "close_edge_step_max_ps": max(steps) * 1e12,
-        "edge_first_ns": min(min(edge[:2]) for edge in found) * 1e9,
-        "edge_last_ns": max(max(edge[:2]) for edge in found) * 1e9,
+        "decision_step_max_ps": max(evaluation["step"] for evaluation in close) * 1e12,
+        "edge_first_ns": min(min(evaluation["tp"], evaluation["tn"]) for evaluation in found) * 1e9,
+        "edge_last_ns": max(max(evaluation["tp"], evaluation["tn"]) for evaluation in found) * 1e9,
     }
 
 
@@ -149,14 +172,14 @@ def main(argv=None):
     parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt"))
     parser.add_argument("--conversions", type=int, required=True, help="conversions that the deck makes")
     parser.add_argument("--against", help="waveform file of another run of the same deck, whose codes must match")
-    parser.add_argument("--edges", help="tp, tn and clk_cmp of the same run, edges.txt beside the waveform file if it is there")
+    parser.add_argument("--edges", help="clk_cmp, tp, tn, up and dn of the same run, edges.txt beside the waveform file by default")
     args = parser.parse_args(argv)
     edge_path = Path(args.edges) if args.edges else Path(args.waves).with_name("edges.txt")
     try:
         found = read_conversions(args.waves, args.conversions)
         if args.against:
             return compare(found, read_conversions(args.against, args.conversions))
-        figures = edge_figures(edges(read_waves(edge_path))) if args.edges or edge_path.is_file() else {}
+        figures = edge_figures(edges(read_waves(edge_path)))
         inputs, codes = zip(*found)
         worst, gain, errors = fit_error(inputs, codes)
         # A gain far from one means a broken array or a swapped polarity, which the fit must not hide.

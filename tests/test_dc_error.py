@@ -1,8 +1,13 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import dc_error
 from measure.dc_error import LSB_V, MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def write_waves(path, samples):
@@ -58,6 +63,7 @@ def test_worst_is_largest_magnitude_in_either_order():
 def test_codes_read_from_strobes(tmp_path, capsys):
     pairs = [(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]
     write_waves(tmp_path / "codes.txt", strobes(pairs))
+    shutil.copy(CASES / "edges_close.txt", tmp_path / "edges.txt")
     assert dc_error.conversions(dc_error.read_waves(tmp_path / "codes.txt")) == pairs
     assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 0
     assert "code_error_lsb = " in capsys.readouterr().out
@@ -66,14 +72,17 @@ def test_codes_read_from_strobes(tmp_path, capsys):
 def test_swapped_polarity_fails(tmp_path, capsys):
     pairs = [(-1.0, 939), (-0.25, 619), (0.25, 405), (1.0, 85)]
     write_waves(tmp_path / "codes.txt", strobes(pairs))
+    shutil.copy(CASES / "edges_close.txt", tmp_path / "edges.txt")
     assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
     assert "gain" in capsys.readouterr().err
 
 
-def test_half_gain_fails(tmp_path):
+def test_half_gain_fails(tmp_path, capsys):
     pairs = [(volts, int(512 + 0.5 * volts / LSB_V)) for volts in (-1.0, -0.25, 0.25, 1.0)]
     write_waves(tmp_path / "codes.txt", strobes(pairs))
+    shutil.copy(CASES / "edges_close.txt", tmp_path / "edges.txt")
     assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+    assert "gain" in capsys.readouterr().err
 
 
 # BAD INPUT
@@ -131,55 +140,98 @@ def test_other_inputs_fail(tmp_path, capsys):
 
 
 # EDGES AND STEP
-def write_edges(path, evaluations, step=10e-12, coarse_step=1e-9):
-    """clk_cmp, tp and tn ramps, one evaluation a clock period, each (tp edge, tn edge) in seconds after the falling clock edge.
-
-    The time points are step apart within 0.5 ns of either edge and coarse_step apart elsewhere.
-    """
-    period = dc_error.CLOCK_PERIOD_S
-    times = []
-    for number, edge_times in enumerate(evaluations):
-        base = (number + 1) * period
-        marks = list(np.arange(base, base + period, coarse_step))
-        for edge in edge_times:
-            marks += list(np.arange(base + edge - 0.5e-9, base + edge + 0.5e-9, step))
-        times += marks
-    time = np.unique(np.round(np.array(times), 15))
-    rows = []
-    for moment in time:
-        number = int(np.floor(moment / period)) - 1
-        offset = moment - (number + 1) * period
-        tp_edge, tn_edge = evaluations[number]
-        clock = 1.8 if 0.3e-9 <= offset < 15e-9 else 0.0
-        tp = 1.8 if offset >= tp_edge and clock else 0.0
-        tn = 1.8 if offset >= tn_edge and clock else 0.0
-        rows.append([moment, clock, tp, tn])
-    lines = ["time v(clk_cmp) v(xadc.xcomparator.tp) v(xadc.xcomparator.tn)"]
-    lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+# edges_close.txt holds a close evaluation (tp at 37.005 ns, tn at 37.025, up at
+# 37.045, dn at 37.070, largest step between them 30 ps from 37.030 to 37.060)
+# and a far one (tp at 65 ns, tn at 70 ns), both after falling clock edges at
+# 31.25 and 62.5 ns.
+def read_case(name):
+    lines = (CASES / name).read_text().splitlines()
+    return lines[0], [[float(word) for word in line.split()] for line in lines[1:]]
 
 
-def test_close_edges_and_their_step(tmp_path):
-    write_edges(tmp_path / "edges.txt", [(6.10e-9, 6.12e-9), (5.0e-9, 7.5e-9), (6.20e-9, 6.05e-9)])
-    figures = dc_error.edge_figures(dc_error.edges(dc_error.read_waves(tmp_path / "edges.txt")))
-    assert figures["close_decisions"] == 2
-    assert figures["close_edge_first_ns"] == pytest.approx(6.05, abs=0.011)
-    assert figures["close_edge_last_ns"] == pytest.approx(6.20, abs=0.011)
-    assert figures["close_edge_step_max_ps"] == pytest.approx(10, abs=0.5)
-    assert figures["edge_first_ns"] == pytest.approx(5.0, abs=0.011)
-    assert figures["edge_last_ns"] == pytest.approx(7.5, abs=0.011)
+def write_rows(path, header, rows):
+    path.write_text("\n".join([header] + [" ".join(f"{value:.9e}" for value in row) for row in rows]) + "\n")
+
+
+def figures_of(path):
+    return dc_error.edge_figures(dc_error.edges(dc_error.read_waves(path)))
+
+
+def test_known_decision_step():
+    figures = figures_of(CASES / "edges_close.txt")
+    assert figures["close_decisions"] == 1
+    assert figures["decision_step_max_ps"] == pytest.approx(30)
+    assert figures["close_edge_first_ns"] == pytest.approx(5.755)
+    assert figures["close_edge_last_ns"] == pytest.approx(5.775)
+    assert figures["edge_first_ns"] == pytest.approx(2.5)
+    assert figures["edge_last_ns"] == pytest.approx(7.5)
+
+
+def test_one_long_step_across_a_decision(tmp_path):
+    # Rows from 36.99 to 37.06 ns dropped, so all four edges fall into one step from 36.0 to 37.08 ns.
+    header, rows = read_case("edges_close.txt")
+    rows = [row for row in rows if not 36.98e-9 < row[0] < 37.07e-9]
+    write_rows(tmp_path / "edges.txt", header, rows)
+    assert figures_of(tmp_path / "edges.txt")["decision_step_max_ps"] == pytest.approx(1080)
+
+
+def test_swapped_tp_and_tn(tmp_path):
+    header, rows = read_case("edges_close.txt")
+    write_rows(tmp_path / "edges.txt", header, [[time, clock, tn, tp, dn, up] for time, clock, tp, tn, up, dn in rows])
+    figures = figures_of(tmp_path / "edges.txt")
+    assert figures["close_decisions"] == 1
+    assert figures["decision_step_max_ps"] == pytest.approx(30)
+    assert figures["close_edge_first_ns"] == pytest.approx(5.755)
+
+
+def test_steps_after_the_decision_are_left_out(tmp_path):
+    # A 5 ns step right after dn (37.08 to 42.08 ns) and a 1 ns step before tp do not count.
+    header, rows = read_case("edges_close.txt")
+    rows = [row for row in rows if row[0] != 37.5e-9]
+    rows.insert(next(index for index, row in enumerate(rows) if row[0] > 37.08e-9), [42.08e-9, 1.8, 1.8, 1.8, 0.0, 0.0])
+    write_rows(tmp_path / "edges.txt", header, rows)
+    assert figures_of(tmp_path / "edges.txt")["decision_step_max_ps"] == pytest.approx(30)
 
 
 def test_edges_printed_beside_the_codes(tmp_path, capsys):
     write_waves(tmp_path / "codes.txt", strobes([(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]))
-    write_edges(tmp_path / "edges.txt", [(6.10e-9, 6.12e-9)], step=20e-12)
+    shutil.copy(CASES / "edges_close.txt", tmp_path / "edges.txt")
     assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 0
     output = capsys.readouterr().out
     assert "close_decisions = 1" in output
-    assert "close_edge_step_max_ps = 20.0" in output
+    assert "decision_step_max_ps = 30.000" in output
 
 
 def test_no_close_edges_fails(tmp_path):
-    write_edges(tmp_path / "edges.txt", [(5.0e-9, 7.5e-9)])
+    header, rows = read_case("edges_close.txt")
+    write_rows(tmp_path / "edges.txt", header, [row for row in rows if row[0] > 50e-9 or row[0] == 0])
     with pytest.raises(MeasureError, match="within 200 ps"):
-        dc_error.edge_figures(dc_error.edges(dc_error.read_waves(tmp_path / "edges.txt")))
+        figures_of(tmp_path / "edges.txt")
+
+
+def test_missing_edge_file_fails(tmp_path, capsys):
+    write_waves(tmp_path / "codes.txt", strobes([(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]))
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+    assert "edges.txt: no such file" in capsys.readouterr().err
+
+
+def test_garbled_edge_file_fails(tmp_path, capsys):
+    write_waves(tmp_path / "codes.txt", strobes([(-1.0, 85), (-0.25, 405), (0.25, 619), (1.0, 939)]))
+    shutil.copy(CASES / "edges_garbled.txt", tmp_path / "edges.txt")
+    assert dc_error.main(["--waves", str(tmp_path / "codes.txt"), "--conversions", "4"]) == 1
+    assert "edges.txt: unparsed sample line" in capsys.readouterr().err
+
+
+def test_edge_file_without_phase_detector_fails(tmp_path):
+    header, rows = read_case("edges_close.txt")
+    write_rows(tmp_path / "edges.txt", " ".join(header.split()[:4]), [row[:4] for row in rows])
+    with pytest.raises(MeasureError, match="lacks up"):
+        figures_of(tmp_path / "edges.txt")
+
+
+def test_close_decision_without_dn_fails(tmp_path):
+    header, rows = read_case("edges_close.txt")
+    rows = [row[:5] + [1.8 if row[0] > 60e-9 and row[5] else 0.0] for row in rows]
+    write_rows(tmp_path / "edges.txt", header, rows)
+    with pytest.raises(MeasureError, match="no dn edge"):
+        figures_of(tmp_path / "edges.txt")
