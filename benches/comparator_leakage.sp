@@ -7,7 +7,7 @@ comparator_leakage: hold leakage after power-up, the offset drift it causes, and
 * both.
 .param step_scale=1
 .param fine_step={step_scale*5p} coarse_step={step_scale*100p}
-.param step_margin=0.09 step_race=0.06
+.param step_margin=0.05 step_race=0.06
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}

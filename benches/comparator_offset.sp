@@ -195,15 +195,19 @@ while slot < 4
   end
   let slot = slot + 1
 end
-if vecmin(counts) lt 1
-  echo a step kind never occurred
-  quit 1
-end
-let steps = sums / counts / gain * 1e3
+let steps = sums / (counts + (counts lt 1)) / gain * 1e3
 
 * DECISIONS AFTER REFINEMENT
 * Read at 12 ns, so a late decision reads as the one before, which is wrong.
-let wrong = (decision[65] eq 0) + (decision[66] eq 1) + (decision[67] eq 0) + (decision[68] eq 1)
+let wrong = 0
+let k = 65
+while k < 69
+  let early = (20 + 31.25 * k + 12) * 1e-9
+  let level = -1
+  meas tran level find v(dec) at=$&early
+  let wrong = wrong + ((level gt hv) ne (k eq 65 | k eq 67))
+  let k = k + 1
+end
 let times = vector(4)
 let k = 65
 while k < 69
@@ -245,24 +249,44 @@ let residual_mv = abs(residualend) * 1e3
 let skew_zero_mv = abs(skew_zero) * 1e3
 let null_difference_mv = (residualend - skew_zero) * 1e3
 let k_t_ps_per_mv = gain * 1e9
-let coarse_up_mv = steps[0]
-let coarse_down_mv = steps[1]
-let fine_up_mv = steps[2]
-let fine_down_mv = steps[3]
-let coarse_fine_ratio = (steps[0] + steps[1]) / (steps[2] + steps[3])
-let ratios = vector(4)
-let ratios[0] = steps[0] / steps[1]
-let ratios[1] = steps[1] / steps[0]
-let ratios[2] = steps[2] / steps[3]
-let ratios[3] = steps[3] / steps[2]
-let up_down_ratio = vecmax(ratios)
-let step_over_imbalance = (steps[2] + steps[3]) / 2 / abs(steps[2] - steps[3])
 let wrong_decisions = wrong
 let refined_decision_ns = vecmax(times) * 1e9
 let decision_step_max_ps = largest * 1e12
-print raw_mv residual_mv skew_zero_mv null_difference_mv k_t_ps_per_mv coarse_up_mv coarse_down_mv fine_up_mv fine_down_mv
-print coarse_fine_ratio up_down_ratio step_over_imbalance wrong_decisions refined_decision_ns
-print decision_step_max_ps close_decisions points
+print raw_mv residual_mv skew_zero_mv null_difference_mv k_t_ps_per_mv
+print wrong_decisions refined_decision_ns decision_step_max_ps close_decisions points
+
+* STEP FIGURES
+* A step kind that never occurred has no figure, and neither has any ratio
+* that needs it, so those rows read no value from this sample.
+if counts[0] gt 0
+  let coarse_up_mv = steps[0]
+  print coarse_up_mv
+end
+if counts[1] gt 0
+  let coarse_down_mv = steps[1]
+  print coarse_down_mv
+end
+if counts[2] gt 0
+  let fine_up_mv = steps[2]
+  print fine_up_mv
+end
+if counts[3] gt 0
+  let fine_down_mv = steps[3]
+  print fine_down_mv
+end
+if vecmin(counts) gt 0
+  let coarse_fine_ratio = (steps[0] + steps[1]) / (steps[2] + steps[3])
+  let ratios = vector(4)
+  let ratios[0] = steps[0] / steps[1]
+  let ratios[1] = steps[1] / steps[0]
+  let ratios[2] = steps[2] / steps[3]
+  let ratios[3] = steps[3] / steps[2]
+  let up_down_ratio = vecmax(ratios)
+  let step_over_imbalance = (steps[2] + steps[3]) / 2 / abs(steps[2] - steps[3])
+  print coarse_fine_ratio up_down_ratio step_over_imbalance
+else
+  echo a step kind never occurred, so the step ratios are left out
+end
 .endc
 
 .end

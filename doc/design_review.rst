@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. R17 to R24 come from a reading of the landed project with the drawn core and the bootstrapped sampler, and from measurements on it (a clean-clone CI run and the core's own extraction), and led to Revision 2 of the plan. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. R17 to R24 come from a reading of the landed project with the drawn core and the bootstrapped sampler, and from measurements on it (a clean-clone CI run and the core's own extraction), and led to Revision 2 of the plan. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The DC decks crossed each evaluation in 100 ps steps while the V2T gave 3.2 ps/mV at ff_hot, so dc4 read 4.92 LSB from wrong decisions at residues of a few mV.
      - High
      - Every deck in which the comparator decides limits its time step through each evaluation, and a half-step run per corner shows the codes unmoved. The time-gain budget at ff_hot rises to 10 ps/mV.
-     - dc8 and dc4 with their step limits, bounded through the whole evaluation. Half-step runs (Time step of the DC decks, section Runs): no code moves in dc8 at tt or in dc4 at any corner. They were made before the 1 um hold switches and the four-unit tail diode, which left the dc4 codes unchanged at every corner; they have not been repeated.
+     - dc8 and dc4 with a step window keyed to the core's own nets (Time step of the DC decks) and their decision-step rows. Half-step runs on the extracted core at every corner: no code moves in dc4 at ss_cold and ff_hot, and one code moves by one in dc8 and in dc4 at tt (a refinement tie in dc4, a held value of the sampler in dc8).
    * - C1
      - The threshold-referenced V2T bias with two standard-threshold drops and a saturation voltage needs 1.63 to 1.76 V at ss_cold against 1.62 V, so the bias current falls and t_d passes 9 ns.
      - High
