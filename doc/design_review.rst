@@ -181,7 +181,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A clean-clone CI took 247.7 CPU minutes, which a 2-core machine cannot finish within the 120 minutes that CI gets.
      - High
      - Fine steps only around decisions, fewer saved vectors and no cycle that no figure reads, with a CI budget of 150 CPU minutes.
-     - The CPU time of `bash .ci/run` and of each bench in the README.
+     - The CPU time of `bash .ci/run` and of each bench in the README: 220 CPU minutes with every comparator bench on the extracted core, still above the budget and open in signoff/pending (ci_cpu_time).
    * - R21
      - The drawn core is mostly wiring (devices cover 9.4 % of 76,182 um2), and the wiring of the nets that toggle in every evaluation doubles the core current and moves the ss_cold decision from 8.85 to 11.41 ns.
      - High

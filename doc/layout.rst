@@ -92,45 +92,39 @@ The drawn core passes DRC and LVS in 76,182 um2, and `signoff run signoff/compar
 
 The extracted core spends its extra time in the wiring of the timing nodes (47 and 44 fF beside each 250 fF timing capacitor) and in the logic from the detectors to dec, whose gates drive 9 to 45 fF of wiring each. Its current is about twice the schematic's, mostly from the wiring of the nets that toggle in every evaluation. The design notes give the edge times and the current in detail.
 
-The offset loop on the extracted core runs outside CI with ten mismatch samples at each corner (`make extracted`: comparator_offset through benches/extracted.toml, which adds the core's layout to the models configuration; 255 to 285 s of one core a run). The figures below are from the present core, with its 1 um hold switches and its four-unit tail diode:
+The offset loop on the extracted core now runs in CI with ten mismatch samples at each corner (comparator_offset in the models configuration, which carries the core's layout). Its decisions are read 12 ns after the clock, and its raw and residual offsets are the inputs where the decision changes sign. The figures below are from `bash .ci/run` on a clean clone.
 
-.. list-table:: comparator_offset on the extracted core, ten samples a corner (make extracted)
+.. list-table:: comparator_offset on the extracted core, ten samples a corner (bash .ci/run)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Samples with a figure
-     - 10
-     - 10
-     - 10
    * - Residual, worst (mV, row 2 mV)
-     - 1.53
-     - 1.83
-     - 1.61
+     - 0.56
+     - 8.05 (sample 3), 0.19 in the others
+     - 0.36
    * - Raw offset, largest (mV)
-     - 14.8
-     - 15.6
+     - 13.5
+     - 15.5
      - 16.5
-   * - Coarse steps (mV)
-     - 1.43 to 2.72
-     - 1.24 to 2.88
-     - 1.33 to 2.94
-   * - Fine steps (mV)
-     - 0.151 to 0.442
-     - 0.132 to 0.527
-     - 0.170 to 0.479
-   * - Larger over smaller of up and down
-     - 1.50
-     - 1.86
-     - 1.94
+   * - Refined decision time, latest (ns)
+     - 8.84
+     - 12.47 (sample 7), 12.27 (sample 3), 11.81 in the others
+     - 5.87
    * - Wrong decisions after refinement
      - 0
+     - 4 in samples 3 and 7
      - 0
-     - 0
+   * - Skew zero against the residual (mV)
+     - 0.23 to 1.49
+     - 0.67 to 2.15 (samples 3 and 7 left out)
+     - 0.35 to 1.44
 
-Before the three fixes of the design notes (the corrector cell's tracks, the hold switches and the tail diode), six of the thirty samples ended without a figure, the tt coarse steps differed up to 4.1 times, and with the first two fixes alone one ss_cold sample still decided too late (phase-detector up edges 13.9 ns after the clock, mean of the last four evaluations; now 11.2 ns at most over the ten samples, on the same measure). What stays open is listed in signoff/pending under comparator_rows_extracted: the coarse up and down steps differ by up to 1.94 times, against 1.48 on the schematic, because the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference), and the fine steps reach 0.53 mV. On the extracted core the decision also flips 10 to 20 ps away from zero skew at the detector outputs (the skews and decisions of the same runs), so the loop's null and the residual that the staircase reads from the skew differ by about 1 mV.
+In ss_cold samples 3 and 7 the refined 1.2 mV decisions come after 12 ns, so each is read as the decision before, and in sample 3 the residual search walks away from the null for the same reason. Their step figures follow from the same late reads. In ss_cold sample 5 the last coarse step leaves the loop about 2.5 mV from its null and the 16 fine cycles cross it only at the end, so that sample has no fine up step. The coarse up and down steps on the extracted core differ by up to 2.12 times (ss_cold sample 2), against 1.48 on the schematic, because the charge that each hold shares with a top plate reset to vcom grows with the extracted wiring (design notes, The coarse steps follow the hold difference), and the fine steps reach 0.49 mV. signoff/pending lists each of these rows.
+
+Before the three fixes of the design notes (the corrector cell's tracks, the hold switches and the tail diode), six of the thirty samples of a configuration that added the core's layout (then run outside CI, with the decisions read at 15 ns) ended without a figure, and the tt coarse steps differed up to 4.1 times.
 
 Matching
 --------

@@ -33,7 +33,7 @@ Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 
 
 ## Results
 
-Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/baudlinesar.toml` and `signoff run signoff/comparator_core.toml`, seeds 1 to 10 for the ten-sample rows). Every bench that holds the comparator core simulates its extraction (capacitance only, from the drawn core); the sampler, the arrays and the kit cells are schematics with estimated wire loads. Every decision is read 12 ns after the clock, except in the residual search of comparator_hold_cm (14.8 ns). The full tables are in build/signoff/*/spec/table.md after a run.
+Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/baudlinesar.toml` and `signoff run signoff/comparator_core.toml`, seeds 1 to 10 for the ten-sample rows). Every bench that holds the comparator core simulates its extraction (capacitance only, from the drawn core); the sampler, the arrays and the kit cells are schematics with estimated wire loads. The comparator benches read every decision 12 ns after the clock, except the residual search of comparator_hold_cm (14.8 ns); in dc4 and dc8 the controller takes each decision at its next rising clock, 15.6 ns after the evaluation starts. The full tables are in build/signoff/*/spec/table.md after a run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff r
 | enob, sfdr, model_agreement | 9.0 bit, 65 dB, 1 LSB | | | | model_sine, dc4 | not built |
 | logic rows (bench, reset, slack, routing) | | | | | logic_bench, logic_flow | not built |
 
-In ss_cold samples 3 and 7 of comparator_offset the refined 1.2 mV decisions come 12.27 and 12.47 ns after the clock, so all four are read as the decision before, and in sample 3 the residual search walks away from the null for the same reason. comparator_decision, which runs without mismatch, decides in 11.41 ns at ss_cold. The residual is at most 0.56 mV in the other 28 samples, and the decision changes sign 0.7 to 0.8 mV from the zero of the detector skew at every corner (null_difference_mv).
+In ss_cold samples 3 and 7 of comparator_offset the refined 1.2 mV decisions come 12.27 and 12.47 ns after the clock, so all four are read as the decision before, and in sample 3 the residual search walks away from the null for the same reason. comparator_decision, which runs without mismatch, decides in 11.41 ns at ss_cold. The residual is at most 0.56 mV in the other 28 samples, and the decision changes sign 0.2 to 2.2 mV from the zero of the detector skew (null_difference_mv over the samples).
 
 Rows of the project's configuration:
 
@@ -78,19 +78,19 @@ Each figure is the CPU time of the ngspice process of one run, read from /proc o
 
 | Bench | Runs in CI | CPU time a run | CPU minutes in all |
 |---|---|---|---|
-| comparator_offset | 3 corners by 10 samples | 178 to 357 s | 133 |
-| comparator_hold_cm | 3 | 566 to 799 s | 35 |
-| dc4 | 3 | 428 to 518 s | 24 |
-| dc8 | 1 | 739 s | 12 |
-| comparator_history | 3 | 203 to 260 s | 12 |
-| front_end | 3 | 197 to 264 s | 12 |
-| comparator_decision | 3 (models) + 3 (comparator_core) + 3 (planted fault) | 45 to 135 s | 13 |
-| sampler_switch | 3 | 85 to 98 s | 4.5 |
-| comparator_leakage | 10 (ff_hot) | 19 to 30 s | 4.0 |
-| comparator_noise, v2t_bias_startup | 3 each | 5 to 6 s | 0.6 |
+| comparator_offset | 3 corners by 10 samples | 165 to 330 s | 118 |
+| comparator_hold_cm | 3 | 447 to 614 s | 28 |
+| dc4 | 3 | 399 to 489 s | 22 |
+| dc8 | 1 | 675 s | 11 |
+| front_end | 3 | 193 to 247 s | 11 |
+| comparator_decision | 3 (models) + 3 (comparator_core) + 3 (planted fault) | 56 to 94 s | 11 |
+| comparator_history | 3 | 159 to 247 s | 10 |
+| sampler_switch | 3 | 77 to 81 s | 4.0 |
+| comparator_leakage | 10 (ff_hot) | 14 to 20 s | 2.9 |
+| comparator_noise, v2t_bias_startup | 3 each | 4 to 7 s | 0.6 |
 | cdac_steps, controller_smoke | not run (no row reads them) | | |
 
-`bash .ci/run` on a clean clone with an empty HOME took 39 minutes on 8 cores and 250 CPU minutes (user time of the whole command), within the 45 minutes but above the 150 CPU minutes that the plan allows, so a 2-core machine needs about two hours. signoff/pending lists it (ci_cpu_time).
+`bash .ci/run` on a clean clone with an empty HOME took 32 minutes on 8 cores and 220 CPU minutes (13,194 s, user time of the whole command), within the 45 minutes but above the 150 CPU minutes that the plan allows, so a 2-core machine needs nearly two hours. signoff/pending lists it (ci_cpu_time).
 
 ## Running it
 
@@ -119,4 +119,4 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | measure/ | Python measurement code (code error after a gain and offset fit, front-end transfer and sine fit) |
 | signoff/ | Sign-off configurations, the copies of the locked limits, and the open items |
 | tests/ | Python tests; planted faults in tests/faults/, test inputs the project writes in tests/cases/ |
-| doc/ | Design review table, design notes, notes on the comparator core, the front end, the layout and the DC deck time steps, and the layout picture with its script |
+| doc/ | Design review table, design notes, notes on the comparator core, the front end, the layout and the time steps of the DC and comparator decks, and the layout picture with its script |
