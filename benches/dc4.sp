@@ -1,4 +1,4 @@
-dc4: four DC inputs, two beyond plus and minus 0.9 V
+dc4: four DC inputs, the outer two within 2 % of the ends of the full scale
 .include ../circuit/adc.spice
 .include controller.spice
 
@@ -52,11 +52,12 @@ agrid window grid step_grid
 rgrid grid 0 1meg
 
 * INPUT
-* Each input changes in the refinement cycles ahead of the conversion that samples it.
-vinp_source sinp 0 pwl(0n 0.11345 2062.5n 0.11345 2063.5n 0.44090 2562.5n 0.44090 2563.5n 0.74305
-+ 3062.5n 0.74305 3063.5n 1.07585)
-vinn_source sinn 0 pwl(0n 1.08655 2062.5n 1.08655 2063.5n 0.75910 2562.5n 0.75910 2563.5n 0.45695
-+ 3062.5n 0.45695 3063.5n 0.12415)
+* Four inputs from -1.183 V to +1.180 V differential. Each input changes in the
+* refinement cycles ahead of the conversion that samples it.
+vinp_source sinp 0 pwl(0n 0.00850 2062.5n 0.00850 2063.5n 0.40235 2562.5n 0.40235 2563.5n 0.79615
++ 3062.5n 0.79615 3063.5n 1.19000)
+vinn_source sinn 0 pwl(0n 1.19150 2062.5n 1.19150 2063.5n 0.79765 2562.5n 0.79765 2563.5n 0.40385
++ 3062.5n 0.40385 3063.5n 0.01000)
 rinp sinp vinp 2k
 rinn sinn vinn 2k
 

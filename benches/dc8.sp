@@ -52,13 +52,15 @@ agrid window grid step_grid
 rgrid grid 0 1meg
 
 * INPUT
-* Each input changes in the refinement cycles ahead of the conversion that samples it.
-vinp_source sinp 0 pwl(0n 0.07535 2062.5n 0.07535 2063.5n 0.22720 2562.5n 0.22720 2563.5n 0.37940
-+ 3062.5n 0.37940 3063.5n 0.53115 3562.5n 0.53115 3563.5n 0.68260 4062.5n 0.68260 4063.5n 0.83445
-+ 4562.5n 0.83445 4563.5n 0.98590 5062.5n 0.98590 5063.5n 1.12435)
-vinn_source sinn 0 pwl(0n 1.12465 2062.5n 1.12465 2063.5n 0.97280 2562.5n 0.97280 2563.5n 0.82060
-+ 3062.5n 0.82060 3063.5n 0.66885 3562.5n 0.66885 3563.5n 0.51740 4062.5n 0.51740 4063.5n 0.36555
-+ 4562.5n 0.36555 4563.5n 0.21410 5062.5n 0.21410 5063.5n 0.07565)
+* Eight inputs from -1.183 V to +1.180 V differential, the outer two within 2 %
+* of the ends of the full scale. Each input changes in the refinement cycles
+* ahead of the conversion that samples it.
+vinp_source sinp 0 pwl(0n 0.00850 2062.5n 0.00850 2063.5n 0.17750 2562.5n 0.17750 2563.5n 0.34640
++ 3062.5n 0.34640 3063.5n 0.51530 3562.5n 0.51530 3563.5n 0.68440 4062.5n 0.68440 4063.5n 0.85330
++ 4562.5n 0.85330 4563.5n 1.02170 5062.5n 1.02170 5063.5n 1.19000)
+vinn_source sinn 0 pwl(0n 1.19150 2062.5n 1.19150 2063.5n 1.02250 2562.5n 1.02250 2563.5n 0.85360
++ 3062.5n 0.85360 3063.5n 0.68470 3562.5n 0.68470 3563.5n 0.51560 4062.5n 0.51560 4063.5n 0.34670
++ 4562.5n 0.34670 4563.5n 0.17830 5062.5n 0.17830 5063.5n 0.01000)
 rinp sinp vinp 2k
 rinn sinn vinn 2k
 
