@@ -70,7 +70,7 @@ half-step: rtl
 
 # CROSSINGS
 # Each block's shortest bench at the corners of benches/crossings.toml, outside CI.
-CROSSING_BENCHES := sampler_switch cdac_steps comparator_decision v2t_bias_startup front_end controller_smoke
+CROSSING_BENCHES := sampler_switch cdac_steps cdac_track_gate comparator_decision v2t_bias_startup front_end controller_smoke
 CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_low_rc ff_high_rc
 JOBS ?= 4
 

@@ -54,7 +54,7 @@ xbsel0 en0_src 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
 xblow 0 0 0 vddd vddd low sky130_fd_sc_hd__buf_2
 
 * ARRAY
-xdut top vrefp vrefn vcom purge en8 en7 en6 en5 en4 en3 en2 en1 en0
+xdut top vcom vrefp vrefn vcom low purge en8 en7 en6 en5 en4 en3 en2 en1 en0
 + sel8 low sel6 low sel4 low sel2 low sel0 vdda 0 cdac
 
 * TOP-PLATE LOAD AND RESET

@@ -82,10 +82,10 @@ xblow 0 0 0 vddd vddd low sky130_fd_sc_hd__buf_2
 * FRONT END
 
 xsampler vinp vinn topp topn vcom samp rst_top vdda 0 sampler
-xdacp topp vrefp vrefn vcom purge
+xdacp topp vinp vrefp vrefn vcom samp purge
 + dac_en dac_en dac_en dac_en dac_en dac_en dac_en dac_en dac_en
 + high high high high high high high high high vdda 0 cdac
-xdacn topn vrefp vrefn vcom purge
+xdacn topn vinn vrefp vrefn vcom samp purge
 + dac_en dac_en dac_en dac_en dac_en dac_en dac_en dac_en dac_en
 + low low low low low low low low low vdda 0 cdac
 
@@ -98,6 +98,10 @@ cdec dec 0 10f   $ controller input and wire estimate
 * As in the top level.
 cwire_topp topp 0 6f
 cwire_topn topn 0 6f
+cwire_vinp vinp 0 20f
+cwire_vinn vinn 0 20f
+ccouple_vinp vinp topp 0.4f
+ccouple_vinn vinn topn 0.4f
 cwire_vrefp vrefp 0 60f
 cwire_vrefn vrefn 0 60f
 cwire_vcom vcom 0 80f

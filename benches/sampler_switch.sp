@@ -32,15 +32,16 @@ xbp purge_src 0 0 vddd vddd purge sky130_fd_sc_hd__buf_4
 xdut vinp vinn topp topn vcom samp rst_top vdda 0 sampler
 
 * LOADS
-xarrayp topp vrefp vrefn vcom purge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 cdac
-xarrayn topn vrefp vrefn vcom purge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 cdac
+* The tracking plates stay at Vcom, so the pedestal is the sampler's own.
+xarrayp topp vcom vrefp vrefn vcom 0 purge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 cdac
+xarrayn topn vcom vrefp vrefn vcom 0 purge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 cdac
 ccmpp topp 0 20f   $ wire estimate, comparator input pair
 ccmpn topn 0 20f   $ wire estimate, comparator input pair
 
 * REFERENCE LOAD
 * Same array and comparator load without the sampler, so the difference of the
 * two top-plate capacitances is the sampler's own.
-xarrayq topq vrefp vrefn vcom purge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 cdac
+xarrayq topq vcom vrefp vrefn vcom 0 purge 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 cdac
 ccmpq topq 0 20f   $ wire estimate, comparator input pair
 
 * SWITCH PROBES

@@ -1,7 +1,8 @@
 * Bottom-plate switch with break-before-make logic. The reference switches
 * close only while en and its delayed copy are both high, and the vcom switch
-* only while both are low, so each side opens one delay before the other closes.
-.subckt cdac_switch plate vrefp vrefn vcom en sel vdda vssa wp=1 wn=0.42 wc=0.5
+* only while both are low and busy is low, so each side opens one delay before
+* the other closes.
+.subckt cdac_switch plate vrefp vrefn vcom en sel busy vdda vssa wp=1 wn=0.42 wc=0.5
 
 * DELAYED ENABLE
 xd1n enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
@@ -10,11 +11,13 @@ xd2n endl enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 p
 xd2p endl enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the gap
 
 * VCOM GATE
-* com = nor(en, endl)
+* com = nor(en, endl, busy)
 xcn1 com en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 xcn2 com endl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
-xcp1 cm1 en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
-xcp2 com endl cm1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+xcn3 com busy vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+xcp1 cm1 en vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ three in series
+xcp2 cm2 endl cm1 vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ three in series
+xcp3 com busy cm2 vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ three in series
 
 * VREFP GATE
 * upg = nand(en, endl, sel), low to close
@@ -42,7 +45,14 @@ xswd plate dng vrefn vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as=
 xswc plate com vcom vssa sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}   $ lvt passes 0.6 V at ss_cold
 .ends cdac_switch
 
-.subckt cdac top vrefp vrefn vcom purge en8 en7 en6 en5 en4 en3 en2 en1 en0 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdda vssa
+* Input gate of a tracking bottom plate. Low-threshold devices, because at
+* ss_cold and 1.62 V both standard devices are nearly off near 0.85 V.
+.subckt cdac_track_gate plate vin pass passb vdda vssa
+xgn plate pass vin vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 kOhm at worst with the PMOS
+xgp plate passb vin vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shortest lvt PMOS
+.ends cdac_track_gate
+
+.subckt cdac top vin vrefp vrefn vcom samp purge en8 en7 en6 en5 en4 en3 en2 en1 en0 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdda vssa
 
 * TOP SUBARRAY
 * Unit is 4.27 um square (40 fF), so the comparator pair and the sampling
@@ -73,15 +83,53 @@ xct bridge vcom sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27   $ terminating 1 Cu
 
 * BOTTOM-PLATE SWITCHES
 * Widths scale with the plate, with a minimum-size floor.
-xs8 b8 vrefp vrefn vcom en8 sel8 vdda vssa cdac_switch wp=8 wn=1.5 wc=4
-xs7 b7 vrefp vrefn vcom en7 sel7 vdda vssa cdac_switch wp=4 wn=0.8 wc=2
-xs6 b6 vrefp vrefn vcom en6 sel6 vdda vssa cdac_switch wp=2 wn=0.42 wc=1
-xs5 b5 vrefp vrefn vcom en5 sel5 vdda vssa cdac_switch wp=1 wn=0.42 wc=0.5
-xs4 b4 vrefp vrefn vcom en4 sel4 vdda vssa cdac_switch wp=1 wn=0.42 wc=0.5
-xs3 b3 vrefp vrefn vcom en3 sel3 vdda vssa cdac_switch wp=8 wn=1.5 wc=4
-xs2 b2 vrefp vrefn vcom en2 sel2 vdda vssa cdac_switch wp=4 wn=0.8 wc=2
-xs1 b1 vrefp vrefn vcom en1 sel1 vdda vssa cdac_switch wp=2 wn=0.42 wc=1
-xs0 b0 vrefp vrefn vcom en0 sel0 vdda vssa cdac_switch wp=1 wn=0.42 wc=0.5
+xs8 b8 vrefp vrefn vcom en8 sel8 vssa vdda vssa cdac_switch wp=8 wn=1.5 wc=4
+xs7 b7 vrefp vrefn vcom en7 sel7 vssa vdda vssa cdac_switch wp=4 wn=0.8 wc=2
+xs6 b6 vrefp vrefn vcom en6 sel6 vssa vdda vssa cdac_switch wp=2 wn=0.42 wc=1
+xs5 b5 vrefp vrefn vcom en5 sel5 busy vdda vssa cdac_switch wp=1 wn=0.42 wc=0.5
+xs4 b4 vrefp vrefn vcom en4 sel4 busy vdda vssa cdac_switch wp=1 wn=0.42 wc=0.5
+xs3 b3 vrefp vrefn vcom en3 sel3 vssa vdda vssa cdac_switch wp=8 wn=1.5 wc=4
+xs2 b2 vrefp vrefn vcom en2 sel2 vssa vdda vssa cdac_switch wp=4 wn=0.8 wc=2
+xs1 b1 vrefp vrefn vcom en1 sel1 vssa vdda vssa cdac_switch wp=2 wn=0.42 wc=1
+xs0 b0 vrefp vrefn vcom en0 sel0 vssa vdda vssa cdac_switch wp=1 wn=0.42 wc=0.5
+
+* TRACKING PLATES
+* The 2 Cu and 1 Cu plates follow the input while sampling, so they hold no
+* charge when the sampler opens but still move 0.6 V each way afterwards. That
+* extra swing makes up for the charge that the top-plate parasitics sample, so
+* the range covers the whole full scale.
+xg5 b5 vin pass passb vdda vssa cdac_track_gate
+xg4 b4 vin pass passb vdda vssa cdac_track_gate
+
+* TRACKING ORDER
+* Two delayed copies of samp. busy, their or, holds the vcom switches of the
+* tracking plates open, and pass, their and, closes the input gates inside it.
+* The first delay keeps the input gates closed until the sampler has opened,
+* so their charge lands on plates that the vcom switches then drive.
+xda_n sa samp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the first delay
+xda_p sa samp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the first delay
+xdb_n s1 sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the first delay
+xdb_p s1 sa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the first delay
+xdc_n s1b s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the gap
+xdc_p s1b s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the gap
+xdd_n s2 s1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the gap
+xdd_p s2 s1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, sets the gap
+
+* passb = nand(s1, s2)
+xan1 passb s1 an1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two in series
+xan2 an1 s2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two in series
+xap1 passb s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two PMOS gates
+xap2 passb s2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two PMOS gates
+xpi_n pass passb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+xpi_p pass passb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum
+
+* busy = or(s1, s2)
+xon1 idle s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+xon2 idle s2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+xop1 on1 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+xop2 idle s2 on1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+xbi_n busy idle vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+xbi_p busy idle vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum
 
 * BOTTOM-PLATE PARASITICS
 * The model has no bottom-plate capacitance. Metal 3 to substrate is taken as
@@ -97,6 +145,11 @@ cb1 b1 vssa 19f   $ wire estimate, bottom plate
 cb0 b0 vssa 10f   $ wire estimate, bottom plate
 cbt vcom vssa 5f   $ wire estimate, bottom plate
 ccb top vssa 5f   $ wire estimate, bridge bottom plate
+
+* TRACKING WIRES
+cpass pass vssa 3f   $ wire estimate, both input gates
+cpassb passb vssa 3f   $ wire estimate, both input gates
+cbusy busy vssa 3f   $ wire estimate, both vcom gates
 
 * TOP-PLATE PARASITICS
 ctop top vssa 8f   $ wire estimate, top-plate routing and fringe

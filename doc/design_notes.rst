@@ -20,6 +20,7 @@ Controller and co-simulation
 Sampler and array
 -----------------
 
+- **The converter saturated inside its full scale.** With the outer inputs of dc8 and dc4 moved to -1.183 and +1.180 V, both read 0 and 1023 there: dc8 gave 9.47 LSB at tt and dc4 7.01, 5.21 and 7.91 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/baudlinesar.toml dc8 --corner tt` and dc4 at each corner). With top-plate sampling the top-plate parasitics (5.7 to 6.7 % of the array in front_end) sample charge that the bottom plates, moving at most 0.6 V a side, cannot return, so the range ended at 1.125 to 1.135 V. The decks had stopped near 1.05 V and the range row asked only 1.10 V, so nothing showed it. A smaller parasitic would only shorten the loss. Fix: the 2 Cu and 1 Cu bottom plates of each array track the input while sampling, so they sample no charge but still swing 0.6 V each way (Array, Revision 2). front_end then reads 1.246, 1.249 and 1.233 V. At ss_cold the parasitic now reads 5.4 % against 6.4 % before, because the array capacitance of the earlier run (1432 fF against 1444 fF) came from a DAC-step window that also carried 574 fC of charge common to both sides, against 12 fC now. That earlier ss_cold figure is not trusted.
 - **The kit's well diodes stall the transient.** With the parasitic well diodes (p-well to deep n-well, deep n-well to substrate) in the sampler, sampler_switch at ss_cold had not finished 115 ns after 19 minutes. Fix: the junctions are fixed capacitors at the kit's zero-bias densities, so their voltage dependence is not simulated.
 - **A MIM with mult alone keeps the unit value.** In the kit's models mult scales only the mismatch draw. A multi-unit capacitor is written with mult=N and m=N (25, 25 and 100 fF for none, mult=4 and mult=4 m=4 at tt, from a scratch run).
 - **Timestep too small in cdac_steps at tt.** A printing step of 0.02 ns does not divide the 31.25 ns clock edges, and the run aborted at 93.75 ns. Fix: a step of 0.025 ns.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. R17 to R24 come from a reading of the landed project with the drawn core and the bootstrapped sampler, and from measurements on it (a clean-clone CI run and the core's own extraction), and led to Revision 2 of the plan. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
+The plan was reviewed before any design work by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of the plan added the cases S1 and S2. R9 to R16 come from the review of the plan's Revision 1, after the first circuit was measured. C1 to C7 come from one reviewer who had no part in the second comparator core and read only the specification, the plan and the note on that core before it was built. B1 to B5 come in the same way from another reviewer of the bootstrapped sampling switch. Both reviewers ran operating-point and DC runs on single kit devices, and the rest of their numbers are hand estimates. R17 to R24 come from a reading of the landed project with the drawn core and the bootstrapped sampler, and from measurements on it (a clean-clone CI run and the core's own extraction), and led to Revision 2 of the plan. R25 comes from a whole-converter run at the ends of the full scale. A1 to A3 come from one reviewer who had no part in the array's tracking plates and read only the specification, the plan and the note on the array (Array, Revision 2) before they were built, by hand estimates. Each row below gives the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the bench or run that will.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,23 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - Those rows with mismatch samples, rows for cdac_steps and controller_smoke, a goal that ties dc4's fitted gain to front_end's, and a stability row for the bias loop.
      - Not yet (listed in signoff/pending).
+   * - R25
+     - Inputs beyond about 1.13 V read 0 or 1023 at every corner, because top-plate parasitics sample charge that no bottom plate returns.
+     - High
+     - The 2 Cu and 1 Cu bottom plates track the input while sampling.
+     - front_end_full_range, and dc8 and dc4 at -1.183 and +1.180 V.
+   * - A1
+     - The input gate of a tracking plate charges about 130 fF when tracking starts, not 15 fF, and on a 0.95 MHz, -1 dBFS sine a 1.1 MOhm gate lags the top plate by about 5 mV at the input.
+     - Medium
+     - The gate held within 20 kOhm over 0 to 1.2 V at every corner, and the bottom-plate error counted on both sides.
+     - track_gate_resistance (cdac_track_gate) at every corner, front_end_sndr.
+   * - A2
+     - The top plate carries 0.912 of the input at ff_hot, so every error that arises at the top plate grows by 1.096 at the input, and the error table counted only quantisation and kT/C (9.10 bit, not 9.19).
+     - Medium
+     - The error table scaled in the note on the array. The model adds comparator noise and offset dither at the top plate, after the front-end gain.
+     - comparator_noise (0.26 mV at worst against 0.45 mV). Not yet: the model's enob row (model_offset_noise in signoff/pending).
+   * - A3
+     - The input now runs inside the arrays, and 1 fF from a side's input to its own top plate moves the plate by 0.58 LSB differential during the bit cycles of a -1 dBFS sine.
+     - Low
+     - The input routed outside the top-plate wiring with a shield, at most 0.4 fF a side, which adc.spice and front_end carry as a wire estimate.
+     - front_end_sndr with the coupling estimate. The arrays are not drawn, so no extraction checks the coupling.

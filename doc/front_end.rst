@@ -83,12 +83,12 @@ The top plates float during the conversion, and each decision compares topp with
 
 The difference of the two charges is divided by the capacitance of one array, so that a front end without parasitics has a gain of exactly 1. That capacitance comes from the same run: with both top plates held at Vcom, every capacitor of the p array is switched to Vrefp and every capacitor of the n array to Vrefn, and the charge of that step is the switched capacitance times 0.6 V. The switched capacitance is 1023/1024 of the array, because the terminating unit stays at Vcom.
 
-The fitted gain is then one plus the top-plate parasitic over the array, and the input range that the array can balance is 1.2 V over the gain.
+The bottom plates of the 2 Cu and 1 Cu capacitors of each array track the input while sampling, and go to Vcom when the sampler has opened (Array, Revision 2). Their 3 Cu then hold no charge at the sampling instant, so the fitted gain is one plus the top-plate parasitic over the array less 3/32. The input range that the array can balance is 1.2 V over the gain, and the parasitic is the gain less one plus 3/32.
 
 Bench
 -----
 
-benches/front_end.sp holds the sampler, both cdac instances and comparator_core, held in precharge (clk_cmp, refine and coarse low, hold_rst high), so the input load follows the comparator as it changes. The top-level wire estimates of the front end are repeated in the deck. Inputs come through 2 kOhm, references through 50 Ohm, and samp, rst_top and purge through sky130_fd_sc_hd__buf_4.
+benches/front_end.sp holds the sampler, both cdac instances with their tracking plates on the inputs, and comparator_core, held in precharge (clk_cmp, refine and coarse low, hold_rst high), so the input load follows the comparator as it changes. The top-level wire estimates of the front end are repeated in the deck. Inputs come through 2 kOhm, references through 50 Ohm, and samp, rst_top and purge through sky130_fd_sc_hd__buf_4.
 
 Each sample takes a slot of 4.5 cycles: one cycle that hands the previous sample to Vcom, one purge cycle, two sample cycles and half a cycle of hold. The first 9 slots sample static inputs from -1.07 V to +1.07 V. The next 40 sample a 0.95 MHz, 1.07 V peak sine, each at the phase that the sine has at j times 500 ns, so 40 samples cover 19 periods and the harmonics fall on bins of their own. The input moves to the next slot's phase in 1 ns while both gates are open, and tracks the sine at its real rate through every sample.
 
@@ -109,7 +109,7 @@ measure/front_end.py reads the waveforms and prints the figures below. The sine 
    * - poly_c0_mv to poly_c3_per_v2
      - Cubic fit of the static transfer, input in volts
    * - input_range_v, top_parasitic_pct
-     - 1.2 V over the gain, and the gain less one in percent
+     - 1.2 V over the gain, and the top-plate parasitic over the array in percent (the gain less one plus 3/32)
    * - array_cap_ff
      - One array seen at its top plate
    * - sndr_db
@@ -124,7 +124,7 @@ With the bootstrapped sampler the transient took about 30 Newton iterations a ti
 Results
 -------
 
-The runs below used a scratch copy of the tree whose V2T carries the native input load of the second comparator core (described under Source of the remaining bow), with the sampler and the benches as committed, from `signoff sim signoff/baudlinesar.toml front_end --corner C`. They are to be repeated once that core is merged.
+From `signoff sim signoff/baudlinesar.toml front_end --corner C`, with the comparator core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -136,46 +136,46 @@ The runs below used a scratch copy of the tree whose V2T carries the native inpu
      - ff_hot
    * - static_deviation_lsb
      - 0.5
-     - 0.055
-     - 0.087
-     - 0.046
+     - 0.080
+     - 0.059
+     - 0.080
    * - sndr_db
      - 63
-     - 82.2
-     - 85.1
-     - 82.2
+     - 77.9
+     - 80.9
+     - 78.0
    * - input_range_v
-     - 1.10
-     - 1.168
-     - 1.166
-     - 1.163
+     - 1.2
+     - 1.246
+     - 1.249
+     - 1.233
    * - top_parasitic_pct
      - 9
-     - 2.7
-     - 2.9
-     - 3.2
+     - 5.7
+     - 5.4
+     - 6.7
    * - gain
      -
-     - 1.0273
-     - 1.0290
-     - 1.0322
+     - 0.9632
+     - 0.9607
+     - 0.9731
    * - pedestal_mv
      -
-     - -0.14
-     - 0.34
-     - -0.53
+     - 0.64
+     - 0.71
+     - 0.77
    * - poly_c3_per_v2
      -
-     - 0.0000
-     - -0.0004
-     - -0.0001
+     - 0.0002
+     - 0.0002
+     - 0.0003
    * - tau_max_ns
      -
-     - 3.14
-     - 3.82
-     - 2.66
+     - 3.00
+     - 3.67
+     - 2.63
 
-The slowest tracking time constant, 3.82 ns at ss_cold, settles a full-scale step to 0.25 LSB in 29 ns, within the 62.5 ns of the two sample cycles. One run took 211, 218 and 208 s of one core at tt, ss_cold and ff_hot, with two runs at once.
+The slowest tracking time constant, 3.67 ns at ss_cold, settles a full-scale step to 0.25 LSB in 28 ns, within the 62.5 ns of the two sample cycles.
 
 The transmission gate
 ---------------------

@@ -16,6 +16,7 @@ SINE_HZ = 0.95e6
 DAC_OVER_ARRAY = 1023 / 1024
 SETTLED_MARGIN_S = 2e-9
 TAU_MIN_STEP_V = 0.05
+ARRAY_CU = 32
 
 COLUMNS = {
     "time": "time",
@@ -155,7 +156,7 @@ def tracking_tau(time, top, start, stop, vcom):
     return (marks[1] - marks[0]) / np.log(10)
 
 
-def analyse(found, static_count, sine_count, vcom):
+def analyse(found, static_count, sine_count, vcom, tracking_cu=0):
     sampled, full_scale, hand_offs = charges(found, static_count + sine_count)
     capacitance = array_capacitance(full_scale)
     equivalent = (hand_offs[:, 0] - hand_offs[:, 1]) / capacitance
@@ -199,7 +200,8 @@ def analyse(found, static_count, sine_count, vcom):
         "poly_c2_per_v": cubic[2],
         "poly_c3_per_v2": cubic[3],
         "input_range_v": HALF_SCALE_V / gain,
-        "top_parasitic_pct": (gain - 1) * 100,
+        # The tracking plates sample no charge, so they come off the gain.
+        "top_parasitic_pct": (gain - 1 + tracking_cu / ARRAY_CU) * 100,
         "array_cap_ff": abs(capacitance) * 1e15,
         "sndr_db": sndr_db(amplitude, residuals),
         "sine_amplitude_v": amplitude,
@@ -218,10 +220,11 @@ def main(argv=None):
     parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "front_end.txt"))
     parser.add_argument("--static", type=int, required=True, help="static samples that the deck takes first")
     parser.add_argument("--sine", type=int, required=True, help="sine samples that follow")
+    parser.add_argument("--tracking-cu", type=float, default=0, help="unit capacitors whose bottom plates track the input")
     parser.add_argument("--vcom", type=float, default=float(os.environ.get("SIGNOFF_VCOM", 0.6)))
     args = parser.parse_args(argv)
     try:
-        figures, table = analyse(signals(read_waves(Path(args.waves))), args.static, args.sine, args.vcom)
+        figures, table = analyse(signals(read_waves(Path(args.waves))), args.static, args.sine, args.vcom, args.tracking_cu)
     except MeasureError as error:
         print(f"front_end: {error}", file=sys.stderr)
         return 1

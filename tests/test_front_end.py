@@ -78,6 +78,16 @@ def test_linear_front_end_gives_parasitic_gain():
     assert figures["array_cap_ff"] == pytest.approx(1280, abs=0.01)
 
 
+def test_tracking_plates_come_off_the_gain_but_not_the_parasitic():
+    # 6 % of parasitic less the 3 Cu of tracking plates samples 0.96375 of the array
+    inputs = np.concatenate((STATIC, 1.07 * np.sin(SINE_PHASES)))
+    waves = bench_waves(inputs, lambda volts: volts, parasitic=0.06 - 3 / 32)
+    figures, _ = front_end.analyse(front_end.signals(waves), 5, 40, VCOM, tracking_cu=3)
+    assert figures["gain"] == pytest.approx(0.96625, abs=1e-6)
+    assert figures["top_parasitic_pct"] == pytest.approx(6.0, abs=1e-4)
+    assert figures["input_range_v"] == pytest.approx(1.2 / 0.96625, abs=1e-6)
+
+
 def test_cubic_bow_deviation():
     bow = 0.002  # volts of cubic term at 1 V
     waves = bench_waves(np.concatenate((STATIC, 1.07 * np.sin(SINE_PHASES))),

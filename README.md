@@ -2,12 +2,12 @@
 
 BaudlineSar is a 10-bit, 2 MS/s differential SAR ADC on SKY130 for the column-shared readout of a CMOS image sensor. The input is sampled on the top plates of two split capacitor arrays with merged (Vcom-based) switching, through a bootstrapped switch per side. A differential voltage-to-time (V2T) comparator makes each decision: a native input pair on a bias-set tail discharges two timing capacitors, and a phase-frequency detector (PFD) picks the side that fired first. Its offset is cancelled on chip by a decision-driven loop: in every refinement cycle a switched capacitor steps the hold capacitors of a coarse and a fine offset-compensation pair by a fixed charge, whose sign is that cycle's decision. The comparator has no preamplifier, and no offset trim is needed at test.
 
-Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 157 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot on the extracted core, worst of ten mismatch samples, from `bash .ci/run`).
+Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). The bottom plates of the 2 Cu and 1 Cu capacitors of each array track the input while sampling, which makes up for the charge that the top-plate parasitics sample. The gain is therefore 0.96 to 0.97 codes per ideal LSB, and the codes reach 0 and 1023 at about plus and minus 1.23 to 1.25 V and saturate beyond (front_end at tt, ss_cold and ff_hot). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 157 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot on the extracted core, worst of ten mismatch samples, from `bash .ci/run`).
 
 ## Block diagram
 
 ```
-          samp, rst_top                 dac_en, dac_p               clk_cmp, refine, coarse, hold_rst
+          samp, rst_top                 dac_en, dac_p, samp         clk_cmp, refine, coarse, hold_rst
                |                             |                                 |
  vinp --2k--+-> +------------+  topp  +----------------+     +------------------v----------------------------+
             |   | sampler    |------->| cdac (p side)  |--+->| comparator_core                                |
@@ -26,7 +26,7 @@ Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 
 | Block | Source | Content |
 |---|---|---|
 | sampler | circuit/sampler.spice | Bootstrapped NMOS switch per side with its body switched to the input, top-plate reset to Vcom, local drivers |
-| cdac | circuit/cdac.spice | One side of the 5+5 split array (Cu = 40 fF), bridge capacitor and its purge switch, break-before-make bottom-plate switches |
+| cdac | circuit/cdac.spice | One side of the 5+5 split array (Cu = 40 fF), bridge capacitor and its purge switch, break-before-make bottom-plate switches, input gates of the two tracking plates and their order logic |
 | comparator_core | circuit/comparator_core.spice | V2T and its threshold-referenced bias (circuit/v2t.spice), PFD and decision latch (circuit/pfd.spice), switched-capacitor offset loop (circuit/charge_pump.spice), four 1 pF hold capacitors; drawn by layout/comparator_core.tcl |
 | adc | circuit/adc.spice | Top level: sampler, two cdac and the comparator core with estimated wire loads |
 | sar_controller | rtl/sar_controller.sv | Sequencer, successive-approximation register, power-up refinement with its coarse output |
