@@ -124,7 +124,7 @@ With the bootstrapped sampler the transient took about 30 Newton iterations a ti
 Results
 -------
 
-From `signoff sim signoff/baudlinesar.toml front_end --corner C`, with the comparator core extracted:
+From `bash .ci/run` on a clean clone (front_end in `signoff run signoff/baudlinesar.toml`), with the comparator core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -136,14 +136,14 @@ From `signoff sim signoff/baudlinesar.toml front_end --corner C`, with the compa
      - ff_hot
    * - static_deviation_lsb
      - 0.5
-     - 0.080
-     - 0.059
-     - 0.080
+     - 0.037
+     - 0.025
+     - 0.081
    * - sndr_db
      - 63
-     - 77.9
-     - 80.9
-     - 78.0
+     - 76.5
+     - 80.0
+     - 78.2
    * - input_range_v
      - 1.2
      - 1.246
@@ -157,25 +157,25 @@ From `signoff sim signoff/baudlinesar.toml front_end --corner C`, with the compa
    * - gain
      -
      - 0.9632
-     - 0.9607
+     - 0.9606
      - 0.9731
    * - pedestal_mv
      -
-     - 0.64
+     - 0.66
      - 0.71
-     - 0.77
+     - 0.78
    * - poly_c3_per_v2
      -
+     - 0.0001
+     - 0.0001
      - 0.0002
-     - 0.0002
-     - 0.0003
    * - tau_max_ns
      -
-     - 3.00
-     - 3.67
-     - 2.63
+     - 3.04
+     - 3.72
+     - 2.64
 
-The slowest tracking time constant, 3.67 ns at ss_cold, settles a full-scale step to 0.25 LSB in 28 ns, within the 62.5 ns of the two sample cycles.
+The slowest tracking time constant, 3.72 ns at ss_cold, settles a full-scale step to 0.25 LSB in 29 ns, within the 62.5 ns of the two sample cycles.
 
 The transmission gate
 ---------------------

@@ -2,7 +2,7 @@
 
 BaudlineSar is a 10-bit, 2 MS/s differential SAR ADC on SKY130 for the column-shared readout of a CMOS image sensor. The input is sampled on the top plates of two split capacitor arrays with merged (Vcom-based) switching, through a bootstrapped switch per side. A differential voltage-to-time (V2T) comparator makes each decision: a native input pair on a bias-set tail discharges two timing capacitors, and a phase-frequency detector (PFD) picks the side that fired first. Its offset is cancelled on chip by a decision-driven loop: in every refinement cycle a switched capacitor steps the hold capacitors of a coarse and a fine offset-compensation pair by a fixed charge, whose sign is that cycle's decision. The comparator has no preamplifier, and no offset trim is needed at test.
 
-Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). The bottom plates of the 2 Cu and 1 Cu capacitors of each array track the input while sampling, which makes up for the charge that the top-plate parasitics sample. The gain is therefore 0.96 to 0.97 codes per ideal LSB, and the codes reach 0 and 1023 at about plus and minus 1.23 to 1.25 V and saturate beyond (front_end at tt, ss_cold and ff_hot). A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 157 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot on the extracted core, worst of ten mismatch samples, from `bash .ci/run`).
+Full scale is 2.4 Vpp differential (Vrefp 1.2 V, Vrefn 0 V, Vcom 0.6 V, 1 LSB = 2.34 mV). The bottom plates of the 2 Cu and 1 Cu capacitors of each array track the input while sampling, which makes up for the charge that the top-plate parasitics sample. The gain is therefore 0.95 to 0.97 codes per ideal LSB (dc4 at tt, ss_cold and ff_hot), and the codes reach 0 and 1023 at about plus and minus 1.23 to 1.25 V (front_end) and saturate beyond. A conversion takes 16 cycles of a 32 MHz clock: one purge, two sample, ten decision and three offset-refinement cycles. After reset the controller runs 48 refinement cycles, the first 32 with coarse steps, before it asserts ready. The coarse hold capacitors are not refreshed after power-up, so the converter needs a reset at least every 100 ms (once per frame of the sensor) to keep their leakage within the range of the fine pair. The leakage bench gives at least 157 ms before the coarse drift uses up the fine range (comparator_leakage at ff_hot on the extracted core, worst of ten mismatch samples, from `bash .ci/run`).
 
 ## Block diagram
 
@@ -37,9 +37,9 @@ Figures come from `bash .ci/run` on a clean clone with an empty HOME (`signoff r
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| dc_typical, code error after a gain and offset fit | 2 LSB | 0.479 LSB | | | dc8 | met |
-| analog_current, VDDA and references while converting | 80 uA | 62.2 uA | | | dc8 | met |
-| dc_corners, code error after a gain and offset fit | 4 LSB | 0.570 LSB | 0.198 LSB | 0.074 LSB | dc4 | met |
+| dc_typical, code error after a gain and offset fit, inputs -1.183 to +1.180 V | 2 LSB | 0.487 LSB | | | dc8 | met |
+| analog_current, VDDA and references while converting | 80 uA | 63.1 uA | | | dc8 | met |
+| dc_corners, code error after a gain and offset fit, inputs -1.183 to +1.180 V | 4 LSB | 0.012 LSB | 0.012 LSB | 0.012 LSB | dc4 | met |
 | decision_time, 1.2 mV of either sign | 12 ns | 8.35 ns | 11.41 ns | 5.79 ns | comparator_decision | met |
 | decision_errors, 1.2 mV of either sign | 0 | 0 | 0 | 0 | comparator_decision | met |
 | offset_residual after 48 refinement cycles, worst of ten samples | 2 mV | 0.56 mV at worst in 29 of the 30 samples, 8.05 mV in ss_cold sample 3 | | | comparator_offset | missed |
@@ -54,7 +54,8 @@ Rows of the project's configuration:
 
 | Row | Limit | Worst over the corners (and ten samples) | Status |
 |---|---|---|---|
-| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V, 9 % | 0.070 LSB, 78.9 dB, 1.125 V, 6.7 % | met |
+| Front end: static deviation, SNDR of a 0.95 MHz -1 dBFS sine, input range, top-plate parasitic | 0.5 LSB, 63 dB, 1.10 V and 1.2 V, 9 % | 0.081 LSB, 76.5 dB, 1.233 V, 6.7 % | met |
+| Input gate of the tracking plates, largest resistance over 0 to 1.2 V | 20 kOhm | 10.5 kOhm at ss_cold | met |
 | Fine step up and down | 0.1 to 0.25 mV | up to 0.493 mV | missed |
 | Coarse step up and down | 1 to 2.5 mV | up to 2.91 mV, and negative in ss_cold samples 3 and 7 | missed |
 | Coarse over fine | 4 to 10 | 10.09 (tt sample 4) | missed in one sample |
@@ -68,29 +69,30 @@ Rows of the project's configuration:
 | Residual with all holds started 150 mV high, low | 2 mV | 1.09, 0.27 mV | met |
 | Largest voltage across two terminals of a sampler device | 1.98 V | 2.18 V at ff_hot | missed |
 
-Other figures of the same runs (comparator_decision, extracted core): t_d is 7.35, 9.78 and 5.09 ns and k_t 23.1, 24.2 and 19.2 ps/mV at tt, ss_cold and ff_hot, the tail keeps 182, 68 and 338 mV of headroom, and the core draws 63.0 uA at tt over one conversion (estimated from the bench's decision and refinement cycles), about twice its schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 76,182 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. The time step of the decks, their half-step records and the crossing corners are described in Time step of the DC decks, Time step of the comparator decks and Crossing corners; the crossing corners were run with the earlier decks on the schematic and have not been repeated.
+dc4 reads codes 26 to 995 at tt, 31 to 991 at ss_cold and 22 to 1000 at ff_hot for inputs from -1.183 to +1.180 V, and dc8 26 to 995 at tt. The four inputs of dc4 are equally spaced and so are its codes at every corner, so the fit leaves only rounding (0.012 LSB). Other figures of the same runs (comparator_decision, extracted core): t_d is 7.35, 9.78 and 5.09 ns and k_t 23.1, 24.2 and 19.2 ps/mV at tt, ss_cold and ff_hot, the tail keeps 182, 68 and 338 mV of headroom, and the core draws 63.0 uA at tt over one conversion (estimated from the bench's decision and refinement cycles), about twice its schematic, mostly to charge the wiring of the nets that toggle in every evaluation. The comparator core is drawn in 76,182 um2 (doc/comparator_core_layout.png) and passes DRC, LVS and extraction in its own configuration. The time step of the decks, their half-step records and the crossing corners are described in Time step of the DC decks, Time step of the comparator decks and Crossing corners; the crossing corners were run on the schematic core, front_end, cdac_steps and cdac_track_gate again after the tracking plates went in, the other benches with earlier decks.
 
 The open items and their reasons are listed in signoff/pending, which CI prints.
 
 ### CPU time of the benches
 
-Each figure is the CPU time of the ngspice process of one run, read from /proc once a second during `bash .ci/run` on a clean clone, with the eight cores busy for most of the run.
+Each figure is the CPU time of the ngspice process of one run, read from /proc every two seconds during `bash .ci/run` on a clean clone, with the eight cores busy for most of the run.
 
 | Bench | Runs in CI | CPU time a run | CPU minutes in all |
 |---|---|---|---|
-| comparator_offset | 3 corners by 10 samples | 165 to 330 s | 118 |
-| comparator_hold_cm | 3 | 447 to 614 s | 28 |
-| dc4 | 3 | 399 to 489 s | 22 |
-| dc8 | 1 | 675 s | 11 |
-| front_end | 3 | 193 to 247 s | 11 |
-| comparator_decision | 3 (models) + 3 (comparator_core) + 3 (planted fault) | 56 to 94 s | 11 |
-| comparator_history | 3 | 159 to 247 s | 10 |
-| sampler_switch | 3 | 77 to 81 s | 4.0 |
-| comparator_leakage | 10 (ff_hot) | 14 to 20 s | 2.9 |
-| comparator_noise, v2t_bias_startup | 3 each | 4 to 7 s | 0.6 |
+| comparator_offset | 3 corners by 10 samples | 353 to 633 s | 248 |
+| comparator_hold_cm | 3 | 892 to 1255 s | 53 |
+| dc4 | 3 | 699 to 835 s | 39 |
+| front_end | 3 | 442 to 468 s | 23 |
+| comparator_decision | 3 (models) + 3 (comparator_core) + 3 (planted fault) | 84 to 230 s | 22 |
+| dc8 | 1 | 1247 s | 21 |
+| comparator_history | 3 | 309 to 483 s | 20 |
+| sampler_switch | 3 | 157 to 180 s | 8.6 |
+| comparator_leakage | 10 (ff_hot) | 31 to 48 s | 6.6 |
+| comparator_noise, v2t_bias_startup | 3 each | 10 to 15 s | 1.2 |
+| cdac_track_gate | 3 | under 1 s | 0.0 |
 | cdac_steps, controller_smoke | not run (no row reads them) | | |
 
-`bash .ci/run` on a clean clone with an empty HOME took 32 minutes on 8 cores and 220 CPU minutes (13,194 s, user time of the whole command), within the 45 minutes but above the 150 CPU minutes that the plan allows, so a 2-core machine needs nearly two hours. signoff/pending lists it (ci_cpu_time).
+`bash .ci/run` on a clean clone with an empty HOME took 66 minutes on 8 cores and 443 CPU minutes (26,605 s, user time of the whole command), above both the 45 minutes and the 150 CPU minutes that the plan allows. The decks that did not change since the run before ran about twice as long on this machine (sampler_switch 157 to 180 s against 77 to 81 s, comparator_offset 353 to 633 s against 165 to 330 s), so the machine accounts for most of the rise. signoff/pending lists it (ci_cpu_time).
 
 ## Running it
 
