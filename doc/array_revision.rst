@@ -14,7 +14,7 @@ and a bottom plate moves at most 0.6 V from Vcom. The differential range is ther
 
     Vrange = 2 x 0.6 V x C_a / (C_s + C_p).
 
-When every switched capacitor also samples (C_s = C_a, about 32 Cu at the top plate), Vrange = 1.2 V x C_a / (C_a + C_p), which is short of 1.2 V by the parasitic. With C_p at 1.82, 2.03 and 2.14 Cu at tt, ss_cold and ff_hot, as front_end read it, the range is 1.135, 1.128 and 1.125 V, and inputs beyond it read 0 or 1023 (design notes). A smaller parasitic shortens the loss but cannot remove it.
+When every switched capacitor also samples (C_s = C_a, about 32 Cu at the top plate), Vrange = 1.2 V x C_a / (C_a + C_p), which is short of 1.2 V by the parasitic. With C_p at 1.82, 2.03 and 2.14 Cu at tt, ss_cold and ff_hot, as front_end read it then (the ss_cold figure is not trusted, see the design notes), the range is 1.135, 1.128 and 1.125 V, and inputs beyond it read 0 or 1023. A smaller parasitic shortens the loss but cannot remove it.
 
 Tracking bottom plates
 ----------------------
@@ -85,6 +85,6 @@ The top plate now carries (C_s + C_p) / (C_a + C_p) of the input, 0.912 at ff_ho
      - 1.06 (9.19 bit)
      - 1.13 (9.10 bit)
 
-The comparator noise measured on the extracted core is 0.26 mV at worst, well inside its 0.45 mV budget. The real-number model must add the comparator noise and the offset dither at the top plate, after the front end's gain, or it reads about 10 % too little error.
+The comparator noise measured on the extracted core is 0.26 mV at worst (comparator_noise in `bash .ci/run`), well inside its 0.45 mV budget. The real-number model must add the comparator noise and the offset dither at the top plate, after the front end's gain, or it reads about 10 % too little error.
 
 The plan was read before it was built by one reviewer who had no part in it and got only the specification and the plan. The three findings (A1 to A3 in the design review table) are folded into the text above.

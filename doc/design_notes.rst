@@ -20,7 +20,9 @@ Controller and co-simulation
 Sampler and array
 -----------------
 
-- **The converter saturated inside its full scale.** With the outer inputs of dc8 and dc4 moved to -1.183 and +1.180 V, both read 0 and 1023 there: dc8 gave 9.47 LSB at tt and dc4 7.01, 5.21 and 7.91 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/baudlinesar.toml dc8 --corner tt` and dc4 at each corner). With top-plate sampling the top-plate parasitics (5.7 to 6.7 % of the array in front_end) sample charge that the bottom plates, moving at most 0.6 V a side, cannot return, so the range ended at 1.125 to 1.135 V. The decks had stopped near 1.05 V and the range row asked only 1.10 V, so nothing showed it. A smaller parasitic would only shorten the loss. Fix: the 2 Cu and 1 Cu bottom plates of each array track the input while sampling, so they sample no charge but still swing 0.6 V each way (Array, Revision 2). front_end then reads 1.246, 1.249 and 1.233 V. At ss_cold the parasitic now reads 5.4 % against 6.4 % before, because the array capacitance of the earlier run (1432 fF against 1444 fF) came from a DAC-step window that also carried 574 fC of charge common to both sides, against 12 fC now. That earlier ss_cold figure is not trusted.
+- **The converter saturated inside its full scale.** With the outer inputs of dc8 and dc4 moved to -1.183 and +1.180 V, both read 0 and 1023 there: dc8 gave 9.47 LSB at tt and dc4 7.01, 5.21 and 7.91 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/baudlinesar.toml dc8 --corner tt` and dc4 at each corner). With top-plate sampling the top-plate parasitics (5.7 to 6.7 % of the array in front_end) sample charge that the bottom plates, moving at most 0.6 V a side, cannot return, so the range ended at 1.125 to 1.135 V. The decks had stopped near 1.05 V and the range row asked only 1.10 V, so nothing showed it. A smaller parasitic would only shorten the loss. Fix: the 2 Cu and 1 Cu bottom plates of each array track the input while sampling, so they sample no charge but still swing 0.6 V each way (Array, Revision 2). front_end then reads 1.246, 1.249 and 1.233 V (`bash .ci/run`). At ss_cold the parasitic now reads 5.4 % against 6.4 % before, because the array capacitance of the earlier run (1432 fF against 1444 fF) came from a DAC-step window that also carried about 574 fC of charge common to both sides, against 12 fC now (the sense currents of the two `signoff sim` runs summed from 1 to 20 ns by a scratch script). Its cause was not found, and that earlier ss_cold figure is not trusted.
+- **The sampler pedestal took in the tracking plates.** sampler_switch read a pedestal of -94.4 mV for a 1 V input at ss_cold once its load arrays had tracking plates on the inputs, because those plates move the held top plate toward Vcom after the sampler opens. Fix: the bench keeps its arrays' tracking plates at Vcom, which gives back -1.66 mV, so the figure is the sampler's own (`signoff sim signoff/baudlinesar.toml sampler_switch --corner ss_cold`).
+- **The input-gate bench found no subcircuit.** The first cdac_track_gate run stopped with an unknown subcircuit, because signoff brings in only the library cells that a deck instantiates, and the gate is a subcircuit inside cdac.spice. Fix: the deck includes circuit/cdac.spice itself.
 - **The kit's well diodes stall the transient.** With the parasitic well diodes (p-well to deep n-well, deep n-well to substrate) in the sampler, sampler_switch at ss_cold had not finished 115 ns after 19 minutes. Fix: the junctions are fixed capacitors at the kit's zero-bias densities, so their voltage dependence is not simulated.
 - **A MIM with mult alone keeps the unit value.** In the kit's models mult scales only the mismatch draw. A multi-unit capacitor is written with mult=N and m=N (25, 25 and 100 fF for none, mult=4 and mult=4 m=4 at tt, from a scratch run).
 - **Timestep too small in cdac_steps at tt.** A printing step of 0.02 ns does not divide the 31.25 ns clock edges, and the run aborted at 93.75 ns. Fix: a step of 0.025 ns.

@@ -175,7 +175,7 @@ From `bash .ci/run` on a clean clone (front_end in `signoff run signoff/baudline
      - 3.72
      - 2.64
 
-The slowest tracking time constant, 3.72 ns at ss_cold, settles a full-scale step to 0.25 LSB in 29 ns, within the 62.5 ns of the two sample cycles.
+The slowest tracking time constant, 3.72 ns at ss_cold, settles a full-scale step to 0.25 LSB in 28 ns, within the 62.5 ns of the two sample cycles.
 
 The transmission gate
 ---------------------
